@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Whole modulator at one corner and DC input: trim, settle, then 128 measured codes."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "modulator.sp"
+MEASURED = 128
+SETTLING = 64
+
+
+def deck_text(header, netlist, params):
+    lines = DECK.read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        body.append(f'.include "{(DECK.parent / match[1]).resolve()}"' if match else line)
+    given = [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *given, ".end", ""])
+
+
+def parameter(text, name):
+    match = re.search(rf"(?m)^\.param\s+.*\b{name}\s*=\s*([0-9.eE+-]+[a-z]*)", text)
+    if not match:
+        raise codes.CodeError(f"the deck sets no {name}")
+    value = match[1].lower()
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(value[-1], 1)
+    return float(value.rstrip("npu")) * scale
+
+
+def measured(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise codes.CodeError(f"ngspice printed no {name}")
+    return float(match[1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+    params = {"vdd": vdd, "vin": vin, "vref": float(os.environ.get("SIGNOFF_VREF", "0.5"))}
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
+    (folder / "modulator.sp").write_text(text)
+
+    done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+    if done.returncode or trouble:
+        sys.exit(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {folder}/ngspice.log")
+
+    period = parameter(DECK.read_text(), "tclk")
+    clocks = parameter(DECK.read_text(), "clocks")
+    time, waves = codes.read_waveforms(folder / "codes.txt", 8)
+    end = clocks * period
+    instants = codes.sampling_instants(period / 2, period, MEASURED, end)
+    trimmed_at = measured(log, "tdone")
+    if trimmed_at > instants[0] - SETTLING * period:
+        sys.exit(f"trim ended at {trimmed_at * 1e9:.1f} ns, too late for {SETTLING} settling codes")
+    count = codes.ones(codes.sample(time, waves[:, :7], instants), vdd)
+    numpy.savetxt(folder / "ones.txt", count, fmt="%d")
+
+    print(f"code_mean = {count.mean():.4f}")
+    print(f"dc_error_pct = {codes.dc_error_pct(count, vin):.4f}")
+    print(f"power_mw = {abs(measured(log, 'idd')) * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,43 @@
+DHALO modulator, trim then a DC input
+.include ../circuit/dhalo_integrator1.spice
+.include ../circuit/dhalo_integrator2.spice
+.include ../circuit/dhalo_quantizer.spice
+.include ../circuit/dhalo_dac.spice
+.include ../circuit/dhalo_modulator.spice
+.include trim_logic.inc
+
+.param vin=0 vref=0.5 vdd=1.2
+.param tclk=3.90625n
+.param clocks=280
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrefs vrefsrc 0 {vref}
+rrefs vrefsrc vref 1k
+
+* INPUT AROUND VCM THROUGH 50 OHM
+ecm cmsrc 0 vcm 0 1
+vinp inpsrc cmsrc {vin/2}
+vinn inn_src cmsrc {-vin/2}
+rinp inpsrc inp 50
+rinn inn_src inn 50
+
+* CLOCK AND RESET
+vclk clksrc 0 pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 {2*tclk} 0 {2*tclk+50p} {vdd})
+rrst rstsrc rst_n 50
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn vref vcm clk cal hold trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0 trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0 trim7_3 trim7_2 trim7_1 trim7_0 d1 d2 d3 d4 d5 d6 d7 dhalo_modulator
+xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0 trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0 trim7_3 trim7_2 trim7_1 trim7_0 trim_logic
+
+.tran {tclk/16} {clocks*tclk} 0 10p
+.meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
+.meas tran tdone when v(done)=0.5 rise=1
+
+.control
+run
+linearize v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+wrdata codes.txt v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(done)
+.endc

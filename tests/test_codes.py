@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import codes  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_level_ends_and_sign():
+    assert codes.level(7) == pytest.approx(0.5)
+    assert codes.level(0) == pytest.approx(-0.5)
+    assert codes.level(4) == pytest.approx(0.5 / 7)
+
+
+def test_dc_error_known_answer():
+    # five ones is +0.2143 V against 0.25 V in: 7.14 % of 0.5 V
+    assert codes.dc_error_pct([5] * 128, 0.25) == pytest.approx(100 * (0.25 - 1.5 / 7) / 0.5)
+    # a negative input read with the same codes is far off, so a sign slip shows
+    assert codes.dc_error_pct([5] * 128, -0.25) == pytest.approx(100 * (0.25 + 1.5 / 7) / 0.5)
+
+
+def test_dc_error_of_a_mean():
+    pattern = [3, 4] * 64
+    assert codes.dc_error_pct(pattern, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert codes.dc_error_pct([4, 4, 4, 3], 0.0) == pytest.approx(100 * (0.5 / 7 * 0.5) / 0.5)
+
+
+def test_code_out_of_range_and_empty_fail():
+    with pytest.raises(codes.CodeError):
+        codes.dc_error_pct([8], 0.0)
+    with pytest.raises(codes.CodeError):
+        codes.dc_error_pct([], 0.0)
+
+
+def test_ones_threshold_is_half_the_supply():
+    bits = numpy.array([[1.2, 0.0, 0.7, 0.5], [0.0, 0.0, 0.0, 0.61]])
+    assert list(codes.ones(bits, 1.2)) == [2, 1]
+
+
+def test_sampling_takes_the_last_edges():
+    instants = codes.sampling_instants(1.0, 2.0, 3, 20.0)
+    # edges at 1, 3, ..., 17 fit a sample 1.5 later before 20; the last three are 13, 15, 17
+    assert list(instants) == pytest.approx([14.5, 16.5, 18.5])
+    with pytest.raises(codes.CodeError):
+        codes.sampling_instants(1.0, 2.0, 20, 20.0)
+
+
+def test_sample_reads_after_the_edge():
+    time = numpy.array([0.0, 1.0, 1.1, 3.0])
+    values = numpy.array([[0.0], [0.0], [1.2], [1.2]])
+    assert codes.sample(time, values, [0.5, 2.0])[:, 0] == pytest.approx([0.0, 1.2])
+    with pytest.raises(codes.CodeError):
+        codes.sample(time, values, [3.5])
+
+
+def test_read_waveforms(tmp_path):
+    good = CASES / "codes_two_vectors.txt"
+    time, values = codes.read_waveforms(good, 2)
+    assert list(time) == pytest.approx([0.0, 1e-10, 2e-10])
+    assert values[:, 1] == pytest.approx([0.0, 0.0, 1.2])
+    with pytest.raises(codes.CodeError):
+        codes.read_waveforms(good, 3)
+    with pytest.raises(codes.CodeError):
+        codes.read_waveforms(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 x\n1 2 1 y\n")
+    with pytest.raises(codes.CodeError):
+        codes.read_waveforms(garbled, 2)

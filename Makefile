@@ -30,4 +30,4 @@ modulator: build
 	signoff sim signoff/dhalo.toml modulator --corner $(CORNER) --at vin=$(VIN) --out build/signoff/modulator-$(CORNER)
 
 clean:
-	rm -rf build/cosim build/sizing build/signoff
+	rm -rf build/cosim build/sizing build/signoff build/flow

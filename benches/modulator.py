@@ -23,7 +23,9 @@ def deck_text(header, netlist, params):
     body = []
     for line in lines[1:]:
         match = re.match(r"(?i)\.include\s+(\S+)", line)
-        body.append(f'.include "{(DECK.parent / match[1]).resolve()}"' if match else line)
+        # ngspice expands no $ROOT, and a d_cosim library that fails to load leaves the logic at 0,
+        # so the project's files are pasted in with the root written out.
+        body.append((DECK.parent / match[1]).read_text().replace("$ROOT", str(ROOT)) if match else line)
     given = [f".param {name}={value}" for name, value in params.items()]
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *given, ".end", ""])
 
@@ -55,7 +57,7 @@ def main():
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|failed to load).*$", log)
     if done.returncode or trouble:
         sys.exit(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {folder}/ngspice.log")
 

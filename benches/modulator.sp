@@ -34,7 +34,7 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 
 .tran {tclk/16} {clocks*tclk} 0 10p
 .meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
-.meas tran tdone when v(done)=0.5 rise=1
+.meas tran tdone when v(done)={vdd/2} rise=1
 
 .control
 run

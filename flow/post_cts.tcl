@@ -1,0 +1,6 @@
+# Repair with the clock tree in place and the port constraints read again.
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_SDC)
+set_propagated_clock [all_clocks]
+repair_timing_helper
+detailed_placement

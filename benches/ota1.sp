@@ -1,0 +1,99 @@
+OTA1 loop gain loaded as integrator 1
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 0.6 ac 0
+vvg vg 0 0.6
+ib vdd ibias 31.25u
+
+* INPUT THROUGH 50 OHM AND R_IN
+vip sip 0 0.6 ac 0
+vin sin 0 0.6 ac 0
+rsp sip ip 50
+rsn sin in 50
+xrip ip sump vss rppd w=1u l=30.9u
+xrin in sumn vss rppd w=1u l=30.9u
+
+* OTA AND LOOP PROBE
+* Middlebrook's double injection at the outputs: vx carries the voltage run and ix the current run.
+xdut vdd vss sump sumn ap an vcm ibias dhalo_ota1
+vxp bp ap dc 0 ac 0
+vxn bn an dc 0 ac 0
+ixp 0 bp dc 0 ac 0
+ixn 0 bn dc 0 ac 0
+
+* INTEGRATING CAPACITORS
+xc1p sump bn cap_cmim w=18u l=18u
+xc1n sumn bp cap_cmim w=18u l=18u
+
+* RESET SWITCHES, OFF
+xsw1 sump vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xsw2 sumn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
+
+* DAC CELL OUTPUTS AND WIRES
+* Seven cells put an estimated 30 fF of switch drains and bus on each sum node.
+xcdp sump vss cparasitic c=40f
+xcdn sumn vss cparasitic c=40f
+xcwp bp vss cparasitic c=10f
+xcwn bn vss cparasitic c=10f
+
+* INTEGRATOR 2 INPUT, R2 INTO ITS VIRTUAL GROUND
+xr2p bp vg vss rppd w=1u l=25.64u
+xr2n bn vg vss rppd w=1u l=25.64u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* differential voltage injection
+alter vxp acmag = 0.5
+alter vxn acmag = 0.5
+alter vxn acphase = 180
+ac dec 40 1e3 1e11
+let va = v(ap) - v(an)
+let vb = v(bp) - v(bn)
+wrdata loop_dm_v.txt va vb
+
+* differential current injection
+alter vxp acmag = 0
+alter vxn acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = 0.5
+alter ixn acphase = 180
+ac dec 40 1e3 1e11
+let ia = i(vxn) - i(vxp)
+let ib = ia + 1
+wrdata loop_dm_i.txt ia ib
+
+* loaded gain from the integrator input
+alter ixp acmag = 0
+alter ixn acmag = 0
+alter vip acmag = 0.5
+alter vin acmag = 0.5
+alter vin acphase = 180
+ac dec 40 1e3 1e11
+let vout = v(ap) - v(an)
+let vsum = v(sump) - v(sumn)
+wrdata loop_gain.txt vout vsum
+
+* common-mode loop, cut at the CMFB-driven gates (xdut.ncm): from the reference, then from a current
+* into both outputs
+alter vip acmag = 0
+alter vin acmag = 0
+alter vcm acmag = 1
+ac dec 40 1e3 1e11
+let vocm = (v(ap) + v(an)) / 2
+let vctl = v(xdut.ncm)
+wrdata loop_cm_ref.txt vocm vctl
+alter vcm acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = 0.5
+alter ixn acphase = 0
+ac dec 40 1e3 1e11
+let vocm = (v(ap) + v(an)) / 2
+let vctl = v(xdut.ncm)
+wrdata loop_cm_inj.txt vocm vctl
+.endc
+
+.end

@@ -42,6 +42,6 @@ rdcn v1p sumn 4meg noisy=0
 .control
 run
 setplot noise1
-let density_nv = inoise_spectrum[0] * 1e9
+let density_nv = inoise_spectrum * 1e9
 print density_nv
 .endc

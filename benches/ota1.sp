@@ -28,8 +28,8 @@ xc1p sump bn cap_cmim w=18u l=18u
 xc1n sumn bp cap_cmim w=18u l=18u
 
 * RESET SWITCHES, OFF
-xsw1 sump vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xsw2 sumn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xsw1 sump vdd bn vdd sg13_lv_pmos w=64u l=0.13u ng=8
+xsw2 sumn vdd bp vdd sg13_lv_pmos w=64u l=0.13u ng=8
 
 * DAC CELL OUTPUTS AND WIRES
 * Seven cells put an estimated 30 fF of switch drains and bus on each sum node.

@@ -29,8 +29,10 @@ xrzp kp bn vss rppd w=1u l=10.61u
 xrzn kn bp vss rppd w=1u l=10.61u
 
 * RESET SWITCHES, OFF
-xsw1 sump vdd kp vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xsw2 sumn vdd kn vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xsw2 kn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xsw3 sump vdd bn vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xsw4 sumn vdd bp vdd sg13_lv_pmos w=48u l=0.13u ng=8
 
 * WIRES
 xcsp sump vss cparasitic c=10f

@@ -13,10 +13,13 @@ xota vdd vss sump sumn outp outn vcm ibias dhalo_ota1
 * Each C1 is shorted on its own, because OTA1 outruns a switch between outp and outn. Only PMOS
 * switches are used, since an NMOS half would pass the state in which the outputs and sum nodes sit
 * near vss with the input pair off, and that state is stable.
-xinvp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two switch gates
-xinvn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down of the hold inverter
-xs1 sump holdb outn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ about 2 kOhm at 0.6 V and ss_cold, clears C1 within one clock
-xs2 sumn holdb outp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
+* During hold the input and DAC currents (up to 47 uA per side) still flow through these switches and
+* set the held output, which integrator 2 passes on to the quantizer. The switches are made wide for
+* that reason, not for reset speed.
+xinvp holdb hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives about 0.2 pF of switch gates
+xinvn holdb hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ pull-down of the hold inverter
+xs1 sump holdb outn vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ about 0.5 kOhm at 0.6 V and ss_cold, holds v1 near 45 mV at 47 uA; wider costs OTA1 bandwidth through the drain on the sum node
+xs2 sumn holdb outp vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ matched to xs1
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=10f $ sum node, R_in to the OTA and C1

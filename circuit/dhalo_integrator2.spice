@@ -12,15 +12,20 @@ xrzn kn outp vss rppd w=1u l=10.61u $ matched to xrzp
 xota vdd vss sump sumn outp outn vcmq ibias dhalo_ota2
 
 * RESET
-* Each C2 is shorted on its own and Rz stays in the loop, so OTA2 holds its outputs at -Rz/R2 times
-* its input during hold. Differential switches leave OTA2 without feedback, and any residual input
-* drives its outputs apart. C2 loses its common-mode charge, so the sum nodes sit near 0.7 V during
-* hold and return to vcm with (R2 + Rz) C2, about 22 ns. PMOS switches alone, because an NMOS half
-* would hold the outputs and sum nodes near vss.
-xinvp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two switch gates
-xinvn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down of the hold inverter
-xs1 sump holdb kp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ about 1 kOhm at 0.7 V and ss_cold, in series with Rz during hold
-xs2 sumn holdb kn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
+* During hold OTA2 is closed by xs3 and xs4 alone, from each sum node straight to the opposite output,
+* so the quantizer input is held at -(R_sw/R2) v1 instead of -(Rz + R_sw)/R2 v1. Integrator 1 still
+* carries the input and DAC currents during trim, and its held v1 would otherwise reach the
+* comparators at about half its size. xs1 and xs2 short Rz, so C2 is cleared through both switches.
+* Each side is switched on its own, because differential switches leave OTA2 without feedback. C2
+* loses its common-mode charge, so the sum nodes sit near vcmq during hold and return to vcm with
+* (R2 + Rz) C2, about 22 ns. PMOS switches alone, because an NMOS half would hold the outputs and sum
+* nodes near vss.
+xinvp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives about 0.15 pF of switch gates
+xinvn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of the hold inverter
+xs1 kp holdb outn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ 0.8 kOhm at 0.75 V and ss_cold across Rz, sets the C2 reset time near 1.6 ns
+xs2 kn holdb outp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
+xs3 sump holdb outn vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ 180 Ohm at 0.75 V and ss_cold, R_sw/R2 = 0.027; its drain adds about 25 fF to the sum node and costs OTA2 phase margin
+xs4 sumn holdb outp vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ matched to xs3
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=10f $ sum node, R2 to the OTA and C2

@@ -1,0 +1,111 @@
+DHALO OTA, comparator and ladder headroom at the operating point
+.include ../circuit/dhalo_quantizer.spice
+.include ../circuit/dhalo_integrator1.spice
+.include ../circuit/dhalo_integrator2.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* LOOP FILTER, HOLD LOW
+vcm vcm 0 0.6
+vcmq vcmq 0 0.75
+ib1 vdd ibota1 31.25u
+ib2 vdd ibota2 31.25u
+vinp inpsrc vcm 0
+vinn innsrc vcm 0
+rinp inpsrc in1p 50
+rinn innsrc in1n 50
+vhold hold 0 0
+xint1 vdd vss in1p in1n sump sumn v1p v1n vcm hold ibota1 dhalo_integrator1
+xint2 vdd vss v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
+
+* BIAS FOR THE QUANTIZER
+vrefs vrefsrc 0 {vref}
+rrefs vrefsrc vref 1k
+xbias vdd vss vref vcmb ibias1 ibias2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
+xload1 ibias1 ibias1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload2 ibias2 ibias2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* QUANTIZER AT THE THRESHOLD OF COMPARATOR 7
+* Clock and cal are low, so every preamplifier is on and every latch is precharged. Code 7 on all.
+einp inp vq vol='(v(xquant.t7)-v(xquant.t1))/2'
+einn inn vq vol='-(v(xquant.t7)-v(xquant.t1))/2'
+vclk clk 0 0
+vcal cal 0 0
+vlow tlow 0 0
+vhigh thigh 0 {vdd}
+xquant vdd vss inp inn clk cal ilad vbcmp vq
++ tlow thigh thigh thigh tlow thigh thigh thigh tlow thigh thigh thigh tlow thigh thigh thigh
++ tlow thigh thigh thigh tlow thigh thigh thigh tlow thigh thigh thigh
++ d1 d2 d3 d4 d5 d6 d7 db1 db2 db3 db4 db5 db6 db7 dhalo_quantizer
+
+.control
+op
+
+* Switches, the latch and logic inverters are left out, since they carry no bias current here or
+* only need to be on or off.
+
+* OTA1 AND OTA2
+let xint1_outp = v(v1p)
+let xint1_outn = v(v1n)
+let xint2_outp = v(v2p)
+let xint2_outn = v(v2n)
+print xint1_outp xint1_outn xint2_outp xint2_outn
+foreach int xint1 xint2
+  foreach dev xmb0 xmb1 xmb1c xmb4 xmt xm1 xm2 xm7 xm8 xm7c xm8c xmta xmtb xma xmb xmc xmd
+    set inner = n.{$int}.xota.{$dev}.nsg13_lv_nmos
+    let vds = abs(@{$inner}[vds])
+    let vdsat = abs(@{$inner}[vdss])
+    echo "{$int}_{$dev}_vds = $&vds"
+    echo "{$int}_{$dev}_vdsat = $&vdsat"
+  end
+  foreach dev xmb2 xmb3 xm3 xm4 xm3c xm4c xmx1 xmx2 xm5 xm6 xme xmf
+    set inner = n.{$int}.xota.{$dev}.nsg13_lv_pmos
+    let vds = abs(@{$inner}[vds])
+    let vdsat = abs(@{$inner}[vdss])
+    echo "{$int}_{$dev}_vds = $&vds"
+    echo "{$int}_{$dev}_vdsat = $&vdsat"
+  end
+end
+
+* COMPARATOR 7
+* The steering switches that are on act as cascodes of the trim units, so they are kept.
+foreach dev xa1 xa2 xb1 xb2
+  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_nmos
+  let vgs = abs(@{$inner}[vgs])
+  echo "xcmp7_{$dev}_vgs = $&vgs"
+end
+foreach dev xa1 xa2 xb1 xb2 xta xtb xpr xu3 xu2 xu1 xu0 xuh xw3n xw2p xw1p xw0p xwhp
+  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_nmos
+  let vds = abs(@{$inner}[vds])
+  let vdsat = abs(@{$inner}[vdss])
+  echo "xcmp7_{$dev}_vds = $&vds"
+  echo "xcmp7_{$dev}_vdsat = $&vdsat"
+end
+foreach dev xpd xpp xpn
+  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_pmos
+  let vds = abs(@{$inner}[vds])
+  let vdsat = abs(@{$inner}[vdss])
+  echo "xcmp7_{$dev}_vds = $&vds"
+  echo "xcmp7_{$dev}_vdsat = $&vdsat"
+end
+
+* LADDER
+* The ladder has no transistor of its own. Its current comes from xmo3 in the bias.
+let ladder_ilad = v(ilad)
+let ladder_t7 = v(xquant.t7)
+let ladder_t6 = v(xquant.t6)
+let ladder_t5 = v(xquant.t5)
+let ladder_t4 = v(vq)
+let ladder_t3 = v(xquant.t3)
+let ladder_t2 = v(xquant.t2)
+let ladder_t1 = v(xquant.t1)
+let ladder_t0 = v(xquant.xladder.t0)
+print ladder_ilad ladder_t7 ladder_t6 ladder_t5 ladder_t4 ladder_t3 ladder_t2 ladder_t1 ladder_t0
+let xbias_xmo3_vds = abs(@n.xbias.xmo3.nsg13_lv_pmos[vds])
+let xbias_xmo3_vdsat = abs(@n.xbias.xmo3.nsg13_lv_pmos[vdss])
+print xbias_xmo3_vds xbias_xmo3_vdsat
+.endc
+
+.end

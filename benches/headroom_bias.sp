@@ -63,6 +63,9 @@ print xbias_xmo7_vds xbias_xmo7_vdsat
 let xbias_xmpn_vds = abs(@n.xbias.xmpn.nsg13_lv_nmos[vds])
 let xbias_xmpn_vdsat = abs(@n.xbias.xmpn.nsg13_lv_nmos[vdss])
 print xbias_xmpn_vds xbias_xmpn_vdsat
+let xbias_xmpnc_vds = abs(@n.xbias.xmpnc.nsg13_lv_nmos[vds])
+let xbias_xmpnc_vdsat = abs(@n.xbias.xmpnc.nsg13_lv_nmos[vdss])
+print xbias_xmpnc_vds xbias_xmpnc_vdsat
 let xbias_xmpn2_vds = abs(@n.xbias.xmpn2.nsg13_lv_nmos[vds])
 let xbias_xmpn2_vdsat = abs(@n.xbias.xmpn2.nsg13_lv_nmos[vdss])
 print xbias_xmpn2_vds xbias_xmpn2_vdsat

@@ -8,7 +8,7 @@ DHALO modulator, trim then a DC input
 
 .param vin=0 vref=0.5 vdd=1.2
 .param tclk=3.90625n
-.param clocks=280
+.param clocks=264
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -32,8 +32,9 @@ rrst rstsrc rst_n 50
 xdut vdd 0 inp inn vref vcm clk cal hold trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0 trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0 trim7_3 trim7_2 trim7_1 trim7_0 d1 d2 d3 d4 d5 d6 d7 dhalo_modulator
 xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 trim3_3 trim3_2 trim3_1 trim3_0 trim4_3 trim4_2 trim4_1 trim4_0 trim5_3 trim5_2 trim5_1 trim5_0 trim6_3 trim6_2 trim6_1 trim6_0 trim7_3 trim7_2 trim7_1 trim7_0 trim_logic
 
-* XSPICE lowers trtol to 1 by default, which doubles the time points for no gain here.
-.option reltol=1e-3 xtrtol=7 method=trap
+* XSPICE lowers trtol to 1 by default, which doubles the time points for no gain here. Trapezoidal
+* integration stopped with a time step too small at ss_cold, so gear is used.
+.option reltol=1e-3 xtrtol=7 method=gear
 .tran {tclk/16} {clocks*tclk}
 .meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
 .meas tran tdone when v(done)={vdd/2} rise=1

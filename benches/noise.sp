@@ -29,7 +29,7 @@ xbias vdd 0 vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 xint1 vdd 0 inp inn sump sumn v1p v1n vcm low ibota1 dhalo_integrator1
 xint2 vdd 0 v1p v1n v2p v2n vcmq low ibota2 dhalo_integrator2
 xdac vdd 0 high high high high low low low low low low low high high high sump sumn vbp vbpc vbn vbnc dhalo_dac
-xladder 0 ilad t1 t2 t3 t4 t5 t6 t7 dhalo_ladder
+xladder 0 ilad t1 t2 t3 vcmq t5 t6 t7 dhalo_ladder
 
 * DC PATH FOR THE OPERATING POINT
 * The integrator has no DC feedback of its own, so noiseless 4 MOhm resistors across C1 hold its

@@ -18,7 +18,8 @@ vdd vdd 0 {vdd}
 eref reftop 0 vrefsrc 0 1
 vrefs vrefsrc 0 {vref}
 vsense reftop refmid 0
-xrref refmid 0 0 rppd w=2u l=121u
+xrref1 refmid refhalf 0 rppd w=1u l=30.9u
+xrref2 refhalf 0 0 rppd w=1u l=30.9u
 fcmp vdd vbcmp vsense 1
 flad vdd ilad vsense 0.5
 xdiode vbcmp vbcmp 0 0 sg13_lv_nmos w=4u l=1u ng=2

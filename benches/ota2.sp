@@ -25,8 +25,8 @@ ixn 0 bn dc 0 ac 0
 * RZ AND C2 IN FEEDBACK
 xc2p sump kp cap_cmim w=39.2u l=39.2u
 xc2n sumn kn cap_cmim w=39.2u l=39.2u
-xrzp kp bn vss rppd w=1u l=10.61u
-xrzn kn bp vss rppd w=1u l=10.61u
+xrzp kp bn vss rppd w=1u l=13.8u
+xrzn kn bp vss rppd w=1u l=13.8u
 
 * RESET SWITCHES, OFF
 xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4

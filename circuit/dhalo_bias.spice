@@ -12,7 +12,10 @@ xma3 amir amir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ mirror load
 xma4 agate amir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ mirror load
 xcc agate vdd cap_cmim w=30u l=30u $ 1.35 pF dominant pole, keeps the rref pole outside the unity gain
 xmr rref agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ 31.25 uA with VDSAT 0.18 V at ss_cold, drain at 0.5 V
-xrref rref vss vss rppd w=2u l=121u $ R_ref 16 kOhm, the same rppd width as the input resistors
+* R_ref is two input-resistor units in series, so the end resistance and width bias of rppd cancel
+* in the full scale 2 R_in I_ref = vref. One 2 um wide strip read 2.2 % low against 2 R_in.
+xrref1 rref rmid vss rppd w=1u l=30.9u $ unit of R_in
+xrref2 rmid vss vss rppd w=1u l=30.9u $ unit of R_in
 
 * PMOS COPIES OF I_REF
 xmo1 ibota1 agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ OTA1 bias, copy of xmr
@@ -33,7 +36,8 @@ xmcd vbcmp vbcmp vss vss sg13_lv_nmos w=4u l=1u ng=2 $ comparator reference diod
 xmcas vbnc vbnc vss vss sg13_lv_nmos w=1u l=1u ng=1 $ VGS about 0.6 V puts the sink source near 0.25 V
 
 * PMOS REFERENCES
-xmpn pbd vbcmp vss vss sg13_lv_nmos w=4u l=1u ng=2 $ sinks I_ref, copy of xmcd
+xmpn pbs nbd vss vss sg13_lv_nmos w=105u l=30u ng=14 $ sinks I_ref, copy of xmnd; at L 1u and 0.2 V more VDS the PMOS units ran 3.8 % strong
+xmpnc pbd vbnc pbs vss sg13_lv_nmos w=28u l=0.5u ng=7 $ seven DAC cascodes, so xmpn sits at the VDS of the sink units
 xmpd pbd pbd vdd vdd sg13_lv_pmos w=280u l=20u ng=28 $ seven DAC source units
 xmpn2 vbpc vbcmp vss vss sg13_lv_nmos w=4u l=1u ng=2 $ sinks I_ref, copy of xmcd
 xmpc vbpc vbpc vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ VSG about 0.65 V leaves the source device 0.2 V

@@ -23,8 +23,8 @@ xpr pbias vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 $ half of I_ref for the load m
 xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ load mirror diode
 xpp amp_p pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ half the pair current, VDSAT 0.18 V against 0.28 V at ss_cold
 xpn amp_n pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ matches xpp
-xrp amp_p vdd vss rppd w=0.5u l=30u $ 16 kOhm, drop near 0.28 V tracks vref, gain 2.5 at tt
-xrn amp_n vdd vss rppd w=0.5u l=30u $ matches xrp
+xrp amp_p vdd vss rppd w=0.5u l=11.25u $ 6 kOhm sets the preamplifier time constant near 0.2 ns; at 16 kOhm its 0.38 ns lag helped push the loop into a limit cycle
+xrn amp_n vdd vss rppd w=0.5u l=11.25u $ matches xrp
 xrst amp_p reset_gate amp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well below 2R, so the reset leaves little of the last input
 
 * RESET TIMING

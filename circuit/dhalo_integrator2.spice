@@ -5,8 +5,8 @@ xr2p inp sump vss rppd w=1u l=25.64u $ 6.67 kOhm; R2 and Rz at a third and C2 at
 xr2n inn sumn vss rppd w=1u l=25.64u $ matched to xr2p
 xc2p sump kp cap_cmim w=39.2u l=39.2u $ 2.31 pF, R2 C2 = 3.9 T
 xc2n sumn kn cap_cmim w=39.2u l=39.2u $ matched to xc2p
-xrzp kp outn vss rppd w=1u l=10.61u $ 2.8 kOhm, Rz/R2 = 0.42
-xrzn kn outp vss rppd w=1u l=10.61u $ matched to xrzp
+xrzp kp outn vss rppd w=1u l=13.8u $ 3.6 kOhm, Rz/R2 = 0.55 for k2 = 1.2 against FS_q of +-0.225 V
+xrzn kn outp vss rppd w=1u l=13.8u $ matched to xrzp
 
 * AMPLIFIER
 xota vdd vss sump sumn outp outn vcmq ibias dhalo_ota2

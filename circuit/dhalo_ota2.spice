@@ -2,14 +2,14 @@
 
 * BIAS
 * The cascode bias nc and the load bias pb feed each other, and with no current in either both stay
-* off. xmst lifts nc off vss at power-up.
+* off. xmst lifts nc off vss at power-up, and xmb4 is sized for its current as well.
 xmb0 ibias ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two 6u/0.5u units of 15.6 uA, gm/ID 16 keeps the tail in saturation at ss_cold
 xmb1 pbc ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two units into the PMOS load diode
 xmb1c pb nc pbc vss sg13_lv_nmos w=3u l=0.25u ng=2 $ cascode puts xmb1 at the tail's VDS, so the fixed loads track the tail
 xmb2 pb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2 $ PMOS unit 6.5u/0.5u, gm/ID 10; L 0.5u keeps the drain load on x1 small
 xmb3 nc pb vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 $ one unit for the cascode bias
-xmb4 nc nc vss vss sg13_lv_nmos w=1u l=3.2u ng=1 $ gm/ID 4, sets nc 0.17 to 0.26 V above the cascode's own VGS
-xmst nc vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ 0.5 uA start-up leak
+xmb4 nc nc vss vss sg13_lv_nmos w=1.2u l=3.2u ng=1 $ gm/ID 4, sets nc 0.17 to 0.26 V above the cascode's own VGS
+xmst nc vss vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ 3.5 uA start-up leak at ss_cold; with 0.5 uA the operating point fell back to source stepping
 
 * INPUT PAIR
 xmt tail ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=20 $ 20 units, 280 uA

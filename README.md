@@ -11,13 +11,39 @@ differential. Clock and reference (vref = 0.5 V) come from outside.
  inp,inn --R_in--+-[ OTA1 | C1 ]--R2--[ OTA2 | Rz+C2 ]--+--> 7 x comparator --> d[7:1]
                  |                                       |    (trim DAC, SR)      |
                  +------<-- DAC: 7 cascoded unit cells <-+------------------------+
- vref --> bias: I_ref = vref/16 kOhm --> DAC, ladder, OTAs, comparators, vcm    ladder (rppd)
+ vref --> bias: I_ref = vref/2R_in   --> DAC, ladder, OTAs, comparators, vcm    ladder (rppd)
  clk --> clock buffer --> latches      dhalo_trim: SAR trim search <-- d --> trim, cal, hold
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, simulated by
+`signoff sim signoff/dhalo.toml BENCH` on this version of the circuits. Nothing is drawn or
+extracted yet, and the Python model is not built, so the SNDR row has no figure.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| DC error of the 128-code mean at -250 / 0 / +250 mV (% of FS) | 2 max | 0.45 / 0.22 / 0.22 | 5.58 / 0.22 / 5.58 | 0.00 / 0.22 / 0.45 | 0.22 / 0.00 / 0.45 | modulator |
+| Power (mW) | 10 max | 5.10 | | | | modulator |
+| Clock edge to 50 % of the DAC step (ns) | 1.2 max | 0.52 | 0.92 | 0.87 | 0.34 | latency |
+| Comparator offset after trim, worst of 20 samples (mV) | 8 max | 3.50 | | | | offset |
+| OTA1 DC gain (dB) | 50 min | 59.1 | 58.3 | 54.7 | 63.5 | ota1 |
+| OTA1 loop UGF (MHz) | 350 min | 841 | 945 | 680 | 997 | ota1 |
+| OTA1 phase margin (deg) | 55 min | 66.0 | 60.6 | 72.3 | 60.8 | ota1 |
+| OTA1 CM phase margin (deg) | 45 min | 53.4 | 56.8 | 54.5 | 51.7 | ota1 |
+| OTA2 phase margin (deg) | 45 min | 54.7 | 56.4 | 60.4 | 49.0 | ota2 |
+| OTA2 CM phase margin (deg) | 45 min | 65.8 | 70.6 | 68.5 | 61.9 | ota2 |
+| Input noise at 1 MHz, .noise estimate (nV/rtHz) | 40 max | 30.6 | 30.5 | 34.3 | 27.2 | noise |
+| Bias loop phase margin (deg) | 45 min | 84.2 | 84.4 | 85.8 | 82.5 | bias |
+| Start-up settling (us) | 10 max | 1.32 | 2.90 | 1.62 | 1.06 | startup |
+| Trim logic bench failures and unknown outputs | 0 | 0 and 0 | | | | logic |
+| Flow violations, slack at slow and fast corners (ns) | 0, 0 min | 0, 0.185, 0.102 | | | | flow |
+| SNDR for a -3 dBFS tone (dB) | 56 min | model not built | | | | model |
+
+The DC error at ss_cold misses the 2 % limit at +-250 mV with a stable loop, and is on the
+pending list while its cause is found. The offset row was run at tt only here; CI runs it at all four corners. The noise figure is an
+estimate from .noise, because ngspice has no periodic noise analysis. Rows not yet met, and the
+parts not yet built, are listed in signoff/pending.
 
 ## Using it
 
@@ -46,6 +72,9 @@ Build everything from source, run the unit tests and sign off every configuratio
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design notes and the plan review |
 | tests/ | unit tests of the project's own measurements |
+
+doc/plots.py redraws the datasheet plots from `signoff sim` runs of the ota1 and startup
+benches; it needs matplotlib, which .ci/run does not install.
 
 The tools come with the design machine image: ngspice 45, Verilator, Icarus Verilog, Yosys,
 OpenROAD and `signoff`, with the IHP SG13G2 PDK under PDK_ROOT. Python packages are listed in

@@ -68,10 +68,6 @@ xout_trim1_3 trim1_3 trim1_3_dac vdd vss sg13g2_buf_1
 xout_trim1_2 trim1_2 trim1_2_dac vdd vss sg13g2_buf_1
 xout_trim1_1 trim1_1 trim1_1_dac vdd vss sg13g2_buf_1
 xout_trim1_0 trim1_0 trim1_0_dac vdd vss sg13g2_buf_1
-
-.model trim_logic_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
-.model trim_logic_cosim d_cosim(simulation="$ROOT/build/cosim/dhalo_trim_cosim.so" delay=20p)
-.model trim_logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 .ends trim_logic
 
 .subckt trim_logic_slice vdd vss rst_n clk d7 done hold cal trim7_3 trim7_2 trim7_1 trim7_0
@@ -103,8 +99,9 @@ xout_trim7_3 trim7_3 trim7_3_dac vdd vss sg13g2_buf_1
 xout_trim7_2 trim7_2 trim7_2_dac vdd vss sg13g2_buf_1
 xout_trim7_1 trim7_1 trim7_1_dac vdd vss sg13g2_buf_1
 xout_trim7_0 trim7_0 trim7_0_dac vdd vss sg13g2_buf_1
+.ends trim_logic_slice
 
+* BRIDGE AND SEARCH MODELS, SHARED BY BOTH SUBCIRCUITS
 .model trim_logic_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model trim_logic_cosim d_cosim(simulation="$ROOT/build/cosim/dhalo_trim_cosim.so" delay=20p)
 .model trim_logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
-.ends trim_logic_slice

@@ -49,11 +49,11 @@ xrfp pbd vbp vss rppd w=1u l=38u $ 10 kOhm with the source gates
 xcfp vbp vdd cap_cmim w=40u l=40u $ 2.4 pF to vdd, so supply steps reach the gates too
 
 * WIRE LOADS
-xcp1 agate vss cparasitic c=5f
-xcp2 rref vss cparasitic c=2f
-xcp3 vbn vss cparasitic c=5f
-xcp4 vbp vss cparasitic c=5f
-xcp5 vbnc vss cparasitic c=3f
-xcp6 vbpc vss cparasitic c=3f
-xcp7 vbcmp vss cparasitic c=5f
+xcp1 agate vss cparasitic c=5f $ gate bus to the eight PMOS copies
+xcp2 rref vss cparasitic c=2f $ short node at R_ref
+xcp3 vbn vss cparasitic c=5f $ filtered gate line out to the DAC
+xcp4 vbp vss cparasitic c=5f $ filtered gate line out to the DAC
+xcp5 vbnc vss cparasitic c=3f $ cascode gate line out to the DAC
+xcp6 vbpc vss cparasitic c=3f $ cascode gate line out to the DAC
+xcp7 vbcmp vss cparasitic c=5f $ comparator bias line out of the block
 .ends dhalo_bias

@@ -7,5 +7,5 @@ xi2p clkq clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ fanout near 4 into seve
 xi2n clkq clkb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ fanout near 4 into seven latch clocks and wiring
 
 * WIRE LOADS
-xcw1 clkb vss cparasitic c=2f
+xcw1 clkb vss cparasitic c=2f $ between the two inverters
 .ends dhalo_clock

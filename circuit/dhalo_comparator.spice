@@ -98,18 +98,18 @@ xqb1n db reset_n qb_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches d side
 xqb2n qb_mid d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches d side
 
 * WIRE LOADS
-xcw1 amp_p vss cparasitic c=2f
-xcw2 amp_n vss cparasitic c=2f
-xcw3 gate_p vss cparasitic c=2f
-xcw4 gate_n vss cparasitic c=2f
-xcw5 set_b vss cparasitic c=1f
-xcw6 reset_b vss cparasitic c=1f
-xcw13 set_n vss cparasitic c=1.5f
-xcw14 reset_n vss cparasitic c=1.5f
-xcw7 d vss cparasitic c=2f
-xcw8 db vss cparasitic c=2f
-xcw9 reset_gate vss cparasitic c=1f
-xcw10 calb vss cparasitic c=2f
-xcw11 latch_tail vss cparasitic c=1f
-xcw12 pbias vss cparasitic c=2f
+xcw1 amp_p vss cparasitic c=2f $ preamplifier output to the latch and trim switches
+xcw2 amp_n vss cparasitic c=2f $ matches xcw1
+xcw3 gate_p vss cparasitic c=2f $ reference gate behind the cal switches
+xcw4 gate_n vss cparasitic c=2f $ matches xcw3
+xcw5 set_b vss cparasitic c=1f $ latch node, short
+xcw6 reset_b vss cparasitic c=1f $ matches xcw5
+xcw13 set_n vss cparasitic c=1.5f $ buffer to one NAND input
+xcw14 reset_n vss cparasitic c=1.5f $ matches xcw13
+xcw7 d vss cparasitic c=2f $ SR latch output inside the cell
+xcw8 db vss cparasitic c=2f $ matches xcw7
+xcw9 reset_gate vss cparasitic c=1f $ delay chain to the reset switch
+xcw10 calb vss cparasitic c=2f $ cal inverter to four switch gates
+xcw11 latch_tail vss cparasitic c=1f $ local node
+xcw12 pbias vss cparasitic c=2f $ load mirror gate line
 .ends dhalo_comparator

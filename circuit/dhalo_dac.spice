@@ -11,7 +11,7 @@ xcell7 vdd vss d7 db7 outp outn vbp vbpc vbn vbnc dhalo_dac_cell
 
 * WIRE LOADS
 xcp1 outp vss cparasitic c=10f $ summing-node bus along seven cells
-xcp2 outn vss cparasitic c=10f
-xcp3 vbn vss cparasitic c=10f
-xcp4 vbp vss cparasitic c=10f
+xcp2 outn vss cparasitic c=10f $ matches xcp1
+xcp3 vbn vss cparasitic c=10f $ gate line along seven cells
+xcp4 vbp vss cparasitic c=10f $ gate line along seven cells
 .ends dhalo_dac

@@ -19,8 +19,8 @@ xmp3 outn dbsw pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outn while d 
 xmp4 outp dsw pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outp while d is 0
 
 * WIRE LOADS
-xcp1 dsw vss cparasitic c=1f
-xcp2 dbsw vss cparasitic c=1f
-xcp3 ncas vss cparasitic c=1f
-xcp4 pcas vss cparasitic c=1f
+xcp1 dsw vss cparasitic c=1f $ driver to two switch gates
+xcp2 dbsw vss cparasitic c=1f $ driver to two switch gates
+xcp3 ncas vss cparasitic c=1f $ local node under the switches
+xcp4 pcas vss cparasitic c=1f $ local node under the switches
 .ends dhalo_dac_cell

@@ -21,6 +21,6 @@ xc6 t6 vss cap_cmim w=6u l=6u $ same as t1
 xc7 t7 vss cap_cmim w=6u l=6u $ same as t1
 
 * WIRE LOADS
-xcw0 t0 vss cparasitic c=1f
-xcw8 ilad vss cparasitic c=2f
+xcw0 t0 vss cparasitic c=1f $ foot node, short
+xcw8 ilad vss cparasitic c=2f $ feed from the bias
 .ends dhalo_ladder

@@ -13,25 +13,25 @@ xdac vdd vss d1 d2 d3 d4 d5 d6 d7 db1 db2 db3 db4 db5 db6 db7 sump sumn vbp vbpc
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=15f $ DAC bus to the OTA1 input
-xcp2 sumn vss cparasitic c=15f
-xcp3 v1p vss cparasitic c=10f
-xcp4 v1n vss cparasitic c=10f
+xcp2 sumn vss cparasitic c=15f $ matches xcp1
+xcp3 v1p vss cparasitic c=10f $ integrator 1 to integrator 2
+xcp4 v1n vss cparasitic c=10f $ integrator 1 to integrator 2
 xcp5 v2p vss cparasitic c=20f $ runs past seven comparators
-xcp6 v2n vss cparasitic c=20f
-xcp7 vcm vss cparasitic c=10f
-xcp8 vcmq vss cparasitic c=10f
+xcp6 v2n vss cparasitic c=20f $ matches xcp5
+xcp7 vcm vss cparasitic c=10f $ common-mode line to OTA1 and the input pins
+xcp8 vcmq vss cparasitic c=10f $ centre tap to OTA2
 xcpd1 d1 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb1 db1 vss cparasitic c=8f
+xcpb1 db1 vss cparasitic c=8f $ matches the d line
 xcpd2 d2 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb2 db2 vss cparasitic c=8f
+xcpb2 db2 vss cparasitic c=8f $ matches the d line
 xcpd3 d3 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb3 db3 vss cparasitic c=8f
+xcpb3 db3 vss cparasitic c=8f $ matches the d line
 xcpd4 d4 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb4 db4 vss cparasitic c=8f
+xcpb4 db4 vss cparasitic c=8f $ matches the d line
 xcpd5 d5 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb5 db5 vss cparasitic c=8f
+xcpb5 db5 vss cparasitic c=8f $ matches the d line
 xcpd6 d6 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb6 db6 vss cparasitic c=8f
+xcpb6 db6 vss cparasitic c=8f $ matches the d line
 xcpd7 d7 vss cparasitic c=8f $ SR latch to DAC cell and logic
-xcpb7 db7 vss cparasitic c=8f
+xcpb7 db7 vss cparasitic c=8f $ matches the d line
 .ends dhalo_modulator

@@ -17,30 +17,30 @@ xcmp6 vdd vss inp inn t6 t2 vcmq cal clkq vbn trim6_3 trim6_2 trim6_1 trim6_0 d6
 xcmp7 vdd vss inp inn t7 t1 vcmq cal clkq vbn trim7_3 trim7_2 trim7_1 trim7_0 d7 db7 dhalo_comparator
 
 * WIRE LOADS
-xcw1 inp vss cparasitic c=10f
-xcw2 inn vss cparasitic c=10f
-xcw3 clkq vss cparasitic c=15f
-xcw4 vbn vss cparasitic c=8f
-xcw5 cal vss cparasitic c=8f
-xcw6 t1 vss cparasitic c=4f
-xcw7 t2 vss cparasitic c=4f
-xcw8 t3 vss cparasitic c=4f
-xcw9 vcmq vss cparasitic c=4f
-xcw10 t5 vss cparasitic c=4f
-xcw11 t6 vss cparasitic c=4f
-xcw12 t7 vss cparasitic c=4f
-xcw13 d1 vss cparasitic c=3f
-xcw14 db1 vss cparasitic c=3f
-xcw15 d2 vss cparasitic c=3f
-xcw16 db2 vss cparasitic c=3f
-xcw17 d3 vss cparasitic c=3f
-xcw18 db3 vss cparasitic c=3f
-xcw19 d4 vss cparasitic c=3f
-xcw20 db4 vss cparasitic c=3f
-xcw21 d5 vss cparasitic c=3f
-xcw22 db5 vss cparasitic c=3f
-xcw23 d6 vss cparasitic c=3f
-xcw24 db6 vss cparasitic c=3f
-xcw25 d7 vss cparasitic c=3f
-xcw26 db7 vss cparasitic c=3f
+xcw1 inp vss cparasitic c=10f $ input bus past seven comparators
+xcw2 inn vss cparasitic c=10f $ matches xcw1
+xcw3 clkq vss cparasitic c=15f $ clock bus to seven latches
+xcw4 vbn vss cparasitic c=8f $ bias line to seven comparators
+xcw5 cal vss cparasitic c=8f $ cal line to seven comparators
+xcw6 t1 vss cparasitic c=4f $ tap to two comparators
+xcw7 t2 vss cparasitic c=4f $ tap to two comparators
+xcw8 t3 vss cparasitic c=4f $ tap to two comparators
+xcw9 vcmq vss cparasitic c=4f $ tap to two comparators
+xcw10 t5 vss cparasitic c=4f $ tap to two comparators
+xcw11 t6 vss cparasitic c=4f $ tap to two comparators
+xcw12 t7 vss cparasitic c=4f $ tap to two comparators
+xcw13 d1 vss cparasitic c=3f $ latch output to the cell edge
+xcw14 db1 vss cparasitic c=3f $ latch output to the cell edge
+xcw15 d2 vss cparasitic c=3f $ latch output to the cell edge
+xcw16 db2 vss cparasitic c=3f $ latch output to the cell edge
+xcw17 d3 vss cparasitic c=3f $ latch output to the cell edge
+xcw18 db3 vss cparasitic c=3f $ latch output to the cell edge
+xcw19 d4 vss cparasitic c=3f $ latch output to the cell edge
+xcw20 db4 vss cparasitic c=3f $ latch output to the cell edge
+xcw21 d5 vss cparasitic c=3f $ latch output to the cell edge
+xcw22 db5 vss cparasitic c=3f $ latch output to the cell edge
+xcw23 d6 vss cparasitic c=3f $ latch output to the cell edge
+xcw24 db6 vss cparasitic c=3f $ latch output to the cell edge
+xcw25 d7 vss cparasitic c=3f $ latch output to the cell edge
+xcw26 db7 vss cparasitic c=3f $ latch output to the cell edge
 .ends dhalo_quantizer

@@ -1,10 +1,11 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_scripts import run as run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -118,26 +119,21 @@ def test_loop_that_never_reaches_unity(tmp_path):
         loop_post.analyse(tmp_path)
 
 
-def run_script(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py"), str(folder)],
-                          capture_output=True, text=True)
-
-
 def test_script_prints_figures():
-    result = run_script(CASES / "loop_twopole")
+    result = run_post("loop_post.py", CASES / "loop_twopole")
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["gain_db", "ugf_mhz", "pm_deg", "cm_ugf_mhz", "cm_pm_deg"]
 
 
 def test_missing_file_fails():
-    result = run_script(CASES / "loop_missing")
+    result = run_post("loop_post.py", CASES / "loop_missing")
     assert result.returncode != 0
     assert "loop_cm_inj.txt" in result.stderr
 
 
 def test_garbled_file_fails():
-    result = run_script(CASES / "loop_garbled")
+    result = run_post("loop_post.py", CASES / "loop_garbled")
     assert result.returncode != 0
     assert result.stdout == ""
 

@@ -1,23 +1,15 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from post_scripts import figures
+from post_scripts import run as run_post
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import offset_post  # noqa: E402
-
-
-def run(path):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "offset_post.py"), str(path)],
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
 def test_known_trip_points_and_signs():
@@ -28,8 +20,8 @@ def test_known_trip_points_and_signs():
 
 
 def test_phases_kept_apart_in_both_orders():
-    first = figures(run(CASES / "offset_untrimmed_larger.txt").stdout)
-    second = figures(run(CASES / "offset_trimmed_larger.txt").stdout)
+    first = figures(run_post("offset_post.py", CASES / "offset_untrimmed_larger.txt").stdout)
+    second = figures(run_post("offset_post.py", CASES / "offset_trimmed_larger.txt").stdout)
     assert first["untrimmed_mv"] == pytest.approx(12.3, abs=0.2)
     assert first["trimmed_mv"] == pytest.approx(1.7, abs=0.2)
     assert second["untrimmed_mv"] == pytest.approx(2.1, abs=0.2)
@@ -38,9 +30,9 @@ def test_phases_kept_apart_in_both_orders():
 
 
 def test_servo_out_of_range_fails():
-    assert run(CASES / "offset_never_crossed.txt").returncode != 0
+    assert run_post("offset_post.py", CASES / "offset_never_crossed.txt").returncode != 0
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    assert run(tmp_path / "absent.txt").returncode != 0
-    assert run(CASES / "offset_garbled.txt").returncode != 0
+    assert run_post("offset_post.py", tmp_path / "absent.txt").returncode != 0
+    assert run_post("offset_post.py", CASES / "offset_garbled.txt").returncode != 0

@@ -17,8 +17,9 @@ differential. Clock and reference (vref = 0.5 V) come from outside.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated by
-`signoff sim signoff/dhalo.toml BENCH` on this version of the circuits. Nothing is drawn or
+Every figure below comes from `signoff sim signoff/dhalo.toml BENCH` on this version of the
+project. The analog figures are from the schematic with estimated wire loads; the logic row is
+an RTL simulation in Icarus and the flow row is the kit's OpenROAD flow on the trim logic. Nothing is drawn or
 extracted yet, and the Python model is not built, so the SNDR row has no figure.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |

@@ -20,26 +20,27 @@ xin_d1 d1_buf d1 vdd vss sg13g2_buf_1
 aadc [rst_n_buf clk_buf d7_buf d6_buf d5_buf d4_buf d3_buf d2_buf d1_buf]
 + [rst_n_in clk_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in] trim_logic_adc
 acosim [rst_n_in clk_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in]
-+ [done_out hold_out cal_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
++ [done_out hold_n_out cal_n_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
 + trim6_2_out trim6_1_out trim6_0_out trim5_3_out trim5_2_out trim5_1_out trim5_0_out trim4_3_out
 + trim4_2_out trim4_1_out trim4_0_out trim3_3_out trim3_2_out trim3_1_out trim3_0_out trim2_3_out
 + trim2_2_out trim2_1_out trim2_0_out trim1_3_out trim1_2_out trim1_1_out trim1_0_out]
 + trim_logic_cosim
 adac
-+ [done_out hold_out cal_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
++ [done_out hold_n_out cal_n_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
 + trim6_2_out trim6_1_out trim6_0_out trim5_3_out trim5_2_out trim5_1_out trim5_0_out trim4_3_out
 + trim4_2_out trim4_1_out trim4_0_out trim3_3_out trim3_2_out trim3_1_out trim3_0_out trim2_3_out
 + trim2_2_out trim2_1_out trim2_0_out trim1_3_out trim1_2_out trim1_1_out trim1_0_out]
-+ [done_dac hold_dac cal_dac trim7_3_dac trim7_2_dac trim7_1_dac trim7_0_dac trim6_3_dac
++ [done_dac hold_n_dac cal_n_dac trim7_3_dac trim7_2_dac trim7_1_dac trim7_0_dac trim6_3_dac
 + trim6_2_dac trim6_1_dac trim6_0_dac trim5_3_dac trim5_2_dac trim5_1_dac trim5_0_dac trim4_3_dac
 + trim4_2_dac trim4_1_dac trim4_0_dac trim3_3_dac trim3_2_dac trim3_1_dac trim3_0_dac trim2_3_dac
 + trim2_2_dac trim2_1_dac trim2_0_dac trim1_3_dac trim1_2_dac trim1_1_dac trim1_0_dac]
 + trim_logic_dac
 
 * OUTPUT BUFFERS
+* hold and cal arrive inverted from the wrapper and leave through inverters.
 xout_done done done_dac vdd vss sg13g2_buf_1
-xout_hold hold hold_dac vdd vss sg13g2_buf_1
-xout_cal cal cal_dac vdd vss sg13g2_buf_1
+xout_hold hold hold_n_dac vdd vss sg13g2_inv_1
+xout_cal cal cal_n_dac vdd vss sg13g2_inv_1
 xout_trim7_3 trim7_3 trim7_3_dac vdd vss sg13g2_buf_1
 xout_trim7_2 trim7_2 trim7_2_dac vdd vss sg13g2_buf_1
 xout_trim7_1 trim7_1 trim7_1_dac vdd vss sg13g2_buf_1
@@ -83,18 +84,18 @@ xin_d7 d7_buf d7 vdd vss sg13g2_buf_1
 aadc [rst_n_buf clk_buf d7_buf vss vss vss vss vss vss]
 + [rst_n_in clk_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in] trim_logic_adc
 acosim [rst_n_in clk_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in]
-+ [done_out hold_out cal_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
++ [done_out hold_n_out cal_n_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out trim6_3_out
 + trim6_2_out trim6_1_out trim6_0_out trim5_3_out trim5_2_out trim5_1_out trim5_0_out trim4_3_out
 + trim4_2_out trim4_1_out trim4_0_out trim3_3_out trim3_2_out trim3_1_out trim3_0_out trim2_3_out
 + trim2_2_out trim2_1_out trim2_0_out trim1_3_out trim1_2_out trim1_1_out trim1_0_out]
 + trim_logic_cosim
-adac [done_out hold_out cal_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out]
-+ [done_dac hold_dac cal_dac trim7_3_dac trim7_2_dac trim7_1_dac trim7_0_dac] trim_logic_dac
+adac [done_out hold_n_out cal_n_out trim7_3_out trim7_2_out trim7_1_out trim7_0_out]
++ [done_dac hold_n_dac cal_n_dac trim7_3_dac trim7_2_dac trim7_1_dac trim7_0_dac] trim_logic_dac
 
 * OUTPUT BUFFERS
 xout_done done done_dac vdd vss sg13g2_buf_1
-xout_hold hold hold_dac vdd vss sg13g2_buf_1
-xout_cal cal cal_dac vdd vss sg13g2_buf_1
+xout_hold hold hold_n_dac vdd vss sg13g2_inv_1
+xout_cal cal cal_n_dac vdd vss sg13g2_inv_1
 xout_trim7_3 trim7_3 trim7_3_dac vdd vss sg13g2_buf_1
 xout_trim7_2 trim7_2 trim7_2_dac vdd vss sg13g2_buf_1
 xout_trim7_1 trim7_1 trim7_1_dac vdd vss sg13g2_buf_1

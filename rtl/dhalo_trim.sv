@@ -1,7 +1,8 @@
 // Start-up offset trim search for the seven quantizer comparators.
 
 module dhalo_trim #(
-    parameter int SETTLE_CLOCKS = 2560  // 10 us at 256 MHz for the bias and its mirror filters
+    parameter int SETTLE_CLOCKS = 2560,  // 10 us at 256 MHz for the bias and its mirror filters
+    parameter int WAIT_CLOCKS = 8        // preamplifier and trim current settling after each trial bit
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -13,7 +14,7 @@ module dhalo_trim #(
 );
 
   localparam int COUNT_BITS = $clog2(SETTLE_CLOCKS + 1);
-  localparam int WAIT_CLOCKS = 8;
+  localparam int STEP_BITS = $clog2(WAIT_CLOCKS + 4);
 
   // RESET SYNCHRONIZER
 
@@ -30,17 +31,17 @@ module dhalo_trim #(
 
   logic [COUNT_BITS-1:0] settle_count;
   logic [3:0]            trial;         // one-hot bit under test, zero when idle
-  logic [3:0]            step;          // clocks since the trial bit was set
+  logic [STEP_BITS-1:0]  step;          // clocks since the trial bit was set
 
   wire settling = settle_count != COUNT_BITS'(SETTLE_CLOCKS);
   wire start = settle_count == COUNT_BITS'(SETTLE_CLOCKS - 1);
-  wire decide = trial != 4'b0000 && step == 4'(WAIT_CLOCKS + 3);
+  wire decide = trial != 4'b0000 && step == STEP_BITS'(WAIT_CLOCKS + 3);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       settle_count <= '0;
       trial        <= 4'b0000;
-      step         <= 4'd0;
+      step         <= '0;
       done         <= 1'b0;
     end else begin
       if (settling)
@@ -48,10 +49,10 @@ module dhalo_trim #(
 
       if (start) begin
         trial <= 4'b1000;
-        step  <= 4'd0;
+        step  <= '0;
       end else if (decide) begin
         trial <= trial >> 1;
-        step  <= 4'd0;
+        step  <= '0;
         done  <= trial[0];
       end else if (trial != 4'b0000) begin
         step <= step + 1'b1;
@@ -75,8 +76,8 @@ module dhalo_trim #(
       second_sample <= 7'b0;
     end else begin
       d_sync <= d;
-      if (step == 4'(WAIT_CLOCKS + 1)) first_sample <= d_sync;
-      if (step == 4'(WAIT_CLOCKS + 2)) second_sample <= d_sync;
+      if (step == STEP_BITS'(WAIT_CLOCKS + 1)) first_sample <= d_sync;
+      if (step == STEP_BITS'(WAIT_CLOCKS + 2)) second_sample <= d_sync;
     end
 
   assign keep = (first_sample & second_sample) | (first_sample & d_sync) | (second_sample & d_sync);

@@ -2,18 +2,26 @@
 
 module dhalo_trim_cosim (
     input  logic [8:0]  in,   // {rst_n, clk, d[6:0]}
-    output logic [30:0] out   // {done, hold, cal, trim[27:0]}
+    output logic [30:0] out   // {done, hold_n, cal_n, trim[27:0]}
 );
 
-  // The ngspice decks start with the bias already settled.
-  dhalo_trim #(.SETTLE_CLOCKS(16)) search (
+  logic hold;
+  logic cal;
+
+  // The ngspice decks start settled, so the bias wait and the trial waits are short.
+  dhalo_trim #(.SETTLE_CLOCKS(4), .WAIT_CLOCKS(2)) search (
       .clk  (in[7]),
       .rst_n(in[8]),
       .d    (in[6:0]),
       .done (out[30]),
-      .hold (out[29]),
-      .cal  (out[28]),
+      .hold (hold),
+      .cal  (cal),
       .trim (out[27:0])
   );
+
+  // d_cosim holds every output low until its first event, so hold and cal leave inverted and the
+  // operating point is solved with both asserted, as in reset.
+  assign out[29] = !hold;
+  assign out[28] = !cal;
 
 endmodule

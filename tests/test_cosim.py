@@ -14,9 +14,10 @@ LIBRARY = ROOT / "build/cosim/dhalo_trim_cosim.so"
 
 VDD = 1.2
 PERIOD = 3.90625e-9
-SETTLE_CLOCKS = 16
+SETTLE_CLOCKS = 4
 RESET_CLOCKS = 2          # reset synchronizer
-SEARCH_CLOCKS = 48        # four trials of 12 clocks
+TRIAL_CLOCKS = 6          # two waiting clocks, three samples and the decision
+SEARCH_CLOCKS = 4 * TRIAL_CLOCKS
 EXPECTED_CODES = [3, 12, 1, 8, 15, 13, 10]
 
 
@@ -96,10 +97,10 @@ def test_columns_follow_the_port_order(run):
     assert names[-1] == "v(trim7_0)"
 
 
-def test_hold_and_cal_high_from_the_start(run):
+def test_hold_and_cal_high_from_the_operating_point(run):
     time, values = run["time"], run["values"]
-    before_done = time < run["after"][RESET_CLOCKS + SETTLE_CLOCKS + SEARCH_CLOCKS - 1]
-    early = before_done & (time > 0.1e-9)
+    early = time < run["after"][RESET_CLOCKS + SETTLE_CLOCKS + SEARCH_CLOCKS - 1]
+    assert time[0] == 0 and early[0]
     assert np.all(values[early, 4] > 0.9 * VDD)
     assert np.all(values[early, 5] > 0.9 * VDD)
     assert np.all(values[early, 3] < 0.1 * VDD)
@@ -131,7 +132,7 @@ def test_final_codes(run):
 def test_trials_follow_the_search(run):
     codes = codes_of(run["levels"][:, 3:])
     start = RESET_CLOCKS + SETTLE_CLOCKS - 1
-    trials = [list(codes[start + 12 * n]) for n in range(4)]
+    trials = [list(codes[start + TRIAL_CLOCKS * n]) for n in range(4)]
     assert trials[1] == [4, 12, 4, 12, 12, 12, 12]
     assert trials[2] == [2, 14, 2, 10, 14, 14, 10]
     assert trials[3] == [3, 13, 1, 9, 15, 13, 11]

@@ -1,15 +1,26 @@
 PYTHON ?= python3
+VENV := build/venv
+
+# Benches run python3 through signoff, so the environment's interpreter comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VIN ?= 0.25
 
-.PHONY: all build tables unit signoff test modulator clean
+.PHONY: all setup build tables unit signoff test modulator crossed clean
 
 all: build
 
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 include rtl/rules.mk
 
-build: cosim tables
+build: setup cosim tables
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing
@@ -29,5 +40,22 @@ test: unit signoff
 modulator: build
 	signoff sim signoff/dhalo.toml modulator --corner $(CORNER) --at vin=$(VIN) --out build/signoff/modulator-$(CORNER)
 
+# Crossed corners, outside CI: each block's shortest bench and the modulator at -250 and +250 mV.
+# Every run writes its own log under build/crossed.
+CROSSED_CORNERS := ss_rclow ff_rchigh ss_highv_hot ff_lowv_hot
+CROSSED_BENCHES := bias ota1 ota2 latency preamp_step dac_gain hold trim
+JOBS ?= 8
+
+crossed: build
+	mkdir -p build/crossed
+	printf '%s\n' $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(bench),$(corner),) \
+	  modulator,$(corner),vin=-0.25 modulator,$(corner),vin=0.25) | \
+	  xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo {} | tr , " "); \
+	    run=build/crossed/$$1-$$2$${3:+-$$3}; \
+	    signoff sim crossed/dhalo_crossed.toml $$1 --corner $$2 $${3:+--at $$3} --out $$run > $$run.log 2>&1; \
+	    tail -n 1 $$run.log | grep -q "^Not a sign-off" || echo "$$run: no result"'
+	grep -h "^row\|: " build/crossed/*.log | grep -v "^Not a sign-off" > build/crossed/summary.txt
+	cat build/crossed/summary.txt
+
 clean:
-	rm -rf build/cosim build/sizing build/signoff build/flow
+	rm -rf build/cosim build/sizing build/signoff build/flow build/crossed

@@ -5,7 +5,9 @@ import math
 import numpy
 
 FULL_SCALE = 0.5  # differential, volts
+QUANTIZER_FULL_SCALE = 0.225  # differential, volts at the quantizer input
 LEVELS = 7
+TRIM_BITS = 4
 
 
 class CodeError(ValueError):
@@ -60,3 +62,34 @@ def dc_error_pct(count_of_ones, vin):
     if count_of_ones.min() < 0 or count_of_ones.max() > LEVELS:
         raise CodeError("a code lies outside 0 to 7 ones")
     return abs(level(count_of_ones).mean() - vin) / FULL_SCALE * 100
+
+
+def peak_fsq(time, difference, start, stop):
+    """Largest magnitude of the quantizer input between start and stop, in units of its full scale."""
+    time = numpy.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if start >= stop or not inside.any() or time[0] > start or time[-1] < stop:
+        raise CodeError("the peak window lies outside the simulated time")
+    return float(numpy.abs(numpy.asarray(difference)[inside]).max() / QUANTIZER_FULL_SCALE)
+
+
+def trim_codes(bit_voltages, vdd):
+    """Codes of comparators 1 to 7 from one row of trim bit voltages, trim1_3 first."""
+    bits = numpy.asarray(bit_voltages, dtype=float)
+    if bits.shape != (LEVELS * TRIM_BITS,):
+        raise CodeError(f"expected {LEVELS * TRIM_BITS} trim bits, found {bits.shape}")
+    if numpy.any(numpy.abs(bits - vdd / 2) < 0.4 * vdd):
+        raise CodeError("a trim bit sits between the rails")
+    weights = 2 ** numpy.arange(TRIM_BITS - 1, -1, -1)
+    return ((bits > vdd / 2).reshape(LEVELS, TRIM_BITS) @ weights).tolist()
+
+
+def check_start(bits, inverted, controls, vdd):
+    """Fails unless every latch starts resolved (d against db) and every control line starts high."""
+    bits, inverted, controls = (numpy.asarray(x, dtype=float) for x in (bits, inverted, controls))
+    if bits.shape != (LEVELS,) or inverted.shape != (LEVELS,):
+        raise CodeError("expected seven latch outputs and seven complements")
+    if numpy.any(numpy.abs(bits - inverted) < 0.8 * vdd):
+        raise CodeError("a latch starts unresolved: d and db lie within 0.8 vdd of each other")
+    if numpy.any(controls < 0.9 * vdd):
+        raise CodeError("a control line starts low, so the operating point was not taken in hold")

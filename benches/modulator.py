@@ -15,10 +15,10 @@ import codes  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator.sp"
 MEASURED = 128
-SETTLING = 64
+SETTLING = 32
 
 
-def deck_text(header, netlist, params):
+def deck_text(header, netlist, params, tolerance=None):
     lines = DECK.read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -26,6 +26,11 @@ def deck_text(header, netlist, params):
         # ngspice expands no $ROOT, and a d_cosim library that fails to load leaves the logic at 0,
         # so the project's files are pasted in with the root written out.
         body.append((DECK.parent / match[1]).read_text().replace("$ROOT", str(ROOT)) if match else line)
+    if tolerance:
+        options = [k for k, line in enumerate(body) if re.match(r"(?i)\.option\s.*\breltol=", line)]
+        if len(options) != 1:
+            raise codes.CodeError("the deck sets reltol on no single .option line")
+        body[options[0]] = re.sub(r"\breltol=\S+", f"reltol={tolerance}", body[options[0]])
     given = [f".param {name}={value}" for name, value in params.items()]
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *given, ".end", ""])
 
@@ -51,19 +56,30 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vin = float(os.environ.get("SIGNOFF_VIN", "0"))
     params = {"vdd": vdd, "vin": vin, "vref": float(os.environ.get("SIGNOFF_VREF", "0.5"))}
-    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
+
+    # Comparison runs only: another latch state at the start, or a tighter tolerance
+    if "SIGNOFF_START_ONES" in os.environ:
+        params["start_ones"] = int(os.environ["SIGNOFF_START_ONES"])
+    tolerance = os.environ.get("SIGNOFF_RELTOL")
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
     (folder / "modulator.sp").write_text(text)
 
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|failed to load).*$", log)
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|failed to load|source stepping).*$", log)
     if done.returncode or trouble:
         sys.exit(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {folder}/ngspice.log")
 
     period = parameter(DECK.read_text(), "tclk")
     clocks = parameter(DECK.read_text(), "clocks")
-    time, waves = codes.read_waveforms(folder / "codes.txt", 8)
+    time, waves = codes.read_waveforms(folder / "codes.txt", 9)
+    _, start = codes.read_waveforms(folder / "start.txt", 9)
+    _, trims = codes.read_waveforms(folder / "trims.txt", 28)
+    if time[0] != 0:
+        sys.exit("the waveforms do not begin at the operating point")
+    codes.check_start(waves[0, :7], start[0, :7], start[0, 7:], vdd)
+
     end = clocks * period
     instants = codes.sampling_instants(period / 2, period, MEASURED, end)
     trimmed_at = measured(log, "tdone")
@@ -72,8 +88,11 @@ def main():
     count = codes.ones(codes.sample(time, waves[:, :7], instants), vdd)
     numpy.savetxt(folder / "ones.txt", count, fmt="%d")
 
+    for number, code in enumerate(codes.trim_codes(trims[-1], vdd), start=1):
+        print(f"trim{number} = {code}")
     print(f"code_mean = {count.mean():.4f}")
     print(f"dc_error_pct = {codes.dc_error_pct(count, vin):.4f}")
+    print(f"quantizer_peak_fsq = {codes.peak_fsq(time, waves[:, 8], instants[0] - 0.75 * period, instants[-1]):.4f}")
     print(f"power_mw = {abs(measured(log, 'idd')) * vdd * 1e3:.4f}")
 
 

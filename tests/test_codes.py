@@ -70,3 +70,59 @@ def test_read_waveforms(tmp_path):
     garbled.write_text("0 1 0 x\n1 2 1 y\n")
     with pytest.raises(codes.CodeError):
         codes.read_waveforms(garbled, 2)
+
+
+def test_peak_known_answer_and_window():
+    time = numpy.linspace(0.0, 10.0, 1001)
+    difference = numpy.where(time < 5.0, 0.9, 0.1125) * numpy.sin(2 * numpy.pi * time)
+    # 0.9 V before t = 5 is four times the 0.225 V full scale; after it, half of it
+    assert codes.peak_fsq(time, difference, 0.0, 10.0) == pytest.approx(4.0, rel=1e-3)
+    assert codes.peak_fsq(time, difference, 5.0, 10.0) == pytest.approx(0.5, rel=1e-3)
+    # a negative excursion counts as much as a positive one
+    assert codes.peak_fsq(time, -difference, 5.0, 10.0) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_peak_window_outside_the_record_fails():
+    time = numpy.linspace(0.0, 1.0, 11)
+    with pytest.raises(codes.CodeError):
+        codes.peak_fsq(time, time, 0.5, 2.0)
+    with pytest.raises(codes.CodeError):
+        codes.peak_fsq(time, time, 0.8, 0.2)
+
+
+def test_trim_codes_read_the_most_significant_bit_first():
+    vdd = 1.2
+    bits = numpy.zeros(28)
+    bits[0:4] = [vdd, 0, 0, 0]      # comparator 1: code 8
+    bits[4:8] = [0, 0, 0, vdd]      # comparator 2: code 1
+    bits[24:28] = [vdd, vdd, 0, vdd]  # comparator 7: code 13
+    assert codes.trim_codes(bits, vdd) == [8, 1, 0, 0, 0, 0, 13]
+    assert codes.trim_codes(bits[::-1], vdd) == [11, 0, 0, 0, 0, 8, 1]
+
+
+def test_trim_codes_refuse_a_bit_between_the_rails_or_a_short_row():
+    vdd = 1.2
+    bits = numpy.zeros(28)
+    bits[5] = 0.6
+    with pytest.raises(codes.CodeError):
+        codes.trim_codes(bits, vdd)
+    with pytest.raises(codes.CodeError):
+        codes.trim_codes(numpy.zeros(27), vdd)
+
+
+def test_start_state_resolved_and_in_hold():
+    vdd = 1.2
+    bits = numpy.array([vdd, vdd, vdd, 0, 0, 0, 0])
+    codes.check_start(bits, vdd - bits, [vdd, vdd], vdd)
+    # one latch metastable, as the first cut started at ss_cold (d = db = 0.547 V)
+    stuck = bits.copy()
+    stuck[4] = 0.547
+    inverted = vdd - bits
+    inverted[4] = 0.547
+    with pytest.raises(codes.CodeError):
+        codes.check_start(stuck, inverted, [vdd, vdd], vdd)
+    # hold low at the operating point
+    with pytest.raises(codes.CodeError):
+        codes.check_start(bits, vdd - bits, [0.0, vdd], vdd)
+    with pytest.raises(codes.CodeError):
+        codes.check_start(bits[:6], vdd - bits[:6], [vdd, vdd], vdd)

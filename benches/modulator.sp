@@ -9,7 +9,7 @@ DHALO modulator, trim then a DC input
 .param vin=0 vref=0.5 vdd=1.2
 .param tclk=3.90625n
 .param clocks=200
-.param start_ones=3
+.param start_ones=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -35,8 +35,9 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 
 * DEFINED START
 * The logic holds hold and cal high from the operating point, so both integrators are reset. The SR
-* latches would otherwise sit metastable at the operating point, so the lowest start_ones of them
-* start high, three being the code of a zero input.
+* latches would otherwise be free to sit metastable at the operating point, so the lowest start_ones
+* of them start high. With three of seven high, the operating point at zero input failed every
+* stepping method, so every latch starts low.
 .ic v(d1)={start_ones >= 1 ? vdd : 0} v(d2)={start_ones >= 2 ? vdd : 0} v(d3)={start_ones >= 3 ? vdd : 0}
 + v(d4)={start_ones >= 4 ? vdd : 0} v(d5)={start_ones >= 5 ? vdd : 0} v(d6)={start_ones >= 6 ? vdd : 0}
 + v(d7)={start_ones >= 7 ? vdd : 0}

@@ -4,8 +4,7 @@ DHALO latency, clock edge to DAC current step through comparator 7
 .include ../circuit/dhalo_integrator2.spice
 
 .param tclk=3.90625n
-.param step_low=-0.05 step_high=0.01
-.param balance={3/7*0.5}
+.param balance={(2*6.35-7)/14}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -16,12 +15,24 @@ rrefs vrefsrc vref 1k
 vclk clksrc 0 pulse(0 {vdd} {tclk/2-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk clksrc clk 50
 
-* INPUT ABOUT THE THRESHOLD OF COMPARATOR 7, STEPPING HALF A PERIOD BEFORE AN EDGE
+* INPUT ABOUT THE THRESHOLD OF COMPARATOR 7
+* Each level is held for one period from the falling clock edge, half a period before the edge
+* that decides it. Steps cross the threshold at 1, 10 and 43 mV of overdrive, up and down.
+vstep step 0 pwl(0 -1m {3*tclk-25p} -1m {3*tclk+25p} 1m {4*tclk-25p} 1m {4*tclk+25p} -1m
++ {5*tclk-25p} -1m {5*tclk+25p} -10m {6*tclk-25p} -10m {6*tclk+25p} 10m {7*tclk-25p} 10m
++ {7*tclk+25p} -10m {8*tclk-25p} -10m {8*tclk+25p} -43m {9*tclk-25p} -43m {9*tclk+25p} 43m
++ {10*tclk-25p} 43m {10*tclk+25p} -43m)
+
+* TRIP POINT PROBE
+* The trim leaves up to half an LSB (2 mV) of offset, more than the smallest overdrive, so the
+* steps are centred on the trip point. The first three periods put +3 and -3 mV about the
+* threshold, and the control block interpolates the preamplifier output to zero and sets vtrip.
+vprobe probe 0 pwl(0 4m {tclk-25p} 4m {tclk+25p} -2m {3*tclk-25p} -2m {3*tclk+25p} 0)
+vtrip trip 0 dc 0
+
 ecm cmsrc 0 vcmq 0 1
-vstep step 0 pwl(0 {step_low} {3*tclk-25p} {step_low} {3*tclk+25p} {step_high}
-+ {4*tclk-25p} {step_high} {4*tclk+25p} {step_low})
-einp inpsrc cmsrc vol='(v(xquant.t7)-v(xquant.t1)+v(step))/2'
-einn innsrc cmsrc vol='-(v(xquant.t7)-v(xquant.t1)+v(step))/2'
+einp inpsrc cmsrc vol='(v(xquant.t7)-v(xquant.t1)+v(step)+v(probe)+v(trip))/2'
+einn innsrc cmsrc vol='-(v(xquant.t7)-v(xquant.t1)+v(step)+v(probe)+v(trip))/2'
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
@@ -52,8 +63,9 @@ xcwp sump 0 cparasitic c=15f
 xcwn sumn 0 cparasitic c=15f
 
 * INTEGRATOR 1 AS THE DAC LOAD, INTEGRATOR 2 AS ITS LOAD
-* The input balances five ones, the code before the step, so integrator 1 drifts little with no
-* loop around it. Hold is released after the operating point, which has no DC path through C1.
+* The input balances the mean code of the run (comparators 1 to 6 high, comparator 7 high in
+* four of the eleven and a half periods), so integrator 1 drifts little with no loop around it.
+* Hold is released after the operating point, which has no DC path through C1.
 ecm1 cm1 0 vcm 0 1
 vbalp balp cm1 {balance/2}
 vbaln baln cm1 {-balance/2}
@@ -68,12 +80,34 @@ xcw1n v1n 0 cparasitic c=10f
 xcw2p v2p 0 cparasitic c=20f
 xcw2n v2n 0 cparasitic c=20f
 
-.tran 10p {5.6*tclk}
-
 .control
-run
+* PROBE AT +3 MV FROM THE OPERATING POINT, THEN AT -3 MV IN ITS SECOND PERIOD
+* Each sample is taken 30 ps before the edge that decides it.
+let t_first = 0.5 * 3.90625n - 30p
+let t_second = 2.5 * 3.90625n - 30p
+stop when time gt $&t_first
+tran 10p 45n
+let n = length(time) - 1
+let above = v(xquant.xcmp7.amp_p)[n] - v(xquant.xcmp7.amp_n)[n]
+delete all
+stop when time gt $&t_second
+resume
+let n = length(time) - 1
+let below = v(xquant.xcmp7.amp_p)[n] - v(xquant.xcmp7.amp_n)[n]
+
+* CENTRE THE STEPS
+let centre = 3m - 6m * above / (above - below)
+let centre_mv = centre * 1e3
+let probe_gain = (above - below) / 6m
+echo "centre_mv = $&centre_mv"
+echo "probe_gain = $&probe_gain"
+alter vtrip dc = $&centre
+delete all
+resume
+
 let idac = i(vprobep) - i(vproben)
 wrdata latency.txt v(clk) idac v(step)
+quit
 .endc
 
 .end

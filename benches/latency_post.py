@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+REFERENCE_MV = 10
+
 
 def load(path):
     data = np.loadtxt(path, ndmin=2)
@@ -32,46 +34,78 @@ def mean_between(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
+def input_steps(time, step, period):
+    """Every crossing of the threshold, with its direction and overdrive in mV."""
+    found = []
+    for rising in (True, False):
+        for moment in crossings(time, step, 0.0, rising):
+            before = float(np.interp(moment - 0.25 * period, time, step))
+            after = float(np.interp(moment + 0.25 * period, time, step))
+            if abs(before + after) > 0.05 * abs(after):
+                raise ValueError(f"step at {moment:.4g} s is not symmetric about the threshold")
+            found.append((moment, "up" if rising else "down", abs(after) * 1e3))
+    return sorted(found)
+
+
 def step_delays(time, clock, current, step):
-    """Delay from the clock edge after each input step to the last midpoint crossing of the DAC current."""
+    """Clock edge after each input step to the last midpoint crossing of the DAC current, by direction and overdrive."""
     edges = crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=True)
     if len(edges) < 2:
         raise ValueError("fewer than two clock edges")
     period = float(np.median(np.diff(edges)))
     window = 0.05 * period
-    middle_step = 0.5 * (step.max() + step.min())
 
     delays = {}
-    for direction in ("up", "down"):
-        changes = crossings(time, step, middle_step, rising=direction == "up")
-        if len(changes) != 1:
-            raise ValueError(f"expected one input step {direction}, found {len(changes)}")
-        later = edges[edges > changes[0]]
+    for moment, direction, overdrive in input_steps(time, step, period):
+        key = (direction, int(round(overdrive)))
+        if key in delays:
+            raise ValueError(f"two steps {direction} at {overdrive:.3g} mV")
+        later = edges[edges > moment]
         if len(later) == 0 or later[0] + period - window > time[-1]:
-            raise ValueError(f"no full clock period after the input step {direction}")
+            raise ValueError(f"no full clock period after the input step at {moment:.4g} s")
         edge = later[0]
 
-        # Levels just before the edge and settled one period later
+        # Levels just before the edge and settled before the next one
         before = mean_between(time, current, edge - window, edge)
         after = mean_between(time, current, edge + period - 2 * window, edge + period - window)
         if (after > before) != (direction == "up"):
-            raise ValueError(f"the DAC current does not follow the input step {direction}")
+            raise ValueError(f"the DAC current does not follow the input step at {moment:.4g} s")
 
         # A glitch can cross the midpoint first, so the last crossing counts
-        inside = (time >= edge) & (time <= edge + period)
+        inside = (time >= edge) & (time <= edge + period - window)
         found = crossings(time[inside], current[inside], 0.5 * (before + after), rising=direction == "up")
         if len(found) == 0:
             raise ValueError(f"no midpoint crossing after the edge at {edge:.4g} s")
-        delays[direction] = float(found[-1] - edge)
+        delays[key] = float(found[-1] - edge)
+
+    overdrives = sorted({overdrive for _, overdrive in delays})
+    if len(overdrives) < 2 or any(("up", od) not in delays or ("down", od) not in delays for od in overdrives):
+        raise ValueError(f"need an up and a down step at two or more overdrives, found {sorted(delays)}")
+    if REFERENCE_MV not in overdrives:
+        raise ValueError(f"no steps at {REFERENCE_MV} mV of overdrive")
     return delays
+
+
+def summary(delays):
+    overdrives = sorted({overdrive for _, overdrive in delays})
+    log_overdrive = np.log(overdrives)
+    figures = {}
+    slopes = []
+    for direction in ("up", "down"):
+        values = [delays[(direction, od)] for od in overdrives]
+        slopes.append(abs(np.polyfit(log_overdrive, values, 1)[0]))
+        for od, value in zip(overdrives, values):
+            figures[f"{direction}{od}_ns"] = value * 1e9
+    figures["delay_ns"] = max(delays[("up", REFERENCE_MV)], delays[("down", REFERENCE_MV)]) * 1e9
+    figures["slope_ps"] = max(slopes) * 1e12
+    figures["skew_ps"] = max(abs(delays[("up", od)] - delays[("down", od)]) for od in overdrives) * 1e12
+    return figures
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], "latency.txt")
-    delays = step_delays(*load(path))
-    print(f"up_ns = {delays['up'] * 1e9:.4f}")
-    print(f"down_ns = {delays['down'] * 1e9:.4f}")
-    print(f"delay_ns = {max(delays.values()) * 1e9:.4f}")
+    for name, value in summary(step_delays(*load(path))).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,18 +13,18 @@ xsp4 refc calb gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same as refp switch
 xsn4 refc cal gate_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as refp switch
 
 * PREAMPLIFIER
-xa1 amp_n inp tail_a vss sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2 per device for offset, long L for low VT at 0.69 V gates
-xa2 amp_p gate_p tail_a vss sg13_lv_nmos w=8u l=1u ng=4 $ matches xa1
-xb1 amp_p inn tail_b vss sg13_lv_nmos w=8u l=1u ng=4 $ matches xa1
-xb2 amp_n gate_n tail_b vss sg13_lv_nmos w=8u l=1u ng=4 $ matches xa1
-xta tail_a vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ copy of the bias diode, I_ref per pair
-xtb tail_b vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ copy of the bias diode, I_ref per pair
-xpr pbias vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 $ half of I_ref for the load mirror
-xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ load mirror diode
-xpp amp_p pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ half the pair current, VDSAT 0.18 V against 0.28 V at ss_cold
-xpn amp_n pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ matches xpp
-xrp amp_p vdd vss rppd w=0.5u l=11.25u $ 6 kOhm sets the preamplifier time constant near 0.2 ns; at 16 kOhm its 0.38 ns lag helped push the loop into a limit cycle
-xrn amp_n vdd vss rppd w=0.5u l=11.25u $ matches xrp
+xa1 amp_n inp tail_a vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ short L for a small drain, 1.5 um2 for offset
+xa2 amp_p gate_p tail_a vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
+xb1 amp_p inn tail_b vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
+xb2 amp_n gate_n tail_b vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
+xta tail_a vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
+xtb tail_b vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
+xpr pbias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ I_ref for the load mirror
+xpd pbias pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2 $ load mirror diode
+xpp amp_p pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ 70 % of the output current, so the resistor drops 0.3 V
+xpn amp_n pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ matches xpp
+xrp amp_p vdd vss rppd w=0.5u l=28.5u $ about 15 kOhm sets a gain near 4 with 0.15 ns of lag
+xrn amp_n vdd vss rppd w=0.5u l=28.5u $ matches xrp
 xrst amp_p reset_gate amp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well below 2R, so the reset leaves little of the last input
 
 * RESET TIMING
@@ -62,54 +62,61 @@ xw0n amp_n trim0b unit0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, 
 xwhp amp_p calb unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB up while cal is low
 xwhn amp_n cal unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB down while cal is high
 
-* LATCH
-xlt latch_tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ wider gains little at ss_cold
-xl1 mid_p amp_p latch_tail vss sg13_lv_nmos w=4u l=0.13u ng=4 $ 4u of 1u to 8u swept at ss_cold, wider gains under 3 %
-xl2 mid_n amp_n latch_tail vss sg13_lv_nmos w=4u l=0.13u ng=4 $ matches xl1
-xl3 set_b reset_b mid_p vss sg13_lv_nmos w=1u l=0.13u ng=1 $ wider pairs load themselves and regenerate slower
-xl4 reset_b set_b mid_n vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xl3
-xl5 set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ wider pairs load themselves and regenerate slower
-xl6 reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xl5
-xlp1 set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge within the low phase
-xlp2 reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matches xlp1
-xlp3 mid_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ clears the internal nodes
-xlp4 mid_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matches xlp3
+* LATCH, INTEGRATING STAGE
+xlt latch_tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ twice the pair width, so the pair sets the current
+xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 0.26 um2, its offset is divided by the preamplifier gain
+xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xl1
+xlp1 fall_p clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the low phase
+xlp2 fall_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xlp1
+xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ holds the slower node up, so one reset device stays on
+xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches xlc1
 
-* LATCH OUTPUT BUFFERS
-* The SR latch loads set_b and reset_b by amounts that depend on its state, which gave several mV
-* of hysteresis, so each latch output sees one inverter of fixed load first.
-xb1p set set_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, symmetric load on the latch
-xb1n set set_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, symmetric load on the latch
-xb2p reset reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xb1p
-xb2n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xb1n
-xb3p set_n set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ drives one NAND input
-xb3n set_n set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one NAND input
-xb4p reset_n reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches xb3p
-xb4n reset_n reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xb3n
+* LATCH, REGENERATING STAGE
+* The outputs rest low and rise on a decision, so the PMOS pair regenerates with the full supply
+* across it while the NMOS pair is still off, which keeps the time constant short at 1.08 V.
+xci1p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ local inverted clock for the PMOS tail
+xci1n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ local inverted clock for the PMOS tail
+xlt2 regen_tail clk_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 $ wide, so the tail drops little
+xl5 set reset regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ PMOS pair sets the regeneration time constant
+xl6 reset set regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xl5
+xl3 set reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ completes the swing, small to keep the outputs light
+xl4 reset set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xl3
+xlr1 set fall_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ holds set low until fall_p drops
+xlr2 reset fall_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xlr1
 
 * SR LATCH
-xq1p d set_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ rising edge into the DAC driver and a buffer
-xq2p d db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ rising edge into the DAC driver and a buffer
-xq1n d set_n q_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, the falling edge is the slower one
-xq2n q_mid db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, the falling edge is the slower one
-xqb1p db reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches d side
-xqb2p db d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches d side
-xqb1n db reset_n qb_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches d side
-xqb2n qb_mid d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches d side
+* Each output has a driven pull-up and pull-down, and a weak keeper holds the state while both
+* latch outputs rest low. The first edge of either decision is a pull-down, so up and down match.
+xis1p set_b set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ active-low copy for the pull-up
+xis1n set_b set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ active-low copy for the pull-up
+xir1p reset_b reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xis1p
+xir1n reset_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xis1n
+xq1p d set_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pull-up of d on a decision for 1
+xq1n d reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of d on a decision for 0
+xqb1p db reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xq1p
+xqb1n db set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xq1n
+xk1p d db vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
+xk1n d db vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
+xk2p db d vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ matches xk1p
+xk2n db d vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 $ matches xk1n
 
 * WIRE LOADS
 xcw1 amp_p vss cparasitic c=2f $ preamplifier output to the latch and trim switches
 xcw2 amp_n vss cparasitic c=2f $ matches xcw1
 xcw3 gate_p vss cparasitic c=2f $ reference gate behind the cal switches
 xcw4 gate_n vss cparasitic c=2f $ matches xcw3
-xcw5 set_b vss cparasitic c=1f $ latch node, short
-xcw6 reset_b vss cparasitic c=1f $ matches xcw5
-xcw13 set_n vss cparasitic c=1.5f $ buffer to one NAND input
-xcw14 reset_n vss cparasitic c=1.5f $ matches xcw13
-xcw7 d vss cparasitic c=2f $ SR latch output inside the cell
-xcw8 db vss cparasitic c=2f $ matches xcw7
-xcw9 reset_gate vss cparasitic c=1f $ delay chain to the reset switch
-xcw10 calb vss cparasitic c=2f $ cal inverter to four switch gates
-xcw11 latch_tail vss cparasitic c=1f $ local node
-xcw12 pbias vss cparasitic c=2f $ load mirror gate line
+xcw5 fall_p vss cparasitic c=1f $ latch node, short
+xcw6 fall_n vss cparasitic c=1f $ matches xcw5
+xcw7 set vss cparasitic c=1f $ latch output to the SR latch
+xcw8 reset vss cparasitic c=1f $ matches xcw7
+xcw9 set_b vss cparasitic c=1f $ inverter to one pull-up
+xcw10 reset_b vss cparasitic c=1f $ matches xcw9
+xcw11 d vss cparasitic c=2f $ SR latch output inside the cell
+xcw12 db vss cparasitic c=2f $ matches xcw11
+xcw13 reset_gate vss cparasitic c=1f $ delay chain to the reset switch
+xcw14 calb vss cparasitic c=2f $ cal inverter to four switch gates
+xcw15 latch_tail vss cparasitic c=1f $ local node
+xcw16 regen_tail vss cparasitic c=1f $ local node
+xcw17 clk_b vss cparasitic c=1f $ local inverter to the PMOS tail
+xcw18 pbias vss cparasitic c=2f $ load mirror gate line
 .ends dhalo_comparator

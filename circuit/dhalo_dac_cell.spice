@@ -1,7 +1,7 @@
 .subckt dhalo_dac_cell vdd vss d db outp outn vbp vbpc vbn vbnc
 
 * SWITCH DRIVERS
-xmdi1 dsw db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter, drives two small switch gates
+xmdi1 dsw db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter into one NMOS switch gate
 xmdi2 dsw db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS width for equal edges
 xmdi3 dbsw d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matched to the other driver
 xmdi4 dbsw d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matched to the other driver
@@ -15,8 +15,8 @@ xmn4 outn dbsw ncas vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch to outn while d 
 * PMOS SOURCE
 xmp1 psrc vbp vdd vdd sg13_lv_pmos w=40u l=20u ng=4 $ 800 um2 for matching, 4.46 uA at VSG 0.58 V
 xmp2 pcas vbpc psrc vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ cascode, leaves about 0.2 V on the source
-xmp3 outn dbsw pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outn while d is 1
-xmp4 outp dsw pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outp while d is 0
+xmp3 outn db pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outn while d is 1, gated by db itself
+xmp4 outp d pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outp while d is 0, gated by d itself
 
 * WIRE LOADS
 xcp1 dsw vss cparasitic c=1f $ driver to two switch gates

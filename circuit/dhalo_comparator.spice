@@ -3,14 +3,16 @@
 * CALIBRATION REFERENCE SELECT
 xical calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static control, minimum
 xicaln calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static control, minimum
-xsp1 refp cal gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ 2.7 kOhm at 0.83 V and 6.8 kOhm at 0.70 V at ss_cold
-xsn1 refp calb gate_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak at these levels, keeps the gate symmetric
-xsp2 refc calb gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same as refp switch
-xsn2 refc cal gate_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as refp switch
-xsp3 refn cal gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same as refp switch
-xsn3 refn calb gate_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as refp switch
-xsp4 refc calb gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same as refp switch
-xsn4 refc cal gate_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as refp switch
+xsp1 refp cal gate_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ three times the first width, so kickback leaves the gate within a period at 0.63 V
+xsn1 refp calb gate_p vss sg13_lv_nmos w=3u l=0.13u ng=2 $ carries the low taps, where the PMOS is nearly off
+xsp2 refc calb gate_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ same as refp switch
+xsn2 refc cal gate_p vss sg13_lv_nmos w=3u l=0.13u ng=2 $ same as refp switch
+xsp3 refn cal gate_n vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ same as refp switch
+xsn3 refn calb gate_n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ same as refp switch
+xsp4 refc calb gate_n vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ same as refp switch
+xsn4 refc cal gate_n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ same as refp switch
+xcg1 gate_p vss cap_cmim w=4u l=4u $ about 25 fF holds the reference gate against kickback, as stiff as the signal gate
+xcg2 gate_n vss cap_cmim w=4u l=4u $ matches xcg1
 
 * PREAMPLIFIER
 xa1 amp_n inp tail_a vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ short L for a small drain, 1.5 um2 for offset
@@ -46,11 +48,11 @@ xit1p trim1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit1n trim1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
 xit0p trim0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit0n trim0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
-xu3 unit3 vbn vss vss sg13_lv_nmos w=2.4u l=8u ng=8 $ eight LSB fingers
-xu2 unit2 vbn vss vss sg13_lv_nmos w=1.2u l=8u ng=4 $ four LSB fingers
-xu1 unit1 vbn vss vss sg13_lv_nmos w=0.6u l=8u ng=2 $ two LSB fingers
-xu0 unit0 vbn vss vss sg13_lv_nmos w=0.3u l=8u ng=1 $ trim LSB 4.1 mV at tt, 3.5 to 4.5 mV over the corners
-xuh unith vbn vss vss sg13_lv_nmos w=0.3u l=16u ng=1 $ half of the LSB finger
+xu3 unit3 vbn vss vss sg13_lv_nmos w=4.16u l=8u ng=8 $ eight LSB fingers
+xu2 unit2 vbn vss vss sg13_lv_nmos w=2.08u l=8u ng=4 $ four LSB fingers
+xu1 unit1 vbn vss vss sg13_lv_nmos w=1.04u l=8u ng=2 $ two LSB fingers
+xu0 unit0 vbn vss vss sg13_lv_nmos w=0.52u l=8u ng=1 $ finger widened with the pair gm, so the LSB stays near 4 mV
+xuh unith vbn vss vss sg13_lv_nmos w=0.52u l=16u ng=1 $ half of the LSB finger
 xw3p amp_p trim3 unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw3n amp_n trim3b unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw2p amp_p trim2 unit2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
@@ -74,8 +76,8 @@ xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches xlc1
 * LATCH, REGENERATING STAGE
 * The outputs rest low and rise on a decision, so the PMOS pair regenerates with the full supply
 * across it while the NMOS pair is still off, which keeps the time constant short at 1.08 V.
-xci1p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ local inverted clock for the PMOS tail
-xci1n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ local inverted clock for the PMOS tail
+xci1p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast release of the PMOS tail at the end of the decision
+xci1n clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak, so the regenerating stage starts after the first has split
 xlt2 regen_tail clk_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 $ wide, so the tail drops little
 xl5 set reset regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ PMOS pair sets the regeneration time constant
 xl6 reset set regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xl5

@@ -25,7 +25,7 @@ xpr pbias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ I_ref for the load mirror
 xpd pbias pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2 $ load mirror diode
 xpp amp_p pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ 70 % of the output current, so the resistor drops 0.3 V
 xpn amp_n pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ matches xpp
-xrp amp_p vdd vss rppd w=0.5u l=28.5u $ about 15 kOhm sets a gain near 4 with 0.15 ns of lag
+xrp amp_p vdd vss rppd w=0.5u l=28.5u $ about 15 kOhm, gain near 3.3 with 0.13 ns of lag at ss_cold
 xrn amp_n vdd vss rppd w=0.5u l=28.5u $ matches xrp
 xrst amp_p reset_gate amp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well below 2R, so the reset leaves little of the last input
 
@@ -74,8 +74,9 @@ xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ holds the slower nod
 xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches xlc1
 
 * LATCH, REGENERATING STAGE
-* The outputs rest low and rise on a decision, so the PMOS pair regenerates with the full supply
-* across it while the NMOS pair is still off, which keeps the time constant short at 1.08 V.
+* The PMOS tail follows clk through a weak local inverter, so this stage starts after the
+* integrating stage has split. Its outputs then rise one at a time instead of meeting at mid-rail,
+* where both pairs sit close to threshold at 1.08 V.
 xci1p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast release of the PMOS tail at the end of the decision
 xci1n clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak, so the regenerating stage starts after the first has split
 xlt2 regen_tail clk_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 $ wide, so the tail drops little

@@ -15,17 +15,17 @@ xcg1 gate_p vss cap_cmim w=4u l=4u $ about 25 fF holds the reference gate agains
 xcg2 gate_n vss cap_cmim w=4u l=4u $ matches xcg1
 
 * PREAMPLIFIER
-xa1 amp_n inp tail_a vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ short L for a small drain, 1.5 um2 for offset
-xa2 amp_p gate_p tail_a vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
-xb1 amp_p inn tail_b vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
-xb2 amp_n gate_n tail_b vss sg13_lv_nmos w=4.2u l=0.35u ng=2 $ matches xa1
+xa1 amp_n inp tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2 $ short L for a small drain, 2.1 um2 for offset
+xa2 amp_p gate_p tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
+xb1 amp_p inn tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
+xb2 amp_n gate_n tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
 xta tail_a vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
 xtb tail_b vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
 xpr pbias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ I_ref for the load mirror
 xpd pbias pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2 $ load mirror diode
-xpp amp_p pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ 70 % of the output current, so the resistor drops 0.3 V
-xpn amp_n pbias vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=2 $ matches xpp
-xrp amp_p vdd vss rppd w=0.5u l=28.5u $ about 15 kOhm, gain near 3.3 with 0.13 ns of lag at ss_cold
+xpp amp_p pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ 70 % of the output and trim current, so the resistor drops 0.3 V
+xpn amp_n pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ matches xpp
+xrp amp_p vdd vss rppd w=0.5u l=28.5u $ about 15 kOhm, gain near 3.6 with 0.15 ns of lag at ss_cold
 xrn amp_n vdd vss rppd w=0.5u l=28.5u $ matches xrp
 xrst amp_p reset_gate amp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well below 2R, so the reset leaves little of the last input
 
@@ -48,11 +48,11 @@ xit1p trim1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit1n trim1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
 xit0p trim0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit0n trim0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
-xu3 unit3 vbn vss vss sg13_lv_nmos w=4.16u l=8u ng=8 $ eight LSB fingers
-xu2 unit2 vbn vss vss sg13_lv_nmos w=2.08u l=8u ng=4 $ four LSB fingers
-xu1 unit1 vbn vss vss sg13_lv_nmos w=1.04u l=8u ng=2 $ two LSB fingers
-xu0 unit0 vbn vss vss sg13_lv_nmos w=0.52u l=8u ng=1 $ finger widened with the pair gm, so the LSB stays near 4 mV
-xuh unith vbn vss vss sg13_lv_nmos w=0.52u l=16u ng=1 $ half of the LSB finger
+xu3 unit3 vbn vss vss sg13_lv_nmos w=4.8u l=8u ng=8 $ eight LSB fingers
+xu2 unit2 vbn vss vss sg13_lv_nmos w=2.4u l=8u ng=4 $ four LSB fingers
+xu1 unit1 vbn vss vss sg13_lv_nmos w=1.2u l=8u ng=2 $ two LSB fingers
+xu0 unit0 vbn vss vss sg13_lv_nmos w=0.6u l=8u ng=1 $ finger widened with the pair gm, so the LSB stays near 4 mV
+xuh unith vbn vss vss sg13_lv_nmos w=0.6u l=16u ng=1 $ half of the LSB finger
 xw3p amp_p trim3 unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw3n amp_n trim3b unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw2p amp_p trim2 unit2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
@@ -90,14 +90,14 @@ xlr2 reset fall_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xlr1
 * SR LATCH
 * Each output has a driven pull-up and pull-down, and a weak keeper holds the state while both
 * latch outputs rest low. The first edge of either decision is a pull-down, so up and down match.
-xis1p set_b set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ active-low copy for the pull-up
-xis1n set_b set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ active-low copy for the pull-up
-xir1p reset_b reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xis1p
-xir1n reset_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xis1n
-xq1p d set_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pull-up of d on a decision for 1
-xq1n d reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of d on a decision for 0
-xqb1p db reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xq1p
-xqb1n db set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xq1n
+xis1p set_b set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ active-low copy for the pull-up
+xis1n set_b set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ active-low copy for the pull-up
+xir1p reset_b reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xis1p
+xir1n reset_b reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xis1n
+xq1p d set_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ pull-up of d on a decision for 1
+xq1n d reset vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ pull-down of d on a decision for 0, the first edge
+xqb1p db reset_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ matches xq1p
+xqb1n db set vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xq1n
 xk1p d db vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
 xk1n d db vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
 xk2p db d vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ matches xk1p

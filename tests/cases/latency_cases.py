@@ -1,5 +1,3 @@
-"""Writes the synthetic latency traces: python3 tests/cases/latency_cases.py"""
-
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +8,7 @@ RAMP = 100e-12
 CURRENT = 12e-6
 HERE = Path(__file__).resolve().parent
 
-# Levels per period in mV, as the bench holds them; the probe periods stay below the threshold
+# Levels per period in mV as the bench holds them, probe periods below the threshold
 BENCH_ORDER = [-1, -1, -1, 1, -1, -10, 10, -10, -43, 43, -43, -43]
 DOWN_FIRST = [1, 1, 1, -1, 1, 10, -10, 10, 43, -43, 43, 43]
 

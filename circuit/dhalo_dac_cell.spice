@@ -19,8 +19,8 @@ xmp3 outn db pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outn while d is
 xmp4 outp d pcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch to outp while d is 0, gated by d itself
 
 * WIRE LOADS
-xcp1 dsw vss cparasitic c=1f $ driver to two switch gates
-xcp2 dbsw vss cparasitic c=1f $ driver to two switch gates
+xcp1 dsw vss cparasitic c=1f $ driver to one switch gate
+xcp2 dbsw vss cparasitic c=1f $ driver to one switch gate
 xcp3 ncas vss cparasitic c=1f $ local node under the switches
 xcp4 pcas vss cparasitic c=1f $ local node under the switches
 .ends dhalo_dac_cell

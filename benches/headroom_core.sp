@@ -7,25 +7,19 @@ DHALO OTA, comparator and ladder headroom at the operating point
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* LOOP FILTER, HOLD LOW
-vcm vcm 0 0.6
-vcmq vcmq 0 0.75
-ib1 vdd ibota1 31.25u
-ib2 vdd ibota2 31.25u
-vinp inpsrc vcm 0
-vinn innsrc vcm 0
-rinp inpsrc in1p 50
-rinn innsrc in1n 50
-vhold hold 0 0
-xint1 vdd vss in1p in1n sump sumn v1p v1n vcm hold ibota1 dhalo_integrator1
-xint2 vdd vss v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
-
-* BIAS FOR THE QUANTIZER
+* BIAS
 vrefs vrefsrc 0 {vref}
 rrefs vrefsrc vref 1k
-xbias vdd vss vref vcmb ibias1 ibias2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
-xload1 ibias1 ibias1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-xload2 ibias2 ibias2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xbias vdd vss vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
+
+* LOOP FILTER, HOLD LOW, INPUT AT VCM THROUGH 50 OHM
+* Integrator 2 takes its common mode from the ladder's centre tap (vq), as in the quantizer.
+ecm cm 0 vcm 0 1
+rinp cm in1p 50
+rinn cm in1n 50
+vhold hold 0 0
+xint1 vdd vss in1p in1n sump sumn v1p v1n v2p v2n vcm hold ibota1 dhalo_integrator1
+xint2 vdd vss v1p v1n v2p v2n vq hold ibota2 dhalo_integrator2
 
 * QUANTIZER AT THE THRESHOLD OF COMPARATOR 7
 * Clock and cal are low, so every preamplifier is on and every latch is precharged. Code 7 on all.
@@ -51,7 +45,10 @@ let xint1_outp = v(v1p)
 let xint1_outn = v(v1n)
 let xint2_outp = v(v2p)
 let xint2_outn = v(v2n)
-print xint1_outp xint1_outn xint2_outp xint2_outn
+let xint1_sump = v(sump)
+let bias_vcm = v(vcm)
+let bias_vcmq = v(vq)
+print xint1_outp xint1_outn xint2_outp xint2_outn xint1_sump bias_vcm bias_vcmq
 foreach int xint1 xint2
   foreach dev xmb0 xmb1 xmb1c xmb4 xmt xm1 xm2 xm7 xm8 xm7c xm8c xmta xmtb xma xmb xmc xmd
     set inner = n.{$int}.xota.{$dev}.nsg13_lv_nmos

@@ -3,7 +3,6 @@ DHALO integrators held in reset, quantizer input against input and DAC current
 .include ../circuit/dhalo_integrator2.spice
 
 .param vref=0.5 vdd=1.2
-.param idac=31.25u
 
 * SUPPLY, COMMON MODES AND OTA BIAS
 vdd vdd 0 {vdd}
@@ -21,15 +20,22 @@ rinp inpsrc inp 50
 rinn innsrc inn 50
 
 * DAC CURRENT, ALL SEVEN CELLS ONE WAY
-idacp 0 sump pwl(0 0 60n 0 60.1n {idac} 100n {idac} 100.1n {-idac} 140n {-idac} 140.1n {idac} 180n {idac} 180.1n {-idac})
-idacn sumn 0 pwl(0 0 60n 0 60.1n {idac} 100n {idac} 100.1n {-idac} 140n {-idac} 140.1n {idac} 180n {idac} 180.1n {-idac})
+* The full scale vref / R_ref follows the corner through an rppd R_ref built as in the bias.
+vrefs vrefsrc 0 {vref}
+vrr vrefsrc rr1 0
+xrr1 rr1 rr2 vss rppd w=1u l=30.9u
+xrr2 rr2 rr3 vss rppd w=1u l=30.9u
+xrr3 rr3 vss vss rppd w=1u l=30.9u m=25
+vsign sign 0 pwl(0 0 60n 0 60.1n 1 100n 1 100.1n -1 140n -1 140.1n 1 180n 1 180.1n -1)
+bdacp 0 sump i = i(vrr) * v(sign)
+bdacn sumn 0 i = i(vrr) * v(sign)
 
 * HOLD
 vhold holdsrc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 14n 0 14.05n {vdd})
 rhold holdsrc hold 50
 
 * DEVICE UNDER TEST
-xint1 vdd vss inp inn sump sumn v1p v1n vcm hold ibota1 dhalo_integrator1
+xint1 vdd vss inp inn sump sumn v1p v1n v2p v2n vcm hold ibota1 dhalo_integrator1
 xint2 vdd vss v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
 
 * WIRES

@@ -26,7 +26,7 @@ vlow low 0 0
 
 * DEVICE UNDER TEST
 xbias vdd 0 vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
-xint1 vdd 0 inp inn sump sumn v1p v1n vcm low ibota1 dhalo_integrator1
+xint1 vdd 0 inp inn sump sumn v1p v1n v2p v2n vcm low ibota1 dhalo_integrator1
 xint2 vdd 0 v1p v1n v2p v2n vcmq low ibota2 dhalo_integrator2
 xdac vdd 0 high high high high low low low low low low low high high high sump sumn vbp vbpc vbn vbnc dhalo_dac
 xladder 0 ilad t1 t2 t3 vcmq t5 t6 t7 dhalo_ladder

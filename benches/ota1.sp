@@ -3,13 +3,17 @@ OTA1 loop gain loaded as integrator 1
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcm vcm 0 0.6 ac 0
-vvg vg 0 0.6
-ib vdd ibias 31.25u
+vrefs vrefsrc 0 {vref}
+rrefs vrefsrc vref 1k
+xbias vdd vss vref vcmb ibias ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
+xload2 ibota2 ibota2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xladder vss ilad t1 t2 t3 t4 t5 t6 t7 dhalo_ladder
+vcm vcmb vcm dc 0 ac 0
 
 * INPUT THROUGH 50 OHM AND R_IN
-vip sip 0 0.6 ac 0
-vin sin 0 0.6 ac 0
+ecm cm 0 vcmb 0 1
+vip sip cm dc 0 ac 0
+vin sin cm dc 0 ac 0
 rsp sip ip 50
 rsn sin in 50
 xrip ip sump vss rppd w=1u l=30.9u
@@ -27,9 +31,14 @@ ixn 0 bn dc 0 ac 0
 xc1p sump bn cap_cmim w=18u l=18u
 xc1n sumn bp cap_cmim w=18u l=18u
 
+* RESONATOR FROM INTEGRATOR 2, OUTPUTS AT VCMQ
+vq2 q2 0 0.75
+xrgp q2 sumn vss rppd w=0.5u l=355u
+xrgn q2 sump vss rppd w=0.5u l=355u
+
 * RESET SWITCHES, OFF
-xsw1 sump vdd bn vdd sg13_lv_pmos w=64u l=0.13u ng=8
-xsw2 sumn vdd bp vdd sg13_lv_pmos w=64u l=0.13u ng=8
+xsw1 sump vdd bn vdd sg13_lv_pmos w=80u l=0.13u ng=10
+xsw2 sumn vdd bp vdd sg13_lv_pmos w=80u l=0.13u ng=10
 
 * DAC CELL OUTPUTS AND WIRES
 * Seven cells put an estimated 30 fF of switch drains and bus on each sum node.
@@ -38,9 +47,10 @@ xcdn sumn vss cparasitic c=40f
 xcwp bp vss cparasitic c=10f
 xcwn bn vss cparasitic c=10f
 
-* INTEGRATOR 2 INPUT, R2 INTO ITS VIRTUAL GROUND
-xr2p bp vg vss rppd w=1u l=25.64u
-xr2n bn vg vss rppd w=1u l=25.64u
+* INTEGRATOR 2 INPUT, R2 INTO ITS VIRTUAL GROUND AT VCM
+evg vg 0 vcmb 0 1
+xr2p bp vg vss rppd w=1u l=19.2u
+xr2n bn vg vss rppd w=1u l=19.2u
 
 .control
 set wr_singlescale

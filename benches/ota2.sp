@@ -3,16 +3,20 @@ OTA2 loop gain loaded as integrator 2
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcmq vcmq 0 0.75 ac 0
-ib vdd ibias 31.25u
+vrefs vrefsrc 0 {vref}
+rrefs vrefsrc vref 1k
+xbias vdd vss vref vcm ibota1 ibias ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
+xload1 ibota1 ibota1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+vcmq vq vcmq dc 0 ac 0
 
 * INTEGRATOR 1 OUTPUT THROUGH 50 OHM AND R2
-vip sip 0 0.6 ac 0
-vin sin 0 0.6 ac 0
+ecm cm 0 vcm 0 1
+vip sip cm dc 0 ac 0
+vin sin cm dc 0 ac 0
 rsp sip ip 50
 rsn sin in 50
-xr2p ip sump vss rppd w=1u l=25.64u
-xr2n in sumn vss rppd w=1u l=25.64u
+xr2p ip sump vss rppd w=1u l=19.2u
+xr2n in sumn vss rppd w=1u l=19.2u
 
 * OTA AND LOOP PROBE
 * Middlebrook's double injection at the outputs: vx carries the voltage run and ix the current run.
@@ -23,44 +27,44 @@ ixp 0 bp dc 0 ac 0
 ixn 0 bn dc 0 ac 0
 
 * RZ AND C2 IN FEEDBACK
-xc2p sump kp cap_cmim w=39.2u l=39.2u
-xc2n sumn kn cap_cmim w=39.2u l=39.2u
-xrzp kp bn vss rppd w=1u l=13.8u
-xrzn kn bp vss rppd w=1u l=13.8u
+xc2p sump kp cap_cmim w=42.1u l=42.1u
+xc2n sumn kn cap_cmim w=42.1u l=42.1u
+xrzp kp bn vss rppd w=1u l=15.5u
+xrzn kn bp vss rppd w=1u l=15.5u
 
 * RESET SWITCHES, OFF
 xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
 xsw2 kn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xsw3 sump vdd bn vdd sg13_lv_pmos w=48u l=0.13u ng=8
-xsw4 sumn vdd bp vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xsw3 sump vdd bn vdd sg13_lv_pmos w=64u l=0.13u ng=8
+xsw4 sumn vdd bp vdd sg13_lv_pmos w=64u l=0.13u ng=8
+
+* RESONATOR INTO THE INTEGRATOR 1 SUM NODES AT VCM
+xrgp bp cm vss rppd w=0.5u l=355u
+xrgn bn cm vss rppd w=0.5u l=355u
 
 * WIRES
 xcsp sump vss cparasitic c=10f
 xcsn sumn vss cparasitic c=10f
 xckp kp vss cparasitic c=5f
 xckn kn vss cparasitic c=5f
-xcqp bp vss cparasitic c=20f
-xcqn bn vss cparasitic c=20f
+xcqp bp vss cparasitic c=25f
+xcqn bn vss cparasitic c=25f
 
 * SEVEN COMPARATORS AS THE LOAD
 * The clock is held low, so every preamplifier amplifies and its input capacitance is at its largest.
-vq vq 0 0.75
-ilad vdd ilad 15.625u
 xlad vss ilad t1 t2 t3 vq t5 t6 t7 dhalo_ladder
-ibn vdd vbn 31.25u
-xbn vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2
 vclk clks 0 0
 rclk clks clk 50
 vcal cal 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
-xcmp1 vdd vss bp bn t1 t7 vq cal clk vbn trim1 trim0 trim0 trim0 d1 db1 dhalo_comparator
-xcmp2 vdd vss bp bn t2 t6 vq cal clk vbn trim1 trim0 trim0 trim0 d2 db2 dhalo_comparator
-xcmp3 vdd vss bp bn t3 t5 vq cal clk vbn trim1 trim0 trim0 trim0 d3 db3 dhalo_comparator
-xcmp4 vdd vss bp bn vq vq vq cal clk vbn trim1 trim0 trim0 trim0 d4 db4 dhalo_comparator
-xcmp5 vdd vss bp bn t5 t3 vq cal clk vbn trim1 trim0 trim0 trim0 d5 db5 dhalo_comparator
-xcmp6 vdd vss bp bn t6 t2 vq cal clk vbn trim1 trim0 trim0 trim0 d6 db6 dhalo_comparator
-xcmp7 vdd vss bp bn t7 t1 vq cal clk vbn trim1 trim0 trim0 trim0 d7 db7 dhalo_comparator
+xcmp1 vdd vss bp bn t1 t7 vq cal clk vbcmp trim1 trim0 trim0 trim0 d1 db1 dhalo_comparator
+xcmp2 vdd vss bp bn t2 t6 vq cal clk vbcmp trim1 trim0 trim0 trim0 d2 db2 dhalo_comparator
+xcmp3 vdd vss bp bn t3 t5 vq cal clk vbcmp trim1 trim0 trim0 trim0 d3 db3 dhalo_comparator
+xcmp4 vdd vss bp bn vq vq vq cal clk vbcmp trim1 trim0 trim0 trim0 d4 db4 dhalo_comparator
+xcmp5 vdd vss bp bn t5 t3 vq cal clk vbcmp trim1 trim0 trim0 trim0 d5 db5 dhalo_comparator
+xcmp6 vdd vss bp bn t6 t2 vq cal clk vbcmp trim1 trim0 trim0 trim0 d6 db6 dhalo_comparator
+xcmp7 vdd vss bp bn t7 t1 vq cal clk vbcmp trim1 trim0 trim0 trim0 d7 db7 dhalo_comparator
 
 .control
 set wr_singlescale

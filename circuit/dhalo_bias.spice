@@ -11,11 +11,13 @@ xma2 agate vref tail vss sg13_lv_nmos w=4u l=4u ng=1 $ matched to xma1
 xma3 amir amir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ mirror load
 xma4 agate amir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ mirror load
 xcc agate vdd cap_cmim w=30u l=30u $ 1.35 pF dominant pole, keeps the rref pole outside the unity gain
-xmr rref agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ 31.25 uA with VDSAT 0.18 V at ss_cold, drain at 0.5 V
-* R_ref is two input-resistor units in series, so the end resistance and width bias of rppd cancel
-* in the full scale 2 R_in I_ref = vref. One 2 um wide strip read 2.2 % low against 2 R_in.
-xrref1 rref rmid vss rppd w=1u l=30.9u $ unit of R_in
-xrref2 rmid vss vss rppd w=1u l=30.9u $ unit of R_in
+xmr rref agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ 30.6 uA with VDSAT 0.18 V at ss_cold, drain at 0.5 V
+* R_ref = 2 (1 + g) R_in lowers the DAC full scale by the resonator's gain, so the mean code still
+* equals the input. It is made of input-resistor units alone, two in series and 25 in parallel, so
+* the end resistance and width bias of rppd cancel. One 2 um wide strip read 2.2 % low against 2 R_in.
+xrref1 rref rmid1 vss rppd w=1u l=30.9u $ unit of R_in
+xrref2 rmid1 rmid2 vss rppd w=1u l=30.9u $ unit of R_in
+xrref3 rmid2 vss vss rppd w=1u l=30.9u m=25 $ R_in / 25, brings R_ref to 16.3 kOhm
 
 * PMOS COPIES OF I_REF
 xmo1 ibota1 agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ OTA1 bias, copy of xmr
@@ -27,7 +29,7 @@ xmo6 vbcmp agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ comparator bias
 xmo7 vbnc agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ NMOS cascode bias
 
 * COMMON MODE
-xrcm vcm vss vss rppd w=2u l=291u $ R_cm 38.4 kOhm = 2.4 R_ref, so vcm = 1.2 vref
+xrcm vcm vss vss rppd w=2u l=303.2u $ R_cm 39.2 kOhm = 2.4 R_ref, so vcm = 1.2 vref
 xccm vcm vss cap_cmim w=20u l=20u $ 0.6 pF decoupling against the CMFB gates
 
 * NMOS REFERENCES

@@ -1,12 +1,12 @@
 .subckt dhalo_integrator2 vdd vss inp inn outp outn vcmq hold ibias
 
 * INPUT RESISTORS AND RZ-C2 FEEDBACK
-xr2p inp sump vss rppd w=1u l=25.64u $ 6.67 kOhm; R2 and Rz at a third and C2 at three times the loop values move the pole of (R2 || Rz) and OTA2's input capacitance from 220 to 600 MHz
-xr2n inn sumn vss rppd w=1u l=25.64u $ matched to xr2p
-xc2p sump kp cap_cmim w=39.2u l=39.2u $ 2.31 pF, R2 C2 = 3.9 T
-xc2n sumn kn cap_cmim w=39.2u l=39.2u $ matched to xc2p
-xrzp kp outn vss rppd w=1u l=13.8u $ 3.6 kOhm, Rz/R2 = 0.55 for k2 = 1.2 against FS_q of +-0.225 V
-xrzn kn outp vss rppd w=1u l=13.8u $ matched to xrzp
+xr2p inp sump vss rppd w=1u l=19.2u $ 5.0 kOhm; R2 || Rz stays near 2.3 kOhm, so the pole with OTA2's input capacitance stays near 600 MHz
+xr2n inn sumn vss rppd w=1u l=19.2u $ matched to xr2p
+xc2p sump kp cap_cmim w=42.1u l=42.1u $ 2.67 pF, R2 C2 = 3.42 T for k1 = 0.65 against FS_q of +-0.225 V
+xc2n sumn kn cap_cmim w=42.1u l=42.1u $ matched to xc2p
+xrzp kp outn vss rppd w=1u l=15.5u $ 4.05 kOhm, Rz/R2 = 0.81 for k2 = 1.8
+xrzn kn outp vss rppd w=1u l=15.5u $ matched to xrzp
 
 * AMPLIFIER
 xota vdd vss sump sumn outp outn vcmq ibias dhalo_ota2
@@ -18,14 +18,14 @@ xota vdd vss sump sumn outp outn vcmq ibias dhalo_ota2
 * comparators at about half its size. xs1 and xs2 short Rz, so C2 is cleared through both switches.
 * Each side is switched on its own, because differential switches leave OTA2 without feedback. C2
 * loses its common-mode charge, so the sum nodes sit near vcmq during hold and return to vcm with
-* (R2 + Rz) C2, about 22 ns. PMOS switches alone, because an NMOS half would hold the outputs and sum
+* (R2 + Rz) C2, about 24 ns. PMOS switches alone, because an NMOS half would hold the outputs and sum
 * nodes near vss.
-xinvp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives about 0.15 pF of switch gates
+xinvp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives about 0.2 pF of switch gates
 xinvn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of the hold inverter
 xs1 kp holdb outn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ 0.8 kOhm at 0.75 V and ss_cold across Rz, sets the C2 reset time near 1.6 ns
 xs2 kn holdb outp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
-xs3 sump holdb outn vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ 180 Ohm at 0.75 V and ss_cold, R_sw/R2 = 0.027; its drain adds about 25 fF to the sum node and costs OTA2 phase margin
-xs4 sumn holdb outp vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ matched to xs3
+xs3 sump holdb outn vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ 135 Ohm at 0.75 V and ss_cold, R_sw/R2 = 0.027; its drain adds about 33 fF to the sum node and costs OTA2 phase margin
+xs4 sumn holdb outp vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ matched to xs3
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=10f $ sum node, R2 to the OTA and C2

@@ -4,7 +4,7 @@
 xbias vdd vss vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 
 * LOOP FILTER
-xint1 vdd vss inp inn sump sumn v1p v1n vcm hold ibota1 dhalo_integrator1
+xint1 vdd vss inp inn sump sumn v1p v1n v2p v2n vcm hold ibota1 dhalo_integrator1
 xint2 vdd vss v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
 
 * QUANTIZER AND FEEDBACK DAC

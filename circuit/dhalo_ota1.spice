@@ -3,29 +3,29 @@
 * BIAS
 * The cascode bias nc and the load bias pb feed each other, and with no current in either both stay
 * off. xmst lifts nc off vss at power-up, and xmb4 is sized for its current as well.
-xmb0 ibias ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two 6u/0.5u units of 15.6 uA, gm/ID 16 keeps the tail in saturation at ss_cold
+xmb0 ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ two 5u/0.5u units, so each 6u unit below copies 1.2 I_ref / 2 (18 uA at tt) for a 1 GHz loop
 xmb1 pbc ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two units into the PMOS load diode
 xmb1c pb nc pbc vss sg13_lv_nmos w=4u l=0.25u ng=2 $ cascode puts xmb1 at the tail's VDS, so the fixed loads track the tail
-xmb2 pb pb vdd vdd sg13_lv_pmos w=13u l=1u ng=2 $ PMOS unit 6.5u/1u, gm/ID 8 at 15.6 uA for low gds
+xmb2 pb pb vdd vdd sg13_lv_pmos w=13u l=1u ng=2 $ PMOS unit 6.5u/1u, gm/ID 7 at 18 uA for low gds
 xmb3 nc pb vdd vdd sg13_lv_pmos w=6.5u l=1u ng=1 $ one unit for the cascode bias
 xmb4 nc nc vss vss sg13_lv_nmos w=1.2u l=2.5u ng=1 $ gm/ID 4, sets nc 0.15 to 0.22 V above the cascode's own VGS
 xmst nc vss vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ 3.5 uA start-up leak at ss_cold; with 0.5 uA the operating point fell back to source stepping
 
 * INPUT PAIR
-xmt tail ibias vss vss sg13_lv_nmos w=144u l=0.5u ng=24 $ 24 units, 350 uA
-xm1 x1 inp tail vss sg13_lv_nmos w=72u l=0.5u ng=12 $ gm/ID 16 at L 0.5u, 175 uA, ft 1.9 GHz; L 1u would triple the gate load on the sum node
+xmt tail ibias vss vss sg13_lv_nmos w=144u l=0.5u ng=24 $ 24 units, 430 uA
+xm1 x1 inp tail vss sg13_lv_nmos w=72u l=0.5u ng=12 $ gm/ID 15.5 at L 0.5u and 213 uA; L 1u would triple the gate load on the sum node
 xm2 x2 inn tail vss sg13_lv_nmos w=72u l=0.5u ng=12 $ matched to xm1
 
 * FIRST STAGE LOADS
 xm3 x1 pb vdd vdd sg13_lv_pmos w=52u l=1u ng=8 $ fixed part, 8 units, gm/gds 100 at L 1u
 xm4 x2 pb vdd vdd sg13_lv_pmos w=52u l=1u ng=8 $ matched to xm3
-xm3c x1 ncm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 $ CMFB part, 50 uA; L 0.25u keeps the gate load on ncm small
+xm3c x1 ncm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 $ CMFB part, 55 uA; L 0.25u keeps the gate load on ncm small
 xm4c x2 ncm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 $ matched to xm3c
 xmx1 x1 x2 vdd vdd sg13_lv_pmos w=2.2u l=0.25u ng=1 $ cross-coupled, its 100 uS cancels about 60 % of the first-stage conductance
 xmx2 x2 x1 vdd vdd sg13_lv_pmos w=2.2u l=0.25u ng=1 $ matched to xmx1
 
 * SECOND STAGE
-xm5 outp x1 vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 $ gm/ID 10 at L 0.25u, 540 uA, ft 3.7 GHz
+xm5 outp x1 vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 $ gm/ID 9.3 at L 0.25u and 690 uA
 xm6 outn x2 vdd vdd sg13_lv_pmos w=120u l=0.25u ng=24 $ matched to xm5
 xm7 sp ibias vss vss sg13_lv_nmos w=228u l=0.5u ng=38 $ 38 units
 xm8 sn ibias vss vss sg13_lv_nmos w=228u l=0.5u ng=38 $ matched to xm7
@@ -35,13 +35,13 @@ xm8c outn nc sn vss sg13_lv_nmos w=76u l=0.25u ng=38 $ matched to xm7c
 * MILLER COMPENSATION
 xrcp x1 zp vss rppd w=2u l=6u $ 0.8 kOhm, swept for phase margin at ss_cold and ff_cold
 xrcn x2 zn vss rppd w=2u l=6u $ matched to xrcp
-xccp zp outp cap_cmim w=15u l=15u $ 0.34 pF for a 0.9 GHz loop crossing
-xccn zn outn cap_cmim w=15u l=15u $ matched to xccp
+xccp zp outp cap_cmim w=17u l=17u $ 0.43 pF, 1 GHz loop crossing at tt with 58 deg at ff_cold; 0.34 pF gave 54 deg there
+xccn zn outn cap_cmim w=17u l=17u $ matched to xccp
 
 * COMMON-MODE FEEDBACK
-xmta ta ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 44 uA
-xmtb tb ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 44 uA
-xma ncm outp ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ gm/ID 17 to 20 at 22 to 25 uA
+xmta ta ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 55 uA
+xmtb tb ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 55 uA
+xma ncm outp ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ about 27 uA each
 xmb nref vcm ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma
 xmc ncm outn tb vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma
 xmd nref vcm tb vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma

@@ -4,24 +4,25 @@ DHALO integrators held in reset, quantizer input against input and DAC current
 
 .param vref=0.5 vdd=1.2
 
-* SUPPLY, COMMON MODES AND OTA BIAS
+* SUPPLY, REFERENCE AND BIAS
+* The reset switches work with little overdrive at ss_cold, so the held output moves with the common
+* mode. The OTA currents, vcm and vcmq come from the real bias for that reason.
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcm vcm 0 0.6
-vcmq vcmq 0 0.75
-ib1 vdd ibota1 31.25u
-ib2 vdd ibota2 31.25u
+vrefs vrefsrc 0 {vref}
+rrefs vrefsrc vref 1k
+xbias vdd vss vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 
-* INPUT THROUGH 50 OHM
+* INPUT THROUGH 50 OHM AROUND VCM
 * A 4 ns release at +250 mV charges both integrators before the reset, then the four cases follow.
-vinp inpsrc vcm pwl(0 0.125 140n 0.125 140.1n -0.125)
-vinn innsrc vcm pwl(0 -0.125 140n -0.125 140.1n 0.125)
+ecm cm 0 vcm 0 1
+vinp inpsrc cm pwl(0 0.125 140n 0.125 140.1n -0.125)
+vinn innsrc cm pwl(0 -0.125 140n -0.125 140.1n 0.125)
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
 * DAC CURRENT, ALL SEVEN CELLS ONE WAY
 * The full scale vref / R_ref follows the corner through an rppd R_ref built as in the bias.
-vrefs vrefsrc 0 {vref}
 vrr vrefsrc rr1 0
 xrr1 rr1 rr2 vss rppd w=1u l=30.9u
 xrr2 rr2 rr3 vss rppd w=1u l=30.9u
@@ -36,7 +37,7 @@ rhold holdsrc hold 50
 
 * DEVICE UNDER TEST
 xint1 vdd vss inp inn sump sumn v1p v1n v2p v2n vcm hold ibota1 dhalo_integrator1
-xint2 vdd vss v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
+xint2 vdd vss v1p v1n v2p v2n vq hold ibota2 dhalo_integrator2
 
 * WIRES
 * The DAC cells and their bus put an estimated 40 fF on each sum node.
@@ -48,24 +49,20 @@ xcv2p v2p vss cparasitic c=20f
 xcv2n v2n vss cparasitic c=20f
 
 * SEVEN COMPARATORS IN TRIM AS THE LOAD
-vq vq 0 0.75
-ilad vdd ilad 15.625u
 xlad vss ilad t1 t2 t3 vq t5 t6 t7 dhalo_ladder
-ibn vdd vbn 31.25u
-xbn vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2
 vclk clks 0 0
 rclk clks clk 50
 vcal cals 0 {vdd}
 rcal cals cal 50
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
-xcmp1 vdd vss v2p v2n t1 t7 vq cal clk vbn trim1 trim0 trim0 trim0 d1 db1 dhalo_comparator
-xcmp2 vdd vss v2p v2n t2 t6 vq cal clk vbn trim1 trim0 trim0 trim0 d2 db2 dhalo_comparator
-xcmp3 vdd vss v2p v2n t3 t5 vq cal clk vbn trim1 trim0 trim0 trim0 d3 db3 dhalo_comparator
-xcmp4 vdd vss v2p v2n vq vq vq cal clk vbn trim1 trim0 trim0 trim0 d4 db4 dhalo_comparator
-xcmp5 vdd vss v2p v2n t5 t3 vq cal clk vbn trim1 trim0 trim0 trim0 d5 db5 dhalo_comparator
-xcmp6 vdd vss v2p v2n t6 t2 vq cal clk vbn trim1 trim0 trim0 trim0 d6 db6 dhalo_comparator
-xcmp7 vdd vss v2p v2n t7 t1 vq cal clk vbn trim1 trim0 trim0 trim0 d7 db7 dhalo_comparator
+xcmp1 vdd vss v2p v2n t1 t7 vq cal clk vbcmp trim1 trim0 trim0 trim0 d1 db1 dhalo_comparator
+xcmp2 vdd vss v2p v2n t2 t6 vq cal clk vbcmp trim1 trim0 trim0 trim0 d2 db2 dhalo_comparator
+xcmp3 vdd vss v2p v2n t3 t5 vq cal clk vbcmp trim1 trim0 trim0 trim0 d3 db3 dhalo_comparator
+xcmp4 vdd vss v2p v2n vq vq vq cal clk vbcmp trim1 trim0 trim0 trim0 d4 db4 dhalo_comparator
+xcmp5 vdd vss v2p v2n t5 t3 vq cal clk vbcmp trim1 trim0 trim0 trim0 d5 db5 dhalo_comparator
+xcmp6 vdd vss v2p v2n t6 t2 vq cal clk vbcmp trim1 trim0 trim0 trim0 d6 db6 dhalo_comparator
+xcmp7 vdd vss v2p v2n t7 t1 vq cal clk vbcmp trim1 trim0 trim0 trim0 d7 db7 dhalo_comparator
 
 .tran 20p 220n
 .save v(v1p) v(v1n) v(v2p) v(v2n)

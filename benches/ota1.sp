@@ -8,6 +8,8 @@ rrefs vrefsrc vref 1k
 xbias vdd vss vref vcmb ibias ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 xload2 ibota2 ibota2 vss vss sg13_lv_nmos w=4u l=1u ng=2
 xladder vss ilad t1 t2 t3 t4 t5 t6 t7 dhalo_ladder
+
+* COMMON-MODE REFERENCE, IN SERIES FOR THE REFERENCE RUN
 vcm vcmb vcm dc 0 ac 0
 
 * INPUT THROUGH 50 OHM AND R_IN
@@ -37,8 +39,8 @@ xrgp q2 sumn vss rppd w=0.5u l=355u
 xrgn q2 sump vss rppd w=0.5u l=355u
 
 * RESET SWITCHES, OFF
-xsw1 sump vdd bn vdd sg13_lv_pmos w=80u l=0.13u ng=10
-xsw2 sumn vdd bp vdd sg13_lv_pmos w=80u l=0.13u ng=10
+xsw1 sump vdd bn vdd sg13_lv_pmos w=112u l=0.13u ng=14
+xsw2 sumn vdd bp vdd sg13_lv_pmos w=112u l=0.13u ng=14
 
 * DAC CELL OUTPUTS AND WIRES
 * Seven cells put an estimated 30 fF of switch drains and bus on each sum node.

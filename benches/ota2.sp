@@ -7,6 +7,8 @@ vrefs vrefsrc 0 {vref}
 rrefs vrefsrc vref 1k
 xbias vdd vss vref vcm ibota1 ibias ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 xload1 ibota1 ibota1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* COMMON-MODE REFERENCE FROM THE LADDER, IN SERIES FOR THE REFERENCE RUN
 vcmq vq vcmq dc 0 ac 0
 
 * INTEGRATOR 1 OUTPUT THROUGH 50 OHM AND R2
@@ -35,8 +37,8 @@ xrzn kn bp vss rppd w=1u l=15.5u
 * RESET SWITCHES, OFF
 xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
 xsw2 kn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xsw3 sump vdd bn vdd sg13_lv_pmos w=64u l=0.13u ng=8
-xsw4 sumn vdd bp vdd sg13_lv_pmos w=64u l=0.13u ng=8
+xsw3 sump vdd bn vdd sg13_lv_pmos w=80u l=0.13u ng=10
+xsw4 sumn vdd bp vdd sg13_lv_pmos w=80u l=0.13u ng=10
 
 * RESONATOR INTO THE INTEGRATOR 1 SUM NODES AT VCM
 xrgp bp cm vss rppd w=0.5u l=355u

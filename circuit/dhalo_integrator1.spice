@@ -25,8 +25,8 @@ xota vdd vss sump sumn outp outn vcm ibias dhalo_ota1
 * that reason, not for reset speed.
 xinvp holdb hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives about 0.25 pF of switch gates
 xinvn holdb hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ pull-down of the hold inverter
-xs1 sump holdb outn vdd sg13_lv_pmos w=80u l=0.13u ng=10 $ about 0.4 kOhm at 0.6 V and ss_cold, holds v1 near 35 mV at 47 uA; wider costs OTA1 bandwidth through the drain on the sum node
-xs2 sumn holdb outp vdd sg13_lv_pmos w=80u l=0.13u ng=10 $ matched to xs1
+xs1 sump holdb outn vdd sg13_lv_pmos w=112u l=0.13u ng=14 $ about 0.3 kOhm at ss_cold, where it works with little overdrive; holds v1 near 34 mV at 47 uA, and wider costs OTA1 bandwidth through the drain on the sum node
+xs2 sumn holdb outp vdd sg13_lv_pmos w=112u l=0.13u ng=14 $ matched to xs1
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=10f $ sum node, R_in to the OTA and C1

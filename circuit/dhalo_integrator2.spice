@@ -24,8 +24,8 @@ xinvp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives about 0.2 pF of
 xinvn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of the hold inverter
 xs1 kp holdb outn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ 0.8 kOhm at 0.75 V and ss_cold across Rz, sets the C2 reset time near 1.6 ns
 xs2 kn holdb outp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
-xs3 sump holdb outn vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ 135 Ohm at 0.75 V and ss_cold, R_sw/R2 = 0.027; its drain adds about 33 fF to the sum node and costs OTA2 phase margin
-xs4 sumn holdb outp vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ matched to xs3
+xs3 sump holdb outn vdd sg13_lv_pmos w=80u l=0.13u ng=10 $ about 105 Ohm at ss_cold, R_sw/R2 near 0.021; its drain adds about 40 fF to the sum node and costs OTA2 phase margin
+xs4 sumn holdb outp vdd sg13_lv_pmos w=80u l=0.13u ng=10 $ matched to xs3
 
 * WIRE LOADS
 xcp1 sump vss cparasitic c=10f $ sum node, R2 to the OTA and C2

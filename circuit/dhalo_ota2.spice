@@ -3,7 +3,7 @@
 * BIAS
 * The cascode bias nc and the load bias pb feed each other, and with no current in either both stay
 * off. xmst lifts nc off vss at power-up, and xmb4 is sized for its current as well.
-xmb0 ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ two 5u/0.5u units, so each 6u unit below copies 1.2 I_ref / 2 (18 uA at tt) for bandwidth
+xmb0 ibias ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two 6u/0.5u units of 15.6 uA, gm/ID 16 keeps the tail in saturation at ss_cold
 xmb1 pbc ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 $ two units into the PMOS load diode
 xmb1c pb nc pbc vss sg13_lv_nmos w=3u l=0.25u ng=2 $ cascode puts xmb1 at the tail's VDS, so the fixed loads track the tail
 xmb2 pb pb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2 $ PMOS unit 6.5u/0.5u, gm/ID 10; L 0.5u keeps the drain load on x1 small
@@ -12,20 +12,20 @@ xmb4 nc nc vss vss sg13_lv_nmos w=1.2u l=3.2u ng=1 $ gm/ID 4, sets nc 0.17 to 0.
 xmst nc vss vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ 3.5 uA start-up leak at ss_cold; with 0.5 uA the operating point fell back to source stepping
 
 * INPUT PAIR
-xmt tail ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=20 $ 20 units, 330 uA
-xm1 x1 inp tail vss sg13_lv_nmos w=44u l=0.35u ng=10 $ gm/ID 16 at L 0.35u and 165 uA; the short L almost halves the input capacitance that loads Rz
+xmt tail ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=20 $ 20 units, 280 uA
+xm1 x1 inp tail vss sg13_lv_nmos w=44u l=0.35u ng=10 $ gm/ID 16 at L 0.35u, 140 uA, ft 3.4 GHz; the short L almost halves the input capacitance that loads Rz
 xm2 x2 inn tail vss sg13_lv_nmos w=44u l=0.35u ng=10 $ matched to xm1
 
 * FIRST STAGE LOADS
 xm3 x1 pb vdd vdd sg13_lv_pmos w=39u l=0.5u ng=6 $ fixed part, 6 units
 xm4 x2 pb vdd vdd sg13_lv_pmos w=39u l=0.5u ng=6 $ matched to xm3
-xm3c x1 ncm vdd vdd sg13_lv_pmos w=24u l=0.25u ng=3 $ CMFB part, 47 uA; L 0.25u keeps the gate load on ncm small
+xm3c x1 ncm vdd vdd sg13_lv_pmos w=24u l=0.25u ng=3 $ CMFB part, 41 uA; L 0.25u keeps the gate load on ncm small
 xm4c x2 ncm vdd vdd sg13_lv_pmos w=24u l=0.25u ng=3 $ matched to xm3c
 xmx1 x1 x2 vdd vdd sg13_lv_pmos w=0.98u l=0.13u ng=1 $ cross-coupled, a 1/53 copy of xm5 whose 110 uS cancels about two thirds of the first-stage conductance
 xmx2 x2 x1 vdd vdd sg13_lv_pmos w=0.98u l=0.13u ng=1 $ matched to xmx1
 
 * SECOND STAGE
-xm5 outp x1 vdd vdd sg13_lv_pmos w=52u l=0.13u ng=20 $ gm/ID 10 at L 0.13u and 700 uA; the short L keeps the gate load on x1 small
+xm5 outp x1 vdd vdd sg13_lv_pmos w=52u l=0.13u ng=20 $ gm/ID 10 at L 0.13u, 580 uA; the short L keeps the gate load on x1 small
 xm6 outn x2 vdd vdd sg13_lv_pmos w=52u l=0.13u ng=20 $ matched to xm5
 xm7 sp ibias vss vss sg13_lv_nmos w=240u l=0.5u ng=40 $ 40 units
 xm8 sn ibias vss vss sg13_lv_nmos w=240u l=0.5u ng=40 $ matched to xm7
@@ -39,9 +39,9 @@ xccp zp outp cap_cmim w=14u l=14u $ 0.30 pF
 xccn zn outn cap_cmim w=14u l=14u $ matched to xccp
 
 * COMMON-MODE FEEDBACK
-xmta ta ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 55 uA
-xmtb tb ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 55 uA
-xma ncm outp ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ about 23 uA each
+xmta ta ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 48 uA
+xmtb tb ibias vss vss sg13_lv_nmos w=18u l=0.5u ng=3 $ 3 units, 48 uA
+xma ncm outp ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ gm/ID 18 at 20 to 28 uA
 xmb nref vcm ta vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma
 xmc ncm outn tb vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma
 xmd nref vcm tb vss sg13_lv_nmos w=12u l=0.5u ng=2 $ matched to xma

@@ -33,8 +33,8 @@ ixn 0 bn dc 0 ac 0
 xc1p sump bn cap_cmim w=18u l=18u
 xc1n sumn bp cap_cmim w=18u l=18u
 
-* RESONATOR FROM INTEGRATOR 2, OUTPUTS AT VCMQ
-vq2 q2 0 0.75
+* RESONATOR FROM INTEGRATOR 2, OUTPUTS AT VCMQ FROM THE LADDER
+eq2 q2 0 t4 0 1
 xrgp q2 sumn vss rppd w=0.5u l=355u
 xrgn q2 sump vss rppd w=0.5u l=355u
 

@@ -51,8 +51,8 @@ xcwn bn vss cparasitic c=10f
 
 * INTEGRATOR 2 INPUT, R2 INTO ITS VIRTUAL GROUND AT VCM
 evg vg 0 vcmb 0 1
-xr2p bp vg vss rppd w=1u l=19.2u
-xr2n bn vg vss rppd w=1u l=19.2u
+xr2p bp vg vss rppd w=1u l=14.32u
+xr2n bn vg vss rppd w=1u l=14.32u
 
 .control
 set wr_singlescale

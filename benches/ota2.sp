@@ -17,8 +17,8 @@ vip sip cm dc 0 ac 0
 vin sin cm dc 0 ac 0
 rsp sip ip 50
 rsn sin in 50
-xr2p ip sump vss rppd w=1u l=19.2u
-xr2n in sumn vss rppd w=1u l=19.2u
+xr2p ip sump vss rppd w=1u l=14.32u
+xr2n in sumn vss rppd w=1u l=14.32u
 
 * OTA AND LOOP PROBE
 * Middlebrook's double injection at the outputs: vx carries the voltage run and ix the current run.
@@ -29,16 +29,16 @@ ixp 0 bp dc 0 ac 0
 ixn 0 bn dc 0 ac 0
 
 * RZ AND C2 IN FEEDBACK
-xc2p sump kp cap_cmim w=42.1u l=42.1u
-xc2n sumn kn cap_cmim w=42.1u l=42.1u
-xrzp kp bn vss rppd w=1u l=15.5u
-xrzn kn bp vss rppd w=1u l=15.5u
+xc2p sump kp cap_cmim w=48.6u l=48.6u
+xc2n sumn kn cap_cmim w=48.6u l=48.6u
+xrzp kp bn vss rppd w=1u l=11.55u
+xrzn kn bp vss rppd w=1u l=11.55u
 
 * RESET SWITCHES, OFF
 xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4
 xsw2 kn vdd bp vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xsw3 sump vdd bn vdd sg13_lv_pmos w=80u l=0.13u ng=10
-xsw4 sumn vdd bp vdd sg13_lv_pmos w=80u l=0.13u ng=10
+xsw3 sump vdd bn vdd sg13_lv_pmos w=104u l=0.13u ng=13
+xsw4 sumn vdd bp vdd sg13_lv_pmos w=104u l=0.13u ng=13
 
 * RESONATOR INTO THE INTEGRATOR 1 SUM NODES AT VCM
 xrgp bp cm vss rppd w=0.5u l=355u

@@ -9,7 +9,7 @@ xc1n sumn outp cap_cmim w=18u l=18u $ matched to xc1p
 * RESONATOR
 * R_g crosses over (v2p to sumn), so a positive v2 acts on integrator 1 with the sign of a high DAC
 * code and the feedback is negative. It also carries about 0.8 uA of common-mode current from vcmq
-* into each sum node, which lifts OTA1's input by about 6 mV.
+* into each sum node, which lifts OTA1's input by about 5 mV.
 xrgp v2p sumn vss rppd w=0.5u l=355u $ 180 kOhm, g = (R_in / R_g)(FS_q / FS) = 0.02; width 0.5u for area, since g needs no tracking
 xrgn v2n sump vss rppd w=0.5u l=355u $ matched to xrgp
 
@@ -25,7 +25,7 @@ xota vdd vss sump sumn outp outn vcm ibias dhalo_ota1
 * that reason, not for reset speed.
 xinvp holdb hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives about 0.25 pF of switch gates
 xinvn holdb hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ pull-down of the hold inverter
-xs1 sump holdb outn vdd sg13_lv_pmos w=112u l=0.13u ng=14 $ about 0.3 kOhm at ss_cold, where it works with little overdrive; holds v1 near 34 mV at 47 uA, and wider costs OTA1 bandwidth through the drain on the sum node
+xs1 sump holdb outn vdd sg13_lv_pmos w=112u l=0.13u ng=14 $ about 0.3 kOhm at ss_cold, where it works with little overdrive; holds v1 near 33 mV at 47 uA, and wider costs OTA1 bandwidth through the drain on the sum node
 xs2 sumn holdb outp vdd sg13_lv_pmos w=112u l=0.13u ng=14 $ matched to xs1
 
 * WIRE LOADS

@@ -1,7 +1,7 @@
 .subckt dhalo_integrator2 vdd vss inp inn outp outn vcmq hold ibias
 
 * INPUT RESISTORS AND RZ-C2 FEEDBACK
-xr2p inp sump vss rppd w=1u l=14.32u $ 3.75 kOhm; R2 and Rz at 0.75 and C2 at 1.33 times the plan's values raise the summing-node pole, for a closed-loop bandwidth near 1 GHz
+xr2p inp sump vss rppd w=1u l=14.32u $ 3.75 kOhm; R2, Rz and C2 at 0.75, 0.75 and 1.33 times 5 kOhm, 4.05 kOhm and 2.67 pF raise the summing-node pole, for a closed-loop bandwidth near 1 GHz
 xr2n inn sumn vss rppd w=1u l=14.32u $ matched to xr2p
 xc2p sump kp cap_cmim w=48.6u l=48.6u $ 3.55 pF, R2 C2 = 3.41 T for k1 = 0.65 against FS_q of +-0.225 V
 xc2n sumn kn cap_cmim w=48.6u l=48.6u $ matched to xc2p
@@ -24,7 +24,7 @@ xinvp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives about 0.2 pF of
 xinvn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down of the hold inverter
 xs1 kp holdb outn vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ 0.8 kOhm at 0.75 V and ss_cold across Rz, sets the C2 reset time near 1.6 ns
 xs2 kn holdb outp vdd sg13_lv_pmos w=16u l=0.25u ng=4 $ matched to xs1
-xs3 sump holdb outn vdd sg13_lv_pmos w=104u l=0.13u ng=13 $ about 105 Ohm at ss_cold, R_sw/R2 near 0.021; its drain adds about 40 fF to the sum node and costs OTA2 phase margin
+xs3 sump holdb outn vdd sg13_lv_pmos w=104u l=0.13u ng=13 $ about 80 Ohm at ss_cold, R_sw/R2 near 0.021; its drain adds about 50 fF to the sum node and costs OTA2 phase margin
 xs4 sumn holdb outp vdd sg13_lv_pmos w=104u l=0.13u ng=13 $ matched to xs3
 
 * WIRE LOADS

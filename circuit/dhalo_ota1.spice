@@ -35,7 +35,7 @@ xm8c outn nc sn vss sg13_lv_nmos w=76u l=0.25u ng=38 $ matched to xm7c
 * MILLER COMPENSATION
 xrcp x1 zp vss rppd w=2u l=6u $ 0.8 kOhm, swept for phase margin at ss_cold and ff_cold
 xrcn x2 zn vss rppd w=2u l=6u $ matched to xrcp
-xccp zp outp cap_cmim w=17u l=17u $ 0.43 pF, 1 GHz loop crossing at tt with 58 deg at ff_cold; 0.34 pF gave 54 deg there
+xccp zp outp cap_cmim w=17u l=17u $ 0.43 pF, loop crossing near 0.93 GHz at tt with 62 deg at ff_cold; 0.34 pF gave 54 deg there at this current
 xccn zn outn cap_cmim w=17u l=17u $ matched to xccp
 
 * COMMON-MODE FEEDBACK

@@ -73,7 +73,7 @@ rbalp balp in1p 50
 rbaln baln in1n 50
 vhold holdsrc 0 pwl(0 {vdd} {1.5*tclk-25p} {vdd} {1.5*tclk+25p} 0)
 rhold holdsrc hold 50
-xint1 vdd 0 in1p in1n sump sumn v1p v1n vcm hold ibota1 dhalo_integrator1
+xint1 vdd 0 in1p in1n sump sumn v1p v1n v2p v2n vcm hold ibota1 dhalo_integrator1
 xint2 vdd 0 v1p v1n v2p v2n vcmq hold ibota2 dhalo_integrator2
 xcw1p v1p 0 cparasitic c=10f
 xcw1n v1n 0 cparasitic c=10f

@@ -34,14 +34,14 @@ xccm vcm vss cap_cmim w=20u l=20u $ 0.6 pF decoupling against the CMFB gates
 
 * NMOS REFERENCES
 xmnd nbd nbd vss vss sg13_lv_nmos w=105u l=30u ng=14 $ seven DAC sink units, I_ref/7 each
-xmcd vbcmp vbcmp vss vss sg13_lv_nmos w=4u l=1u ng=2 $ comparator reference diode
+xmcd vbcmp vbcmp vss vss sg13_lv_nmos w=12u l=1u ng=6 $ comparator reference diode, wide for a low VDSAT in the preamplifier tails on the lowest tap
 xmcas vbnc vbnc vss vss sg13_lv_nmos w=1u l=1u ng=1 $ VGS about 0.6 V puts the sink source near 0.25 V
 
 * PMOS REFERENCES
 xmpn pbs nbd vss vss sg13_lv_nmos w=105u l=30u ng=14 $ sinks I_ref, copy of xmnd; at L 1u and 0.2 V more VDS the PMOS units ran 3.8 % strong
 xmpnc pbd vbnc pbs vss sg13_lv_nmos w=28u l=0.5u ng=7 $ seven DAC cascodes, so xmpn sits at the VDS of the sink units
 xmpd pbd pbd vdd vdd sg13_lv_pmos w=280u l=20u ng=28 $ seven DAC source units
-xmpn2 vbpc vbcmp vss vss sg13_lv_nmos w=4u l=1u ng=2 $ sinks I_ref, copy of xmcd
+xmpn2 vbpc vbcmp vss vss sg13_lv_nmos w=12u l=1u ng=6 $ sinks I_ref, copy of xmcd
 xmpc vbpc vbpc vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ VSG about 0.65 V leaves the source device 0.2 V
 
 * DAC GATE FILTERS

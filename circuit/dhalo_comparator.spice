@@ -19,9 +19,9 @@ xa1 amp_n inp tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2 $ short L for a small dr
 xa2 amp_p gate_p tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
 xb1 amp_p inn tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
 xb2 amp_n gate_n tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2 $ matches xa1
-xta tail_a vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
-xtb tail_b vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 $ copy of the bias diode, 2 I_ref per pair
-xpr pbias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ I_ref for the load mirror
+xta tail_a vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 $ copy of the bias diode, 2 I_ref per pair; VDSAT near 0.13 V keeps tail B saturated with its gates on the lowest tap at ss_cold
+xtb tail_b vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 $ matches xta
+xpr pbias vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 $ I_ref for the load mirror
 xpd pbias pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2 $ load mirror diode
 xpp amp_p pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ 70 % of the output and trim current, so the resistor drops 0.3 V
 xpn amp_n pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ matches xpp

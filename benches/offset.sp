@@ -2,13 +2,14 @@ DHALO comparator 7 offset before and after trim
 .include sg13g2_stdcell.spice
 .include trim_logic.inc
 
-* A tolerance of 1e-3 halves the run time and moved no servo input by more than 1 uV against
-* 1e-4 on a mismatch sample at tt.
-.option reltol=1e-3
+* XSPICE lowers trtol to 1 by default, which adds time points for no gain here.
+.option reltol=1e-3 xtrtol=7
 
 .param tclk=3.90625n
-.param release=1 handover=16
+.param release=1
+.param logic=0
 .csparam tclk = {tclk}
+.csparam release = {release}
 .csparam half_vdd = {vdd/2}
 
 * SUPPLY AND REFERENCE CURRENT
@@ -29,7 +30,7 @@ xcwb vbcmp 0 cparasitic c=5f
 vclk clksrc 0 pulse(0 {vdd} {tclk/2-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk clksrc clk 50
 
-* RESET OF THE LOGIC, RELEASED BEFORE ITS SETTLING COUNT
+* RESET OF THE LOGIC
 vrst rstsrc 0 pwl(0 0 {release*tclk-25p} 0 {release*tclk+25p} {vdd})
 rrst rstsrc rst_n 50
 
@@ -39,22 +40,6 @@ vinn innsrc vcmq dc 0
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* BENCH CODE AHEAD OF THE SEARCH
-* The logic has no state with code 8 and cal low, so the untrimmed servo runs on a bench code,
-* selected behind the kit buffers that carry the logic's outputs. The handover falls inside the
-* logic's settling count, before it sets its first trial bit.
-vmanual manual 0 pwl(0 {vdd} {handover*tclk-25p} {vdd} {handover*tclk+25p} 0)
-bselcal selcal 0 v = v(manual) > {vdd/2} ? 0 : v(cal)
-bsel3 sel3 0 v = v(manual) > {vdd/2} ? {vdd} : v(trim7_3)
-bsel2 sel2 0 v = v(manual) > {vdd/2} ? 0 : v(trim7_2)
-bsel1 sel1 0 v = v(manual) > {vdd/2} ? 0 : v(trim7_1)
-bsel0 sel0 0 v = v(manual) > {vdd/2} ? 0 : v(trim7_0)
-rselcal selcal ccal 50
-rsel3 sel3 ctrim3 50
-rsel2 sel2 ctrim2 50
-rsel1 sel1 ctrim1 50
-rsel0 sel0 ctrim0 50
-
 * DEVICE UNDER TEST
 xladder 0 ilad t1 t2 t3 vcmq t5 t6 t7 dhalo_ladder
 xclock vdd 0 clk clkq dhalo_clock
@@ -62,79 +47,97 @@ xcmp7 vdd 0 inp inn t7 t1 vcmq ccal clkq vbcmp ctrim3 ctrim2 ctrim1 ctrim0 d7 db
 xcwd d7 0 cparasitic c=8f
 xcwdb db7 0 cparasitic c=8f
 
-* TRIM LOGIC
-xlogic vdd 0 rst_n clk d7 done hold cal trim7_3 trim7_2 trim7_1 trim7_0 trim_logic_slice
+* TRIM PINS
+* The untrimmed servo runs on a code set by the bench (code 8, cal low), which the logic never
+* drives. The control section then sets logic = 1 and resets, so the logic drives the pins itself.
+.if (logic == 0)
+vcode3 code3 0 {vdd}
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vcal calsrc 0 0
+rcode3 code3 ctrim3 50
+rcode2 code2 ctrim2 50
+rcode1 code1 ctrim1 50
+rcode0 code0 ctrim0 50
+rcal calsrc ccal 50
+xload d7_buf d7 vdd 0 sg13g2_buf_1
+.else
+xlogic vdd 0 rst_n clk d7 done hold ccal ctrim3 ctrim2 ctrim1 ctrim0 trim_logic_slice
+.endif
+
+.save v(d7) v(t7) v(t1) v(done) v(ctrim3) v(ctrim2) v(ctrim1) v(ctrim0)
 
 .control
 * SERVO
 * Each clock the input moves against the decision of the last edge. The decision is read and the
-* input changed 0.45 period after the edge, while the preamplifier is still in reset. Steps halve
-* for the bisection and then stay at the last size while the servo tracks.
-let bisect = 7
-let track = 4
+* input changed 0.45 period after the edge, while the preamplifier is still in reset. The step
+* halves from 32 mV to 0.5 mV over eight decisions.
+let decisions = 8
 let first_step = 0.032
-let clocks = bisect + track
-let row = 0
-let start = 2
-while row lt 2 * clocks
-  let phase = floor(row / clocks)
-  let k = row - clocks * phase
-  if k eq 0
-    if row gt 0
-      alter vinp dc = 0
-      alter vinn dc = 0
-      delete all
-      stop when v(done) gt $&half_vdd
-      resume
-      let start = floor(time[length(time) - 1] / tclk) + 4
+let phase = 0
+while phase le 1
+  if phase eq 0
+    let start = 1
+  else
+    * search by the logic, at most 48 clocks after the reset
+    alterparam logic = 1
+    reset
+    let search_end = (release + 48) * tclk
+    delete all
+    stop when v(done) gt $&half_vdd
+    stop when time gt $&search_end
+    tran 200p 1u
+    let n = length(time) - 1
+    if v(done)[n] lt half_vdd
+      echo "the trim search did not end within 48 clocks"
+      break
     end
+    let code = 8 * (v(ctrim3)[n] gt half_vdd) + 4 * (v(ctrim2)[n] gt half_vdd)
+    let code = code + 2 * (v(ctrim1)[n] gt half_vdd) + (v(ctrim0)[n] gt half_vdd)
+    echo "code = $&code"
+    let start = floor(time[n] / tclk) + 2
+  end
 
-    * start of a phase, input at the threshold
-    let x = 0
-    let stepsize = first_step
-    let t_next = (start - 1 + 0.95) * tclk
+  let k = 0
+  while k le decisions
+    let t_next = (start + k - 1 + 0.95) * tclk
     delete all
     stop when time gt $&t_next
-    if row eq 0
+    if phase eq 0 and k eq 0
       tran 200p 1u
     else
       resume
     end
     let n = length(time) - 1
-    let applied = v(t7)[n] - v(t1)[n]
-    let level = applied / 2
-    alter vinp dc = $&level
-    let level = -level
-    alter vinn dc = $&level
-  end
+    let threshold = v(t7)[n] - v(t1)[n]
 
-  * decision of the last edge
-  let t_next = (start + k + 0.95) * tclk
-  delete all
-  stop when time gt $&t_next
-  resume
-  let n = length(time) - 1
-  let decision = v(d7)[n] gt half_vdd
-  let threshold = v(t7)[n] - v(t1)[n]
-  if row eq 0
-    echo "$&phase $&applied $&decision $&threshold" > offset.txt
-  else
-    echo "$&phase $&applied $&decision $&threshold" >> offset.txt
+    * decision of the last edge
+    if k eq 0
+      let x = 0
+      let stepsize = first_step
+    else
+      let decision = v(d7)[n] gt half_vdd
+      echo "$&phase $&applied $&decision $&threshold" >> offset.txt
+      if decision gt 0.5
+        let x = x - stepsize
+      else
+        let x = x + stepsize
+      end
+      let stepsize = stepsize / 2
+    end
+
+    * input for the next edge
+    if k lt decisions
+      let applied = threshold + x
+      let level = applied / 2
+      alter vinp dc = $&level
+      let level = -level
+      alter vinn dc = $&level
+    end
+    let k = k + 1
   end
-  if decision gt 0.5
-    let x = x - stepsize
-  else
-    let x = x + stepsize
-  end
-  if k lt bisect - 1
-    let stepsize = stepsize / 2
-  end
-  let applied = threshold + x
-  let level = applied / 2
-  alter vinp dc = $&level
-  let level = -level
-  alter vinn dc = $&level
-  let row = row + 1
+  let phase = phase + 1
 end
 .endc
 

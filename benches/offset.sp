@@ -2,7 +2,9 @@ DHALO comparator 7 offset before and after trim
 .include sg13g2_stdcell.spice
 .include trim_logic.inc
 
-* XSPICE lowers trtol to 1 by default, which adds time points for no gain here.
+* A tolerance of 1e-3 halves the run time against 1e-4. On sample 1 it moved the untrimmed trip
+* point by 0.19 mV at tt and ended the search on another code at tt, ss_hot and ff_cold. XSPICE
+* lowers trtol to 1 by default, which adds time points for no gain here.
 .option reltol=1e-3 xtrtol=7
 
 .param tclk=3.90625n
@@ -72,11 +74,13 @@ xlogic vdd 0 rst_n clk d7 done hold ccal ctrim3 ctrim2 ctrim1 ctrim0 trim_logic_
 * SERVO
 * Each clock the input moves against the decision of the last edge. The decision is read and the
 * input changed 0.45 period after the edge, while the preamplifier is still in reset. The step
-* halves from 32 mV to 0.5 mV over eight decisions.
+* halves from 32 mV to 0.5 mV over eight decisions. A stop time passes through $& with six digits,
+* so a pause can come up to 1 ps before t_next.
 let decisions = 8
 let first_step = 0.032
 let phase = 0
-while phase le 1
+let running = 1
+while phase le 1 and running
   if phase eq 0
     let start = 1
   else
@@ -93,9 +97,6 @@ while phase le 1
       echo "the trim search did not end within 48 clocks"
       break
     end
-    let code = 8 * (v(ctrim3)[n] gt half_vdd) + 4 * (v(ctrim2)[n] gt half_vdd)
-    let code = code + 2 * (v(ctrim1)[n] gt half_vdd) + (v(ctrim0)[n] gt half_vdd)
-    echo "code = $&code"
     let start = floor(time[n] / tclk) + 2
   end
 
@@ -110,7 +111,19 @@ while phase le 1
       resume
     end
     let n = length(time) - 1
+    if time[n] lt t_next - 0.01 * tclk
+      echo "the transient stopped before the servo ended"
+      let running = 0
+      break
+    end
     let threshold = v(t7)[n] - v(t1)[n]
+
+    * code found, a clock after done because done can rise before the last trim bit settles
+    if phase eq 1 and k eq 0
+      let code = 8 * (v(ctrim3)[n] gt half_vdd) + 4 * (v(ctrim2)[n] gt half_vdd)
+      let code = code + 2 * (v(ctrim1)[n] gt half_vdd) + (v(ctrim0)[n] gt half_vdd)
+      echo "code = $&code"
+    end
 
     * decision of the last edge
     if k eq 0

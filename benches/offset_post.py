@@ -29,11 +29,15 @@ def trip_offset(inputs, decisions, thresholds):
 
 def offsets(data):
     result = {}
+    counts = set()
     for phase, name in PHASES.items():
         rows = data[data[:, 0] == phase]
         if len(rows) == 0:
             raise ValueError(f"no servo rows for the {name} phase")
+        counts.add(len(rows))
         result[name] = trip_offset(rows[:, 1], rows[:, 2], rows[:, 3])
+    if len(counts) > 1:
+        raise ValueError("the phases hold different numbers of servo rows, so one ended early")
     return result
 
 

@@ -76,35 +76,28 @@ if searched lt 0.5
   echo "the trim search did not end within 48 clocks"
 end
 
-* CODES FOUND
-let codes = vector(7)
-let comparator = 1
-while comparator le 7
-  let code = 0
-  let bit = 3
-  while bit ge 0
-    let code = 2 * code + (v(trim{$&comparator}_{$&bit})[n] gt half_vdd)
-    let bit = bit - 1
-  end
-  let codes[comparator - 1] = code
-  let comparator = comparator + 1
-end
-
 * SERVO ON EACH COMPARATOR
 * Each clock the input moves against the decision of the last edge, read 0.45 period after the
 * edge while the preamplifier is still in reset. Five decisions per comparator halve the step
-* from 8 mV to 1 mV, and the last pause of one comparator sets up the next.
+* from 8 mV to 1 mV, and the last pause of one comparator sets up the next. A stop time passes
+* through $& with six digits, so a pause can come up to 1 ps before t_next.
 let decisions = 5
 let first_step = 0.008
 let rows = 7 * decisions
 let edge = floor(time[n] / tclk) + 2
 let row = 0
-while row le rows and searched
+let running = searched
+while row le rows and running
   let t_next = (edge + row - 1 + 0.95) * tclk
   delete all
   stop when time gt $&t_next
   resume
   let n = length(time) - 1
+  if time[n] lt t_next - 0.01 * tclk
+    echo "the transient stopped before the servo ended"
+    let running = 0
+    break
+  end
   let taps = vector(7)
   let taps[0] = v(xquant.t1)[n]
   let taps[1] = v(xquant.t2)[n]
@@ -113,6 +106,22 @@ while row le rows and searched
   let taps[4] = v(xquant.t5)[n]
   let taps[5] = v(xquant.t6)[n]
   let taps[6] = v(xquant.t7)[n]
+
+  * codes found, a clock after done because done can rise before the last trim bit settles
+  if row eq 0
+    let codes = vector(7)
+    let comparator = 1
+    while comparator le 7
+      let code = 0
+      let bit = 3
+      while bit ge 0
+        let code = 2 * code + (v(trim{$&comparator}_{$&bit})[n] gt half_vdd)
+        let bit = bit - 1
+      end
+      let codes[comparator - 1] = code
+      let comparator = comparator + 1
+    end
+  end
 
   * decision of the last edge
   if row gt 0

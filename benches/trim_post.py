@@ -37,6 +37,8 @@ def residual(inputs, decisions, thresholds):
 
 
 def comparators(data):
+    if len({int(np.sum(data[:, 0] == comparator)) for comparator in COMPARATORS}) > 1:
+        raise ValueError("the comparators hold different numbers of servo rows, so the servo ended early")
     result = {}
     for comparator in COMPARATORS:
         rows = data[data[:, 0] == comparator]

@@ -36,3 +36,7 @@ def test_servo_out_of_range_fails():
 def test_missing_and_garbled_files_fail(tmp_path):
     assert run_post("offset_post.py", tmp_path / "absent.txt").returncode != 0
     assert run_post("offset_post.py", CASES / "offset_garbled.txt").returncode != 0
+
+
+def test_servo_cut_short_fails():
+    assert run_post("offset_post.py", CASES / "offset_truncated.txt").returncode != 0

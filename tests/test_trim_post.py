@@ -55,3 +55,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     assert run_post("trim_post.py", CASES / "trim_garbled.txt").returncode != 0
     assert run_post("trim_post.py", CASES / "trim_missing_comparator.txt").returncode != 0
     assert run_post("trim_post.py", CASES / "trim_code_changed.txt").returncode != 0
+
+
+def test_servo_cut_short_fails():
+    assert run_post("trim_post.py", CASES / "trim_truncated.txt").returncode != 0

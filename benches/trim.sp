@@ -3,7 +3,8 @@ DHALO quantizer trim by the co-simulated logic, residual of each comparator afte
 .include ../circuit/dhalo_quantizer.spice
 .include trim_logic.inc
 
-.option reltol=1e-3 xtrtol=7
+* XSPICE lowers trtol to 1 by default, which adds time points for no gain here.
+.option xtrtol=7
 
 .param tclk=3.90625n
 .param release=1
@@ -77,6 +78,10 @@ if searched lt 0.5
 end
 
 * SERVO ON EACH COMPARATOR
+* The search keeps reltol at 1e-4, because at 1e-3 it ended on other codes for up to six
+* comparators and worst_mv moved by up to 3 mV. The servo runs at 1e-3, which reads the same
+* residuals at tt sample 1 and saves about a third of the run.
+option reltol=1e-3
 * Each clock the input moves against the decision of the last edge, read 0.45 period after the
 * edge while the preamplifier is still in reset. Five decisions per comparator halve the step
 * from 8 mV to 1 mV, and the last pause of one comparator sets up the next. A stop time passes

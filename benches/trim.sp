@@ -78,10 +78,11 @@ if searched lt 0.5
 end
 
 * SERVO ON EACH COMPARATOR
-* The search keeps reltol at 1e-4, because at 1e-3 it ended on other codes for up to six
-* comparators and worst_mv moved by up to 3 mV. The servo runs at 1e-3, which reads the same
-* residuals at tt sample 1 and saves about a third of the run.
+* The search runs at signoff's reltol of 1e-4, because at 1e-3 it ended on other codes for up to
+* six comparators and worst_mv moved by up to 3 mV. The servo runs at 1e-3, which read the same
+* residuals at tt sample 1 and saves about a quarter of the run.
 option reltol=1e-3
+
 * Each clock the input moves against the decision of the last edge, read 0.45 period after the
 * edge while the preamplifier is still in reset. Five decisions per comparator halve the step
 * from 8 mV to 1 mV, and the last pause of one comparator sets up the next. A stop time passes

@@ -80,7 +80,7 @@ end
 * SERVO ON EACH COMPARATOR
 * The search runs at signoff's reltol of 1e-4, because at 1e-3 it ended on other codes for up to
 * six comparators and worst_mv moved by up to 3 mV. The servo runs at 1e-3, which read the same
-* residuals at tt sample 1 and saves about a quarter of the run.
+* residuals at every corner on sample 1 and saves about a quarter of the run.
 option reltol=1e-3
 
 * Each clock the input moves against the decision of the last edge, read 0.45 period after the

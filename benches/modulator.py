@@ -59,7 +59,7 @@ def main():
 
     # Comparison runs only: another latch state at the start, or a tighter tolerance
     if "SIGNOFF_START_ONES" in os.environ:
-        params["start_ones"] = int(os.environ["SIGNOFF_START_ONES"])
+        params["start_ones"] = int(float(os.environ["SIGNOFF_START_ONES"]))
     tolerance = os.environ.get("SIGNOFF_RELTOL")
     text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
     (folder / "modulator.sp").write_text(text)

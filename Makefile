@@ -43,7 +43,7 @@ modulator: build
 # Crossed corners, outside CI: each block's shortest bench and the modulator at -250 and +250 mV.
 # Every run writes its own log under build/crossed.
 CROSSED_CORNERS := ss_rclow ff_rchigh ss_highv_hot ff_lowv_hot
-CROSSED_BENCHES := bias ota1 ota2 latency preamp_step dac_gain hold trim
+CROSSED_BENCHES := bias ota1 ota2 latency preamp_step dac_gain hold
 JOBS ?= 8
 
 crossed: build

@@ -48,11 +48,11 @@ xit1p trim1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit1n trim1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
 xit0p trim0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xit0n trim0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static, minimum
-xu3 unit3 vbn vss vss sg13_lv_nmos w=4.8u l=8u ng=8 $ eight LSB fingers
-xu2 unit2 vbn vss vss sg13_lv_nmos w=2.4u l=8u ng=4 $ four LSB fingers
-xu1 unit1 vbn vss vss sg13_lv_nmos w=1.2u l=8u ng=2 $ two LSB fingers
-xu0 unit0 vbn vss vss sg13_lv_nmos w=0.6u l=8u ng=1 $ finger widened with the pair gm, so the LSB stays near 4 mV
-xuh unith vbn vss vss sg13_lv_nmos w=0.6u l=16u ng=1 $ half of the LSB finger
+xu3 unit3 vbn vss vss sg13_lv_nmos w=14.4u l=8u ng=8 $ eight LSB fingers
+xu2 unit2 vbn vss vss sg13_lv_nmos w=7.2u l=8u ng=4 $ four LSB fingers
+xu1 unit1 vbn vss vss sg13_lv_nmos w=3.6u l=8u ng=2 $ two LSB fingers
+xu0 unit0 vbn vss vss sg13_lv_nmos w=1.8u l=8u ng=1 $ finger scaled with the pair gm and with the reference diode, so the LSB stays near 4 mV
+xuh unith vbn vss vss sg13_lv_nmos w=1.8u l=16u ng=1 $ half of the LSB finger
 xw3p amp_p trim3 unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw3n amp_n trim3b unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated
 xw2p amp_p trim2 unit2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ steering switch, saturated

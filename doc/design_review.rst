@@ -28,7 +28,7 @@ First review
      - Both integrator lags are in the coefficient search (k1 = 0.85, k2 = 1.4). OTA1 is designed
        for a loop UGF near 1 GHz at tt, integrator 2 for a closed-loop bandwidth near 1 GHz.
      - ota1 and ota2 benches; model_sndr once the model exists
-     - open: OTA1 loop UGF 841 MHz and OTA2 548 MHz at tt, every ota row met on the schematic. The loop still had too much delay and ran in a limit cycle, so the coefficients moved to k1 = 0.57 and k2 = 1.2 (see the design notes). model_sndr not built
+     - open: every ota row met on the schematic at every corner with the real bias (OTA1 loop 930 MHz at tt, 635 MHz at ss_hot; integrator 2 closed-loop bandwidth 1022 MHz at tt). The loop moved to k1 = 0.65, k2 = 1.8 with a resonator after the second review. model_sndr not built
    * - 2
      - With FS_q = +-0.3 V the outer comparators decide with their input pairs steered fully, so
        gm at the threshold is a few percent, the trim LSB grows to volts, and comparators 6 and 7
@@ -38,7 +38,7 @@ First review
        stability. Each preamplifier pair compares one input with one reference (inp with refp,
        inn with refn), so both pairs are balanced at every comparator's trip point.
      - latency and offset benches on comparator 7; dc_code at +-250 mV
-     - closed at tt: dac_latency 0.52 ns and dc_code_tt at +-250 mV. FS_q later moved to +-0.225 V (outer threshold 193 mV) to cut the loop gain; both pairs stay balanced at every trip point
+     - closed: dac_latency and dc_code met at every corner on the schematic (see the second review). FS_q is +-0.225 V (outer threshold 193 mV); both pairs stay balanced at every trip point
    * - 3
      - Calibration switches in series with the loop signal. At ss_cold a transmission gate near
        0.52 V is about 0.5 MOhm and delays the preamplifier input by 2.5 T.
@@ -46,7 +46,7 @@ First review
      - No switch in the signal path. During trim both integrators are reset and cal moves each
        reference pair to the centre tap, a DC node.
      - latency bench through the real input path; offset bench
-     - closed: latency through the real input path 0.52 ns at tt; offset trimmed at zero input
+     - closed: latency through the real input path at every corner; offset trimmed at zero input
    * - 4
      - An overload burst leaves the quantizer in a clipped limit cycle for thousands of clocks,
        which only a new trim clears.
@@ -63,7 +63,7 @@ First review
        rail to rail in this cut and work in triode (NMOS) and saturation (PMOS) with the headroom
        shown in the design notes.
      - ota1 and ota2 at ss_cold; headroom_bias at ss_cold; dc_code at ss_cold
-     - open: ota rows met at ss_cold; DAC switches are driven rail to rail, not from low-swing drivers; dc_code at ss_cold reads 5.58 % of FS at +-250 mV
+     - closed: ota rows and dc_code met at ss_cold, every OTA and bias stack in saturation there (design notes). The DAC switches are driven rail to rail, an accepted deviation (below)
    * - 6
      - The DAC mismatch budget took the median of one draw. With 0.25 % unit sigma, 12 % of seed
        sets fail 56 dB at ss.
@@ -78,13 +78,13 @@ First review
      - The offset bench uses a short tracking servo; the modulator bench will run the model at the
        same corner and input itself; faults aim at short rows.
      - wall time printed by .ci/run
-     - open: a modulator run takes about 17 CPU minutes and an offset run about 65 s
+     - open: a modulator run takes 13 to 16 CPU minutes and an offset run 19 to 21 s per sample (design notes); .ci/run prints the sign-off's wall and CPU time
    * - 8
      - The DC error budget left out the 50 Ohm source, which reads 0.6 % low against 8 kOhm.
      - moderate
      - The benches drive the input through 50 Ohm per side and the budget carries 1.7 mV for it.
      - dc_code, model_agreement
-     - open: every bench drives through 50 Ohm, and the dac_gain bench gives a full scale of 498.4 mV through it at tt; the model is not built
+     - open: every bench drives through 50 Ohm, and the dac_gain bench gives a full scale of 498.7 mV through it at tt (491.2 mV at ss_cold); the model is not built
    * - 9
      - Resetting integrator 2 with a switch across Rz and C2 shorts its common-mode level shift.
      - moderate
@@ -92,13 +92,13 @@ First review
        180 Ohm switch from each OTA2 summing node to the opposite output, because a differential
        switch leaves the OTA without feedback and its outputs run apart.
      - startup bench with the integrators held; dc_code after the release from trim
-     - open: per-capacitor switches instead (see below); the common mode moves to vcmq during hold and returns in about 22 ns
+     - closed as an accepted deviation (below): per-capacitor switches; dc_code met at every corner after the release from trim
    * - 10
      - The search always stops on one side, so the residual lies in [-1 LSB, 0).
      - moderate
      - A half-LSB unit, on only while cal is low, centres the residual to +-0.5 LSB.
      - offset bench; logic bench checks the final codes against a model of the search
-     - closed: offset after trim at most 3.5 mV over 20 samples at tt; logic bench passes
+     - closed: offset after trim at most 3.72 mV over 20 samples at every corner; logic bench passes
    * - 11
      - Every unit current copies vref/R_ref, so reference noise reaches the output in proportion to
        the code, about 52 nV/rtHz at seven ones.
@@ -106,7 +106,7 @@ First review
      - RC filters (10 kOhm with over 50 pF of gates, near 300 kHz) on the DAC mirror gates. The
        noise bench holds the idle code of four ones.
      - noise bench; bias and startup benches with the filters in place
-     - closed: noise 27.2 to 34.3 nV/rtHz over the four corners at the idle code
+     - closed: noise 28.5 to 35.3 nV/rtHz over the four corners at the idle code, R_g included
 
 Second reading
 --------------
@@ -130,12 +130,12 @@ Second reading
    * - 2
      - The SR latches drive the DAC directly, so a latch delay that depends on overdrive becomes a
        charge error, which the model's fixed latency leaves out.
-     - Held in part. The latency bench stepped to overdrives of 1 to 43 mV at tt gives
-       delay = a - tau ln(overdrive) with tau = 34 ps, so 34 ps rms for an overdrive uniform over
-       0 to 43 mV. That is 0.054 % of FS in band, 59 dB below a -3 dBFS tone, and about 55 dB
-       with the 57.3 dB budget. A retiming latch and the model's delay curve are not built yet.
-     - latency bench at one overdrive; pending row latch_delay_retiming
-     - still open
+     - Held. The first cut fell by 34 ps per e-fold of overdrive at tt. The second cut has a
+       double-tail latch after a preamplifier with a gain near 3, and project rows hold the slope
+       to 40 ps and the rise-fall difference to 30 ps at every corner (finding 13 below). The
+       model will take the delay curve of each corner.
+     - latency bench at 1, 10 and 43 mV both ways; rows latency_slope and latency_skew
+     - closed on the schematic: at most 24.3 ps per e-fold and 5.7 ps of rise-fall difference over the four corners
    * - 3
      - If each pair compares inp with inn and refp with refn, a trim made at zero leaves up to
        14 mV at the outer thresholds.
@@ -146,10 +146,10 @@ Second reading
    * - 4
      - No run would see trim codes routed to the wrong comparator, because without mismatch every
        search ends at the same code.
-     - A whole-modulator run with one fixed mismatch seed and a residual check on all seven
-       comparators is not built yet.
-     - pending row trim_routing_check
-     - not built yet
+     - A trim bench runs the seven comparators of the quantizer with the real logic under
+       mismatch and servos each after the search (finding 20 below).
+     - trim bench, rows quantizer_trim and quantizer_trim_tt; planted fault quantizer_trim_reversed
+     - open: bench and fault built; the residuals miss 8 mV with the second-cut comparator (finding 20)
    * - 5
      - The search may run before the bias and mirror filters settle, and is never repeated.
      - The logic waits 2560 clocks (10 us) after reset; the co-simulation wrapper uses 16
@@ -157,11 +157,117 @@ Second reading
      - logic bench; co-simulation test
      - fixed
 
-Changes after the review
-------------------------
+Second review: the loop after the first transistor cut
+------------------------------------------------------
 
-The first whole-modulator runs ran in a limit cycle, because the loop delay came to about 0.4 T.
-The preamplifier load, the quantizer full scale (now +-0.225 V) and Rz (now Rz / R2 = 0.55) were
-changed, which moves the loop to k1 = 0.57 and k2 = 1.2. This change was chosen from transistor
-runs and a behavioural delay model and has not had a plan review of its own, so it stays on the
-pending list as loop_coefficients_review.
+The first transistor cut was read again by a reviewer outside the design, with the netlists,
+decks and logs beside the plan, and the loop was worked through a behavioural model at each
+corner. The plan now carries a resonator, k1 = 0.65, k2 = 1.8 and a pure-delay budget of 0.2 T at
+ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 12
+     - With k1 = 0.57 the loop coefficient falls to 0.39 at RC 1.21, and with the measured latency
+       and OTA loops the quantization-limited SQNR is near 54 dB at ss_cold and ss_hot, below the
+       56 dB row before any other error.
+     - serious
+     - A resonator (R_g from integrator 2's outputs to integrator 1's summing nodes, g = 0.02),
+       k1 = 0.65, k2 = 1.8, and a pure delay of at most 0.2 T at ss.
+     - model_sndr at every corner; dc_code and quantizer_peak on transistors at every corner
+     - open: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.22 FS_q; model_sndr not built
+   * - 13
+     - The DAC delay fell by about 118 ps per e-fold of comparator overdrive at ss_cold, so the
+       DAC edges spread by about 3 % of T with the toggling comparator's overdrive.
+     - serious
+     - A faster latch with more preamplifier gain ahead of it. Project rows hold the slope of
+       delay against ln(overdrive) to 40 ps and the rise-fall difference to 30 ps at every corner.
+     - latency bench (1, 10 and 43 mV both ways), rows latency_slope and latency_skew
+     - closed on the schematic: slope at most 24.3 ps per e-fold and rise-fall difference at most 5.7 ps at every corner, 0.583 ns at 10 mV at ss_cold
+   * - 14
+     - The latency bench steps its input half a period before the edge, so the preamplifier has
+       settled and its lag (0.24 ns at tt) never shows in the delay figure.
+     - moderate
+     - The delay budget counts the preamplifier lag, held to 0.16 ns at ss by a project row on
+       the preamp_step bench. The model will take the pole from that bench.
+     - preamp_step bench, row preamp_lag; model
+     - closed on the schematic: lag 0.150 ns at ss_cold and 0.148 ns at ss_hot; the model is not built
+   * - 15
+     - The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV, the same 128 codes under
+       every simulator setting, while a run whose latches started resolved read 0.45 %.
+     - serious
+     - Every modulator run starts from a defined state: the operating point is solved in hold with
+       the logic's reset outputs and every SR latch set by .ic. The bench refuses a run whose log
+       shows source stepping or whose latches start unresolved, and prints the seven trim codes.
+     - dc_code at every corner; tolerance and start-state comparisons in the design notes
+     - closed: dc_code at most 0.89 % of FS at every corner; the 128-code means did not move at reltol 3e-4 or with every latch starting high, at any corner (design notes)
+   * - 16
+     - The kit's MOS and passive corners are independent. Slow transistors with RC 0.81 drove the
+       first-cut loop to 5.2 FS_q at the quantizer.
+     - serious
+     - The coefficients were chosen with both crossings as constraints (no overload, quantizer
+       peak under 3.5 FS_q). SNDR below 56 dB there is expected until RC tuning.
+     - `make crossed` (outside CI), recorded in the design notes
+     - measured: no crossed corner overloads (peak at most 1.53 FS_q) and every DC error is within 1.12 %; OTA1 margin at ff_rchigh, the held input at ss_rclow and ss_highv_hot and one operating point at ff_lowv_hot miss and are listed
+   * - 17
+     - A modulator run took 16 to 21 CPU minutes and the sign-off about 310 CPU minutes, 45 to
+       58 minutes of CI on 8 cores.
+     - serious
+     - Shorter co-simulated search waits and 4 settling clocks through parameters of the logic,
+       32 settling codes, 200 clocks in all.
+     - per-run CPU times in the design notes; CI wall time printed by .ci/run
+     - open: a modulator run takes 13 to 16 CPU minutes, over 15 at ff_cold; .ci/run prints the sign-off's wall and CPU time
+   * - 18
+     - The offset deck passed cal and trim from the logic through behavioural selectors to set a
+       bench code before the search.
+     - moderate
+     - The untrimmed offset is taken with a code set by the bench at the comparator's pins, and
+       the logic is wired straight to the comparator for the trimmed offset.
+     - offset bench (comparator_offset rows)
+     - closed: offset rows met at every corner, at most 3.72 mV after trim over 20 samples
+   * - 19
+     - The co-simulated logic drove hold and cal low until its first event, so the operating point
+       was solved with both integrators open and railed, and at ss_cold needed source stepping.
+     - serious
+     - The co-simulation wrapper sends hold and cal inverted and kit inverters restore them, so
+       the operating point is taken with both asserted, as the logic drives them in reset.
+     - modulator runs (start check); co-simulation test of the logic
+     - closed: every modulator run at the four corners started in hold with its latches set, and the bench refuses source stepping; one crossed-corner run was refused (finding 16)
+   * - 20
+     - Without mismatch every search ends at the same code, so a trim bus routed to the wrong
+       comparator passes every row.
+     - serious
+     - A trim bench runs the ladder, the seven comparators of the quantizer and the real logic
+       under one mismatch sample and servos each comparator after the search. A planted fault
+       reverses the trim bus at the quantizer.
+     - trim bench (row trim_residual); planted fault
+     - open: bench and fault built; with the second-cut comparator the residuals run from about +11 to -7.5 mV in proportion to the threshold and miss 8 mV at tt, ss_cold and ff_cold, so the rows and the fault are pending
+   * - 21
+     - The ota1, ota2 and preamp_step benches fed a fixed 31.25 uA, while the bias gives
+       vref / R_ref, about 9 % less at the wcs corners and 10 % more at bcs.
+     - moderate
+     - The benches take the real bias, and the OTA benches carry R_g, R2, Rz and C2 as the
+       integrators do.
+     - ota1, ota2 and preamp_step benches
+     - closed: ota1, ota2 and preamp_step take dhalo_bias, and every ota row is met at every corner
+
+Accepted deviations
+-------------------
+
+The plan review accepted these departures of the transistor cuts, and the runs above hold with
+them:
+
+- Each integrating capacitor has its own PMOS reset switch, and each OTA2 summing node a switch to
+  the opposite output, because a differential switch leaves an OTA without feedback and its
+  outputs run apart.
+- The DAC switch drivers swing rail to rail instead of the plan's low-swing drivers. Their delay
+  slope and the DC error are met at every corner (findings 13 and 15).
+- The quantizer full scale is +-0.225 V.

@@ -1,256 +1,742 @@
 # DHALO design notes
 
-These notes keep the reasons behind each block of the first transistor cut, its headroom at the
+These notes keep the reasons behind each block of the second transistor cut, its headroom at the
 worst corner for headroom (ss_cold, 1.08 V, -20 C), and every design failure met on the way with
 its cause and fix. All figures come from the schematic with estimated wire loads, run by
-`signoff sim signoff/dhalo.toml BENCH --corner CORNER`. Nothing here is drawn or extracted yet.
+`signoff sim signoff/dhalo.toml BENCH --corner CORNER`, unless a line names another deck. Nothing
+here is drawn or extracted yet, and the Python model is not built.
 
 We size from the device tables that `make tables` writes to build/sizing (gm/ID, ft, gm/gds and
 VGS of sg13_lv_nmos and sg13_lv_pmos over L from 0.13 to 10 um at the four corners, and a latch
-and driver delay table). The comment beside each device gives the table reading that set it.
+and driver delay table). The comment beside each device gives the reason for its size.
+
+## Loop
+
+The loop filter is L(s) = k1/(sT)^2 + k2/(sT) with a resonator. R_g, from each output of
+integrator 2 to the opposite summing node of integrator 1, adds g = (R_in / R_g)(FS_q / FS) and
+moves the noise-transfer zeros from DC to near the band edge. The first cut had k1 = 0.57,
+k2 = 1.2 and no resonator, which the behavioural loop put near 54 dB of SQNR at the slow corners.
+
+| Element | Device | Value at tt | Reason |
+|---|---|---|---|
+| R_in | rppd 1u x 30.9u | 8.01 kOhm per side | noise and DAC current |
+| C1 | cap_cmim 18u x 18u | 0.489 pF per side | R_in C1 = 1.002 T |
+| R_g | rppd 0.5u x 355u | 180.4 kOhm per side | g = 0.020 |
+| R2 | rppd 1u x 14.32u | 3.75 kOhm | R2 C2 = 3.41 T for k1 = 0.65 |
+| C2 | cap_cmim 48.6u x 48.6u | 3.553 pF | as R2 |
+| Rz | rppd 1u x 11.55u | 3.04 kOhm | Rz / R2 = 0.810 for k2 = 1.8 |
+| R_ref | two R_in units in series plus 25 in parallel | 16.34 kOhm = 2.04 R_in | DC gain 1 with the resonator |
+| Ladder segment | rppd 1u x 8.1u | 2.15 kOhm | 32.1 mV at the current xmo3 gives |
+| Ladder foot | rppd 1u x 157.8u | 40.6 kOhm | centre tap near 1.5 vref |
+| R_cm | rppd 2u x 303.2u | 39.2 kOhm = 2.4 R_ref | vcm = 1.2 vref |
+
+From the element values at tt and the nominal FS_q of 0.225 V, k1 = (FS / FS_q) T^2 /
+(R_in C1 R2 C2) = 0.650, k2 = (FS / FS_q) Rz / R2 = 1.800 and g = 0.0200. With the FS_q that the
+ladder gives at tt (0.2246 V, dac_gain) they read 0.651, 1.803 and 0.0199.
+
+- R_g is a 0.5 um strip, because g needs no tracking. A 5 % error in R_g moves the DC gain by 0.1 %.
+  Its noise current is 4.4 % of that of R_in in power.
+- R_ref = 2 (1 + g) R_in. The ratio 2.04 = 51/25 is built from the R_in strip alone, two units in
+  series and one instance of 25 units in parallel, so the end resistance and width bias of rppd
+  cancel as in the first cut's two-unit R_ref. The exact ratio for a unit DC gain is 2 / (1 - g) =
+  2.0408, and the 0.04 % difference is about 0.1 mV at 250 mV.
+- R2, Rz and C2 started at the plan's 5 kOhm, 4.05 kOhm and 2.67 pF. They are now 0.75, 0.75 and
+  1.33 times those values, which keeps k1 and k2 and lowers R2 || Rz from 2.24 to 1.68 kOhm, so the
+  pole of the OTA2 summing node moves up (see the design failures). OTA1 then drives 3.75 kOhm and
+  loses 1.4 dB of gain.
+- R_g carries about 0.8 uA of common-mode current from vcmq into each summing node, which sits
+  5 mV above vcm at ss_cold (headroom_core).
+
+The DAC takes current out of sump while d is high, so a positive v2 must do the same to
+integrator 1, and R_g runs from v2p to sumn and from v2n to sump. We checked the sign with a short
+AC deck outside the repository (integrators 1 and 2 from their netlists, the real bias and ladder,
+the input through 50 Ohm, hold low, tt). From the differential input to v2 the netlist's wiring
+gives 27.0 dB at DC (R_g / R_in) and a peak of 37.7 dB at 4.37 MHz, near the optimum for an 8 MHz
+band (f_B / sqrt(3) = 4.6 MHz) and the plan's sqrt(g k1) / (2 pi T) = 4.64 MHz. The reversed wiring
+gives the same DC gain with no peak, a real pole pair with one pole in the right half-plane.
 
 ## Bias (dhalo_bias)
 
-An amplifier forces vref across R_ref, so I_ref = vref / R_ref = 31.25 uA at vref = 0.5 V. R_ref is
-two units of the input resistor R_in in series, so the full scale 2 R_in I_ref equals vref whatever
-the rppd sheet and end resistance. PMOS copies of the loop device feed both OTAs, the ladder, the
-common-mode resistor (vcm = 1.2 vref = 0.6 V), the comparators and the NMOS and PMOS DAC
-references. The PMOS reference diode is sunk by a long-L copy of the NMOS DAC diode under a cascode
-biased like the DAC cells, so both halves of the DAC copy I_ref at the same VDS. The DAC gates are
-filtered by 10 kOhm and 2.4 pF on top of about 50 pF of unit-source gates, a corner near 300 kHz,
-so reference-loop noise is cut before it reaches the DAC.
+An amplifier forces vref across R_ref, so I_ref = vref / R_ref = 30.6 uA at vref = 0.5 V. PMOS
+copies of the loop device feed both OTAs, the ladder, the common-mode resistor (vcm = 1.2 vref),
+the comparators and the NMOS and PMOS DAC references. The PMOS reference diode is sunk by a long-L
+copy of the NMOS DAC diode under a cascode biased like the DAC cells, so both halves of the DAC
+copy I_ref at the same VDS. The DAC gates are filtered by 10 kOhm and 2.4 pF on top of about 50 pF
+of unit-source gates, a corner near 300 kHz, so reference-loop noise is cut before it reaches the
+DAC. The amplifier tail takes about 4 uA from a long rhigh resistor, so the loop has no
+zero-current state and needs no start-up circuit. The loop is compensated by 1.35 pF on the mirror
+gate.
 
-The amplifier tail takes about 4 uA from a long rhigh resistor, so the loop has no zero-current
-state and needs no start-up circuit. The loop is compensated by 1.35 pF on the mirror gate.
+The comparator reference diode (xmcd) and the preamplifier tails are three times wider than in
+the first cut at the same current. Their VDSAT falls from 0.179 to 0.131 V at ss_cold, which keeps
+tail B of comparator 7 in saturation with its gates on the lowest tap.
 
-| Device | Role | VDS (V) | VDSAT (V) | Margin (V) |
-|---|---|---|---|---|
-| xmt2 | amplifier tail | 0.165 | 0.126 | 0.039 |
-| xma1 | pair, R_ref side | 0.420 | 0.109 | 0.311 |
-| xma2 | pair, vref side | 0.315 | 0.110 | 0.205 |
-| xma3 | mirror load diode | 0.496 | 0.122 | 0.374 |
-| xma4 | mirror load | 0.600 | 0.122 | 0.478 |
-| xmr | loop device into R_ref | 0.583 | 0.181 | 0.402 |
-| xmo1 | OTA1 bias copy | 0.571 | 0.181 | 0.390 |
-| xmo3 | ladder copy | 0.239 | 0.181 | 0.058 |
-| xmo4 | vcm copy | 0.498 | 0.181 | 0.317 |
-| xmo5 | DAC NMOS reference | 0.677 | 0.181 | 0.496 |
-| xmo6 | comparator bias | 0.571 | 0.181 | 0.390 |
-| xmo7 | NMOS cascode bias | 0.376 | 0.181 | 0.195 |
-| xmpn | PMOS DAC reference sink | 0.289 | 0.187 | 0.102 |
-| xmpnc | its cascode | 0.176 | 0.106 | 0.070 |
-| xmpn2 | PMOS cascode bias sink | 0.292 | 0.179 | 0.113 |
+| Corner | Loop phase margin (deg) | Start-up to 1 % (us) |
+|---|---|---|
+| tt | 84.2 | 1.31 |
+| ss_cold | 84.4 | 1.83 |
+| ss_hot | 85.8 | 1.61 |
+| ff_cold | 82.4 | 1.06 |
 
-Run: `signoff sim signoff/dhalo.toml headroom_bias --corner ss_cold`. The ladder copy (xmo3) is
-the tightest, because the ladder top sits at 1.5 vref plus four 32 mV segments.
-
-Measured on the schematic: bias loop phase margin 84.2 deg at tt, 84.4 at ss_cold, 85.8 at ss_hot
-and 82.5 at ff_cold (bias bench), and start-up settling of I_ref and both common modes to 1 % in
-1.32 us at tt, 2.90 at ss_cold, 1.62 at ss_hot and 1.06 at ff_cold (startup bench).
+Runs: bias and startup benches on commit 10e2901. The start-up figure is the time from the supply ramp until I_ref
+and both OTA output common modes are within 1 % of their final values.
 
 ## DAC cell (dhalo_dac_cell)
 
-Each of the seven cells holds a cascoded NMOS sink and a cascoded PMOS source of I_ref / 7 =
-4.46 uA, steered to the two summing nodes by switches driven rail to rail from local inverters.
-The unit sources are sized by area for 0.15 % current sigma (450 um2 NMOS, 800 um2 PMOS), with
-long L and gates far above threshold so the filtered gate lines are the only noise path. The
-switches are minimum length for speed.
+Each of the seven cells holds a cascoded NMOS sink and a cascoded PMOS source of I_ref / 7,
+steered to the two summing nodes. The unit sources are sized by area for 0.15 % current sigma
+(450 um2 NMOS, 800 um2 PMOS), with long L and gates far above threshold so the filtered gate lines
+are the only noise path. The switches are minimum length for speed.
 
-| Device | Role | VDS (V) | VDSAT (V) | Margin (V) |
+The PMOS switches are gated by d and db directly, and two local inverters drive only the NMOS
+switches. The NMOS and PMOS halves of a cell then both make before they break in either direction,
+so neither cascode node is left without a path while d and db cross. With both switch gates on
+the inverters, as in the first cut, one half of each cell broke before it made in every
+transition. The drivers still swing rail to rail, which the plan review accepted as long as the
+delay slope and the DC error stay met (both are, below).
+
+The DAC part of the full scale is vref / (1 + g), 490 mV, by design. dac_gain prints it with the
+resonator's share (R_in + 50) FS_q / R_g and their sum, the input that gives seven ones:
+
+| dac_gain | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| xmn1 | NMOS unit sink | 0.287 | 0.187 | 0.100 |
-| xmn2 | NMOS cascode | 0.147 | 0.106 | 0.041 |
-| xmn3 | NMOS switch, on | 0.166 | 0.128 | 0.038 |
-| xmp1 | PMOS unit source | 0.258 | 0.192 | 0.066 |
-| xmp2 | PMOS cascode | 0.160 | 0.114 | 0.046 |
-| xmp3 | PMOS switch, on | 0.061 | 0.137 | triode |
+| DAC part (mV) | 488.8 | 481.3 | 489.1 | 488.5 |
+| Resonator part (mV) | 10.0 | 9.9 | 9.8 | 10.2 |
+| Full scale (mV) | 498.8 | 491.2 | 498.9 | 498.7 |
+| FS_q from the ladder (V) | 0.2246 | 0.2211 | 0.2198 | 0.2268 |
 
-Run: `signoff sim signoff/dhalo.toml headroom_bias --corner ss_cold`, summing nodes held at
-vcm = 0.6 V. The PMOS switch works in triode. This is accepted because the cascode under it keeps
-the output resistance. The plan's low-swing switch drivers are not built in this cut.
+At ss_cold the full scale is 1.8 % low, because the DAC units run 1.4 % (NMOS) and 2.2 % (PMOS)
+below I_ref / 7, as in the first cut (491.0 mV). This costs about 0.9 % of FS at +-250 mV there.
 
 ## OTA1 and integrator 1 (dhalo_ota1, dhalo_integrator1)
 
 OTA1 is a two-stage Miller amplifier with an NMOS input pair (L = 0.5 um, gm/ID 16), a PMOS
-second stage, cascoded NMOS output sinks and a resistor-zero compensation (0.8 kOhm, 0.34 pF).
+second stage, cascoded NMOS output sinks and a resistor-zero compensation (0.8 kOhm, 0.43 pF).
 Common-mode feedback uses two NMOS pairs that compare each output with vcm and steer part of the
 first-stage load. A small cross-coupled PMOS pair cancels about 60 % of the first-stage
-conductance, which keeps 50 dB of gain at ss_hot. The integrator uses R_in = 8.0 kOhm and
-C1 = 0.49 pF, so R_in C1 = T.
+conductance, which keeps 50 dB of gain at ss_hot. OTA1 runs at 1.2 times its first-cut share of
+I_ref (bias diode xmb0 10 um instead of 12 um) and draws 2.37 mW at tt, because the real bias gives
+less current than the fixed 31.25 uA of the old bench at the wcs corners.
 
-Integrator 1 is reset during trim by one PMOS switch across each C1 (64 um / 0.13 um, about
-0.5 kOhm). During hold the input and DAC currents still flow through these switches, so their
-resistance sets the held output. With 47 uA per side the held v1 stays near 21 mV (hold bench).
+Integrator 1 is reset during trim by one PMOS switch across each C1 (112 um / 0.13 um). During
+hold the input and DAC currents still flow through these switches, so their resistance sets the
+held v1. Their gates sit at vss and their channels near 0.6 V, so at ss_cold they work with about
+0.1 V of overdrive and their resistance moves strongly with the common mode.
 
-Measured in the integrator with its loads (`signoff sim signoff/dhalo.toml ota1`, schematic):
+The ota1 bench takes its current from dhalo_bias (vref = 0.5 V through 1 kOhm) and loads OTA1 with
+R_in, C1, R_g (from the ladder's centre tap, standing for integrator 2's outputs), the reset
+switches, the DAC cells' drains and R2 into integrator 2's virtual ground.
 
-| Corner | Gain (dB) | Loop UGF (MHz) | PM (deg) | CM PM (deg) |
+| ota1 | Gain (dB) | Loop UGF (MHz) | PM (deg) | CM PM (deg) |
 |---|---|---|---|---|
-| tt | 59.1 | 841 | 66.0 | 53.4 |
-| ss_cold | 58.3 | 945 | 60.6 | 56.8 |
-| ss_hot | 54.7 | 680 | 72.3 | 54.5 |
-| ff_cold | 63.5 | 997 | 60.8 | 51.7 |
+| tt | 56.7 | 930 | 71.0 | 61.1 |
+| ss_cold | 56.0 | 996 | 64.2 | 64.6 |
+| ss_hot | 52.4 | 635 | 82.9 | 62.0 |
+| ff_cold | 61.0 | 1233 | 61.6 | 59.7 |
 
-Headroom at ss_cold in integrator 1 with its input at vcm, from
-`signoff sim signoff/dhalo.toml headroom_core --corner ss_cold` (matched devices share a row):
-
-| Device | Role | VDS (V) | VDSAT (V) | Margin (V) |
-|---|---|---|---|---|
-| xmb0 | bias diode | 0.406 | 0.118 | 0.289 |
-| xmb1 | sink into the load diode | 0.154 | 0.118 | 0.036 |
-| xmb1c | cascode of xmb1 | 0.311 | 0.132 | 0.179 |
-| xmb2 | PMOS load diode | 0.615 | 0.187 | 0.429 |
-| xmb3 | cascode bias source | 0.392 | 0.187 | 0.205 |
-| xmt | input tail | 0.179 | 0.118 | 0.062 |
-| xm1, xm2 | input pair | 0.303 | 0.115 | 0.188 |
-| xm3, xm4 | fixed loads | 0.598 | 0.187 | 0.411 |
-| xm3c, xm4c | CMFB loads | 0.598 | 0.157 | 0.441 |
-| xm5, xm6 | second stage | 0.465 | 0.162 | 0.303 |
-| xm7, xm8 | output sinks | 0.161 | 0.118 | 0.043 |
-| xm7c, xm8c | output cascodes | 0.454 | 0.128 | 0.326 |
-| xmta, xmtb | CMFB tails | 0.198 | 0.118 | 0.080 |
-| xma, xmc | CMFB pair, output side | 0.293 | 0.113 | 0.180 |
-| xmb, xmd | CMFB pair, vcm side | 0.315 | 0.108 | 0.207 |
-
-The tightest devices are xmb1 (36 mV) and the output sinks (43 mV). xmb1 sits 25 mV below the
-tail's VDS, though its cascode was meant to match them. The output common mode is 15 mV above
-vcm at ss_cold.
+The design target of an OTA1 loop near 750 MHz at ss is met at ss_cold and missed at ss_hot
+(635 MHz, against the locked floor of 350 MHz). Reaching it would take about 15 % more gm at
+ss_hot, more current than the 1.2 times already spent. The model will take the measured loop.
 
 ## OTA2 and integrator 2 (dhalo_ota2, dhalo_integrator2)
 
 OTA2 has the topology of OTA1 with a shorter input pair (L = 0.35 um) and a shorter second stage
-(L = 0.13 um), because its input capacitance loads Rz and sets a feedback pole. R2 = 6.67 kOhm and
-C2 = 2.31 pF are a third and three times the plan's values, which keeps R2 C2 = 3.9 T and moves
-the pole of (R2 || Rz) with the input capacitance from about 220 to 600 MHz. Rz = 3.6 kOhm
-(Rz / R2 = 0.55) sets the proportional term of the loop.
+(L = 0.13 um), because its input capacitance loads R2 || Rz and sets a feedback pole. During hold
+each OTA2 summing node is tied straight to the opposite output by a 104 um / 0.13 um PMOS switch,
+and a second switch shorts each Rz. The quantizer input is then held at -(R_sw / R2) v1.
 
-The loop coefficients follow from these values and the quantizer full scale of +-0.225 V:
-k1 = (FS / FS_q) T^2 / (R_in C1 R2 C2) = 0.57 and k2 = (FS / FS_q) Rz / R2 = 1.2.
-
-During hold each OTA2 summing node is tied straight to the opposite output by a 48 um / 0.13 um
-PMOS switch (180 Ohm), and a second switch shorts each Rz. The quantizer input is then held at
--(R_sw / R2) v1, below 1 mV at every corner (hold bench), instead of half of v1.
-
-Measured in integrator 2 with the seven comparators and the ladder as its load (ota2 bench):
-
-| Corner | Gain (dB) | Loop UGF (MHz) | PM (deg) | CM PM (deg) |
+| ota2 | Gain (dB) | Loop UGF (MHz) | PM (deg) | CM PM (deg) |
 |---|---|---|---|---|
-| tt | 56.3 | 548 | 54.7 | 65.8 |
-| ss_cold | 55.2 | 525 | 56.4 | 70.6 |
-| ss_hot | 50.7 | 443 | 60.4 | 68.5 |
-| ff_cold | 60.8 | 657 | 49.0 | 61.9 |
+| tt | 56.5 | 523 | 63.2 | 68.0 |
+| ss_cold | 55.9 | 474 | 64.9 | 72.0 |
+| ss_hot | 51.7 | 390 | 69.5 | 70.5 |
+| ff_cold | 60.7 | 679 | 56.6 | 64.6 |
 
-Headroom at ss_cold in integrator 2 (same run):
+The ota2 bench loads OTA2 with R2, Rz, C2, its reset switches, R_g into integrator 1's summing
+nodes and the seven comparators with the ladder, all biased by dhalo_bias. The closed-loop
+bandwidth of integrator 2 came from a short AC deck outside the repository (integrator 2 driven
+through 50 Ohm with its loads and the real bias, its response divided by the ideal
+(Rz + 1 / (s C2)) / R2 with the elements simulated in the same run):
 
-| Device | Role | VDS (V) | VDSAT (V) | Margin (V) |
+| Integrator 2 | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| xmb1 | sink into the load diode | 0.168 | 0.118 | 0.050 |
-| xmt | input tail | 0.159 | 0.118 | 0.041 |
-| xm1, xm2 | input pair | 0.244 | 0.117 | 0.127 |
-| xm3, xm4 | fixed loads | 0.678 | 0.153 | 0.525 |
-| xm5, xm6 | second stage | 0.351 | 0.180 | 0.171 |
-| xm7, xm8 | output sinks | 0.177 | 0.118 | 0.059 |
-| xm7c, xm8c | output cascodes | 0.553 | 0.136 | 0.416 |
-| xmta, xmtb | CMFB tails | 0.310 | 0.118 | 0.192 |
-| xma, xmc | CMFB pair, output side | 0.244 | 0.110 | 0.134 |
-| xmb, xmd | CMFB pair, vcmq side | 0.219 | 0.117 | 0.102 |
+| Closed-loop bandwidth (MHz) | 1022 | 948 | 746 | 1298 |
+| Peaking before the roll-off (dB) | 0.08 | none | none | 1.18 |
 
-The bias branch devices not listed have more than 0.2 V of margin. The tightest device is the
-tail (41 mV). The output common mode is 21 mV below vcmq at ss_cold (0.729 V against 0.75 V).
+| hold | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Held v1, worst case (mV) | 15.2 | 33.2 | 20.6 | 12.0 |
+| Held quantizer input, worst case (mV) | 0.226 | 0.691 | 0.359 | 0.153 |
+| Reset time (clocks) | 0.76 | 1.05 | 0.97 | 0.68 |
 
-## Ladder (dhalo_ladder)
+The hold bench takes the OTA currents, vcm and vcmq from dhalo_bias and its DAC current from an
+rppd R_ref, because the switch resistance follows the common mode.
 
-Eight rppd segments of about 2.06 kOhm carry I_ref / 2 from the bias, so each step is 32.1 mV
-and the outermost comparator trips at 6 x 32.1 = 193 mV differential (FS_q = +-0.225 V). A foot
-of about 39.8 kOhm puts the centre tap at 1.5 vref = 0.75 V (vcmq). Each tap carries 55 fF of
-MIM capacitance so latch kickback settles within 0.1 ns.
+Supply power at tt, from an operating point of both integrators on supplies of their own, is
+2.37 mW for OTA1 (plan 2.2 mW) and 1.89 mW for OTA2 (plan 1.6 mW).
 
-The ladder has no transistor. Its only headroom is that of the bias copy that feeds it (xmo3,
-0.239 V against a VDSAT of 0.181 V at ss_cold, headroom_bias run).
+## Noise
 
-## Comparator (dhalo_comparator)
-
-A resistively loaded preamplifier with two NMOS pairs feeds a StrongARM latch and an SR latch. One
-pair compares inp with refp and the other inn with refn, so both pairs are balanced at the trip
-point as they are during trim. Each output has a 6 kOhm rppd load beside a PMOS load biased for
-half the pair current. The low load keeps the preamplifier fast, because its lag adds to the loop
-delay. The preamp_step bench at tt gives a gain of 0.92, 0.24 ns to half of a 40 mV step and 0.51
-ns from 10 to 90 %. With 16 kOhm the gain was 2.6 and the same figures 0.36 ns and 0.83 ns. During
-trim (cal high) both reference gates move to the centre tap through small transmission gates, which
-carry no signal in normal operation. A 4-bit binary trim DAC steers (2c - 15) units of about 4.1 mV
-between the two preamplifier outputs, and a half unit, on only while cal is low, centres the
-residual of the search. The preamplifier outputs are shorted by a small PMOS after each decision,
-timed by three inverters from clk. Each latch output sees one inverter of fixed load first, because
-the state-dependent load of the SR latch gave several mV of hysteresis.
-
-Clock edge to 50 % of the DAC current step at 10 mV overdrive (latency bench, comparator 7):
+The noise bench runs .noise on integrator 1 with R_in, R_g, the DAC cells at the idle code (four
+ones) and the bias. ngspice has no periodic noise analysis, so this is an estimate.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Rising step (ns) | 0.52 | 0.92 | 0.87 | 0.34 |
-| Falling step (ns) | 0.47 | 0.73 | 0.74 | 0.31 |
+| Input noise at 1 MHz (nV/rtHz) | 31.7 | 31.2 | 35.3 | 28.5 |
 
-The offset bench at tt gives at most 3.5 mV after trim and 36.5 mV before, over 20 mismatch
-samples.
+R_g adds about 4 % to the first cut's figures (30.6, 30.5, 34.3 and 27.2 nV/rtHz).
 
-Runs of the latency bench at tt with overdrives from 1 to 43 mV (before the preamplifier load was
-lowered) fit delay = a - tau ln(overdrive) with tau = 34 ps.
+## Headroom at ss_cold
 
-Headroom of comparator 7 at its trip point at ss_cold, clock low, code 7 (headroom_core run):
+From headroom_core and headroom_bias at ss_cold, 1.08 V. headroom_core takes the OTA currents,
+vcm and vcmq from dhalo_bias, so the summing nodes sit where the bias puts them. The tightest
+devices:
 
-| Device | Role | VDS (V) | VDSAT (V) | Margin (V) |
+| Device | Role | VDS (V) | VDSAT (V) | Margin (mV) |
 |---|---|---|---|---|
-| xa1, xa2 | pair A, inp against t7 | 0.595 | 0.119 | 0.476 |
-| xb1, xb2 | pair B, inn against t1 | 0.751 | 0.116 | 0.635 |
-| xta | tail A | 0.371 | 0.179 | 0.192 |
-| xtb | tail B | 0.215 | 0.179 | 0.036 |
-| xpd | load mirror diode | 0.601 | 0.179 | 0.422 |
-| xpp, xpn | PMOS loads | 0.113 | 0.179 | triode |
-| xu3 | trim unit, 8 LSB | 0.381 | 0.213 | 0.168 |
-| xu0 | trim unit, 1 LSB | 0.482 | 0.213 | 0.269 |
-| xw3n | steering switch, on | 0.585 | 0.150 | 0.435 |
+| xcmp7 xpp, xpn | comparator PMOS loads | 0.252 | 0.251 | 1 |
+| xcmp7 xtb | comparator tail B, gates on t1 | 0.165 | 0.131 | 34 |
+| xbias xmt2 | bias amplifier tail | 0.165 | 0.126 | 38 |
+| xint2 xmt | OTA2 input tail | 0.155 | 0.115 | 39 |
+| xint1 xmb1 | OTA1 sink into the load diode | 0.163 | 0.121 | 43 |
+| xint2 xmb1 | OTA2 sink into the load diode | 0.161 | 0.115 | 45 |
+| xint1 xm7, xm8 | OTA1 output sinks | 0.171 | 0.121 | 50 |
+| xint1 xmt | OTA1 input tail | 0.171 | 0.121 | 50 |
+| xbias xmo3 | ladder copy | 0.230 | 0.179 | 51 |
+| xint2 xm7, xm8 | OTA2 output sinks | 0.168 | 0.115 | 53 |
 
-Tail B is the tightest (36 mV), because its pair's gates sit at t1 (0.628 V at ss_cold), the
-lowest tap. With the 6 kOhm loads the PMOS loads work in triode and act as resistors beside them,
-which the comparator tolerates because the load only sets gain and common mode.
+The comparator's PMOS loads sit at the edge of saturation, and the DAC cell's PMOS switch (xmp3)
+works in triode. Both were accepted in the first cut, because the load only sets gain and common
+mode and the cascode under the switch keeps the output resistance. The DAC cell's NMOS switch and
+cascode keep 37 and 44 mV. The OTA1 output common mode is 0.604 V against vcm = 0.594 V, and
+OTA2's is 0.706 V against vcmq = 0.723 V. At ss_hot the ladder copy xmo3 keeps only 8 mV (VDS
+0.233 V, VDSAT 0.225 V, headroom_bias ss_hot), because its VDSAT grows when hot.
+
+## Ladder (dhalo_ladder)
+
+Eight rppd segments of about 2.15 kOhm carry the ladder current from the bias, so each step is
+32.1 mV and the outermost comparator trips at 193 mV differential (FS_q = +-0.225 V). The segments
+are sized for the current that xmo3 delivers, 2.4 % below I_ref / 2 at tt, because it copies xmr at
+0.34 V of VDS instead of 0.70 V. A foot of about 40.6 kOhm puts the centre tap near 1.5 vref. Each
+tap carries 55 fF of MIM capacitance so latch kickback settles within 0.1 ns.
+
+## Comparator (dhalo_comparator)
+
+The comparator keeps the first cut's ports, its two-pair preamplifier and its trim scheme. One
+pair compares inp with refp and the other inn with refn, so both pairs are balanced at the trip
+point as they are during trim. The latch is now a double-tail latch, and the SR latch has a driven
+pull-up and pull-down on each output. The comparator and the DAC set the loop's pure delay, whose
+budget at ss is 0.2 T: about 0.62 ns from the clock edge at 10 mV of overdrive and 0.16 ns of
+preamplifier lag.
+
+### Preamplifier
+
+Each pair is 6 um / 0.35 um and carries 2 I_ref from a copy of the comparator reference diode. A
+PMOS current source supplies about 70 % of the current of each output, trim units included, so
+the 15 kOhm rppd load drops only 0.3 V and the output common mode sits near 0.78 V at 1.08 V.
+
+- The first cut had 8 um / 1 um pairs at I_ref with 6 kOhm loads, a gain of 0.92 at tt and 0.24 ns
+  of lag. Drain and gate capacitance set the lag, so L is now 0.35 um.
+- A sweep of L (0.25 to 0.5 um), pair current, PMOS share and load drop on a reduced deck at
+  ss_cold (comparator 7, the clock buffer and one DAC cell into a fixed 0.6 V summing node, outside
+  the repository) gave a gain over lag close to 27 per ns at every point. We chose a gain near 3.6
+  at ss_cold.
+- The pairs started at 4.2 um. Twenty offset samples at tt gave an untrimmed sigma of 8.6 mV, so
+  they grew to 6 um (2.1 um2), which costs about 14 ps of lag at ss.
+- The PMOS loads also carry the trim current. Without it the output common mode fell by about
+  30 mV and the latch slowed.
+- The drop across the load is I_ref times a ratio of rppd values, so it stays near 0.3 V at every
+  corner.
+
+The cal transmission gates are three times the first-cut width, and each reference gate carries
+25 fF of MIM capacitance. Behind the first-cut switches the reference gate of comparator 7 sat at
+about 0.63 V, where both halves of the gate are nearly off at ss_cold. Kickback moved that node,
+and since the signal gates sit behind 50 Ohm, the two pairs saw different kicks and the comparator
+tripped away from its preamplifier zero. With the capacitor the kick is common to both pairs.
+
+### Latch and SR latch
+
+The integrating stage of the double-tail latch (input pair 2 um / 0.13 um, NMOS tail, PMOS
+precharge) discharges fall_p and fall_n while clk is high. A cross-coupled PMOS pair holds the
+slower node up, so its reset device keeps that output low. The regenerating stage has a PMOS tail
+on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset devices. Its outputs
+(set, reset) rest low and rise on a decision.
+
+- A StrongARM stacks tail, input, NMOS and PMOS devices between the rails, and at 1.08 V and
+  ss_cold its cross-coupled pairs regenerate close to threshold. It gave 116 ps per e-fold of slope
+  on the reduced deck.
+- The local clock inverter of the PMOS tail is weak, so the regenerating stage starts about 40 ps
+  after the integrating stage. Its outputs then rise once the first stage has split, instead of
+  rising together and waiting at mid-rail. This took the slope from 54 to 24 ps per e-fold on the
+  reduced deck at ss_cold, for about 38 ps of delay at 10 mV, which a larger clock buffer recovered.
+
+Each of d and db has a 3 um pull-up PMOS driven by the inverted latch output and a 2 um pull-down
+NMOS driven by the latch output, with a weak keeper that holds the state while both latch outputs
+rest low. A decision either way passes the same gates in the same order, which is what keeps the
+rise-fall difference small. The first cut needed two inverters and a NAND pair with series NMOS
+devices there, which alone took 180 to 300 ps at ss_cold.
+
+The preamplifier reset still follows clk through three inverters. At ss_cold it turns on 0.48 ns
+after the rising edge, after the integrating stage has split at 1 mV, and off 0.51 ns after the
+falling edge.
+
+### Trim
+
+A 4-bit binary trim DAC steers (2c - 15) units between the preamplifier outputs, and a half unit,
+on only while cal is low, centres the residual of the search. The trim fingers are 0.6 um wide,
+scaled with the pair gm. With the first-cut fingers on the new pairs the LSB was 2.4 mV at tt.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Trim LSB at the input (mV) | 3.9 | 3.6 | 4.2 | 3.7 |
+| Trim range (mV) | +-31.9 | +-30.4 | +-34.6 | +-30.1 |
+
+These come from the reduced deck with codes 0, 7 and 8 side by side, before the tails were widened.
+
+### Delay
+
+The latency bench runs comparator 7 of the quantizer with the seven DAC cells into integrator 1.
+It first finds the trip point from the preamplifier output at +3 and -3 mV, because the trim
+leaves up to half an LSB, and then steps the input about it to -1, +1, -1, -10, +10, -10, -43, +43
+and -43 mV, each level held from a falling edge so it has settled half a period before the edge
+that decides it. The post script fits delay against ln(overdrive) for each direction.
+
+Delays in ns from the clock edge to 50 % of the DAC current step, on commit 10e2901 (latency and
+preamp_step benches, schematic):
+
+| Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | gain |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.403 | 0.367 | 0.364 | 0.407 | 0.367 | 0.364 | 0.367 | 12.0 | 4.2 | 0.130 | 3.14 |
+| ss_cold | 0.665 | 0.583 | 0.578 | 0.663 | 0.583 | 0.577 | 0.583 | 24.3 | 1.4 | 0.150 | 3.62 |
+| ss_hot | 0.650 | 0.580 | 0.576 | 0.651 | 0.580 | 0.576 | 0.580 | 21.2 | 1.3 | 0.148 | 2.79 |
+| ff_cold | 0.277 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.5 | 5.7 | 0.112 | 3.42 |
+
+Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at every corner, and
+0.16 ns of lag.
+
+The first cut read 0.92 ns (10 mV after -50 mV) and 0.73 ns (-50 mV after 10 mV) at ss_cold on
+the old two-step bench. The latch itself (clock to set) takes about 270 ps at ss_cold on the
+reduced deck, and is the next place to look for delay.
+
+### Supply current
+
+From a deck of the bias, ladder, clock buffer and seven comparators at tt (1.2 V, +20 mV input,
+eight clocks, outside the repository), before the tails were widened at the same current:
+
+| Block | First cut (mA) | Second cut (mA) |
+|---|---|---|
+| Seven comparators | 0.699 | 1.944 |
+| Clock buffer | 0.054 | 0.078 |
+
+Each preamplifier takes 156 uA (two pairs at 2 I_ref and the load mirror) and its trim units about
+10 uA. The rest, about 110 uA per comparator, goes to the latch, the SR latch and the reset
+chain. The cross-coupled PMOS pair of the integrating stage conducts against the input pair while
+clk is high.
 
 ## Clock (dhalo_clock)
 
-Two inverters with a fan-out near 4 buffer the external clock into the seven latch clocks.
-Both devices switch rail to rail, so no headroom table applies.
+Two inverters (8/4 um and 32/16 um) buffer the external clock into the seven latch clocks, twice
+the first-cut width. The bench clock drives about 20 fF through 50 Ohm. With the new latch load the
+buffer delay at ss_cold fell from 134 to 112 ps on the reduced deck.
 
 ## Trim logic (rtl/dhalo_trim.sv)
 
 After reset the logic waits SETTLE_CLOCKS (2560, 10 us at 256 MHz) for the bias and its mirror
-filters, then runs the seven 4-bit searches in parallel, one bit every 11 clocks, with hold and
-cal asserted. The co-simulation wrapper uses 16 settling clocks, because ngspice starts from a
-settled operating point. rst_n may only be released once the supply is valid. The logic bench
-(Icarus, self-checking against a model of the search) and the OpenROAD flow run on every commit.
+filters, then runs the seven 4-bit searches in parallel, one bit every WAIT_CLOCKS + 4 clocks (12)
+with hold and cal asserted, deciding each bit by a majority of three samples. rst_n may only be
+released once the supply is valid.
+
+The co-simulation wrapper sets SETTLE_CLOCKS = 4 and WAIT_CLOCKS = 2, because ngspice starts from
+a settled operating point and the trim current settles within a period, so a search ends about
+30 clocks after reset is released. d_cosim holds every output low until its first event, so the
+wrapper sends hold and cal inverted and kit inverters (sg13g2_inv_1) restore them. The operating
+point of every deck with the logic is then taken with hold and cal asserted, as in reset. The
+logic bench (Icarus, self-checking against a model of the search), the reset test and the
+OpenROAD flow run on every commit with the product's values.
+
+## Trim bench
+
+The trim bench (benches/trim.sp, post script benches/trim_post.py) holds the real dhalo_quantizer
+(ladder, clock buffer and seven comparators), dhalo_bias fed from vref = 0.5 V through 1 kOhm,
+and the co-simulated trim_logic with its 28 trim outputs wired straight to the quantizer's trim
+pins and its cal output to the quantizer's cal pin. The quantizer input is driven through 50 Ohm
+per side around vcmq, and the clock through 50 Ohm with 50 ps edges. It runs under signoff's
+mismatch samples, so every comparator has its own offset and the seven searches end on unequal
+codes. A trim bus routed to the wrong comparator then leaves large residuals, which no run without
+mismatch can show.
+
+The reset is released at the first clock, and the operating point is taken with hold and cal
+asserted and every latch resolved. The transient stops when done rises (bounded by 48 clocks),
+and a clock later the deck reads the seven codes at the trim pins. Each comparator in turn then
+gets five servo decisions about its own ladder threshold (tap K against tap 8 - K, read from the
+running transient), at 0, then 8, 4, 2 and 1 mV against each decision, set 0.45 T after an edge
+while the preamplifiers are in reset. The post script takes the trip point as the midpoint of the
+closest inputs either side, good to 0.5 mV inside +-15 mV. A servo that never crosses reports its
+farthest input as a bound of at least 15 mV, so a badly trimmed comparator fails the row instead
+of voiding the run.
+
+signoff refuses a row with one sample, so the row quantizer_trim runs samples 1 and 2 at every
+corner. A second row, quantizer_trim_tt, holds the same figure at tt alone, and the planted fault
+names it, because a fault reruns its row at every corner and sample.
+
+The search runs at signoff's reltol of 1e-4 and the servo at 1e-3. At 1e-3 throughout, the
+search ended on other codes for one to six comparators, and worst_mv moved by up to 3 mV
+(tt sample 1: 5.49 against 2.49 mV), because a search bit decided near balance follows
+sub-millivolt errors. With the search at 1e-4 the split deck matched a run at 1e-4 throughout
+on codes and residuals at every corner.
+
+Results on commit 10e2901, with the second-cut comparator (`signoff sim signoff/dhalo.toml trim --corner C`,
+schematic):
+
+| Corner | Sample | Codes 1 to 7 | Residuals 1 to 7 (mV) | worst_mv |
+|---|---|---|---|---|
+| tt | 1 | 7 5 8 9 8 6 8 | +11.6 +6.5 +6.5 +1.5 -4.5 -8.5 -7.4 | 11.59 |
+| tt | 2 | 8 7 8 7 6 7 8 | +10.5 +8.6 +4.5 -0.5 -6.5 -5.5 -7.4 | 10.53 |
+| ss_cold | 1 | 7 6 8 9 8 6 8 | +6.2 +9.5 +5.5 +2.5 -2.5 -7.4 -5.5 | 9.53 |
+| ss_cold | 2 | 8 7 8 7 7 7 8 | +6.0 +7.7 +5.5 +0.5 -1.5 -3.5 -6.5 | 7.66 |
+| ss_hot | 1 | 7 5 8 9 8 6 8 | +5.9 +3.5 +6.5 +2.5 -1.5 -6.5 -5.5 | 6.50 |
+| ss_hot | 2 | 8 7 8 7 7 6 8 | +5.7 +5.5 +3.5 -0.5 -1.5 -7.5 -4.5 | 7.47 |
+| ff_cold | 1 | 7 5 8 9 8 6 8 | +12.6 +7.6 +5.5 +0.5 -5.5 -8.5 -8.4 | 12.56 |
+| ff_cold | 2 | 8 7 8 7 6 7 8 | +10.5 +9.5 +4.5 -1.5 -4.5 -7.5 -7.4 | 10.53 |
+
+The row is missed at tt, ss_cold and ff_cold. The residuals are no longer spread about zero as they
+were with the first-cut comparator (worst 5.49 mV over the same eight runs, before the merge). They
+run from about +11 mV on comparator 1 to about -7.5 mV on comparator 7, in proportion to each
+comparator's threshold, on both samples and at every corner, while the codes stay within 5 to 9.
+Every comparator trips about 5 % inside its ladder threshold (tt sample 1: comparator 1 near
+-0.186 V against a threshold read at -0.197 V, comparator 7 near +0.190 V against +0.197 V). The
+servo reads the threshold from the taps at each decision, and comparator 7 alone in the offset
+bench stays within 3.7 mV after trim with the same comparator. The error therefore appears only
+with the seven comparators of the new design sharing the input and the ladder. Kickback into the
+taps and the input, which the double-tail latch and the wider pairs make larger, and the settling
+of the reference gates behind the cal switches are the candidates. We have not traced it yet, so
+quantizer_trim and quantizer_trim_tt stand in the pending list with these figures.
+
+The planted fault (tests/faults/quantizer_trim_reversed.patch) makes comparator K take trim bus
+8 - K. On a patched copy at tt, with the first-cut comparator, the row read 15.0 mV (two servos
+never crossed) on sample 1 and 14.5 mV on sample 2, against 5.48 mV for the clean tree. With the
+clean tree now above 8 mV at tt, the fault cannot turn a passing row into a failing one, and it
+stands in the pending list with the row.
+
+## Offset bench
+
+Comparator 7 stands alone with the ladder, the clock buffer and the logic slice (trim_logic_slice,
+which bridges only d7). The reference current is vref across an rppd R_ref, copied into a
+comparator reference diode and the ladder by the bench. The deck has a parameter logic and a
+netlist .if on it. With logic = 0 the trim pins carry code 8 and cal low from bench sources
+through 50 Ohm, and the untrimmed servo runs from t = 0. The control section then sets logic = 1
+with alterparam and reset, which rebuilds the netlist with the logic slice's kit buffers wired
+straight to the comparator's trim and cal pins, runs the search from a fresh operating point with
+hold and cal asserted, and servoes again a clock after done rises. No behavioural element stands
+between the logic and the comparator in either phase. The comparator keeps its mismatch across the
+rebuild: the delvto of xa1 read 6.7087e-4 before and after it on tt sample 1, and the same held at
+ss_cold sample 3.
+
+Each phase is a bisection of eight decisions, from 0 through steps of 32 mV down to 0.5 mV, so
+the trip point is good to 0.25 mV within +-63.5 mV.
+
+Results on commit 10e2901, 20 samples (`signoff sim signoff/dhalo.toml offset --corner C --samples 20`,
+schematic):
+
+| Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes | CPU for 20 samples (s) |
+|---|---|---|---|---|---|
+| tt | 17.2 | 7.4 | 3.23 | 5 to 11 | 389 |
+| ss_cold | 17.7 | 7.4 | 3.72 | 5 to 11 | 413 |
+| ss_hot | 18.7 | 7.8 | 3.22 | 5 to 11 | 405 |
+| ff_cold | 16.2 | 7.0 | 2.26 | 5 to 11 | 414 |
+
+The deck runs at reltol 1e-3. Against 1e-4 throughout, on sample 1 at each corner (decks that
+signoff wrote, before the comparator tails were widened):
+
+| Corner | Untrimmed 1e-3 / 1e-4 (mV) | Trimmed 1e-3 / 1e-4 (mV) | Code 1e-3 / 1e-4 | CPU 1e-3 / 1e-4 (s) |
+|---|---|---|---|---|
+| tt | 1.745 / 2.245 | 1.741 / 0.437 | 8 / 7 | 24 / 36 to 48 |
+| ss_cold | 2.748 / 2.748 | 0.316 / 0.316 | 7 / 7 | 24 / 38 to 48 |
+| ss_hot | 1.244 / 1.740 | 0.290 / 1.736 | 7 / 8 | 22 / 38 to 41 |
+| ff_cold | 2.245 / 1.746 | -1.752 / 1.742 | 7 / 8 | 22 / 42 to 45 |
+
+At tt, ss_hot and ff_cold one untrimmed decision flipped, which moves the figure by a whole servo
+step (0.5 mV), and the search ended on the next code, which moved the trimmed figure by up to
+3.5 mV. A twelve-decision servo at tt put the move of the untrimmed trip point itself at 0.19 mV.
+The figures therefore move with the tolerance by one servo step and by one trim code, and every
+trimmed figure stays under 4.3 mV either way. A run at 1e-4 throughout takes 36 to 48 s, past the
+30 s budget, so the deck keeps 1e-3.
 
 ## Whole modulator
 
 The modulator bench (benches/modulator.sp through benches/modulator.py) runs every block at
-transistor level with the trim logic co-simulated, releases rst_n after two clocks, trims, lets 64
-codes settle and averages the last 128. It runs 264 clocks. Results of
-`signoff sim signoff/dhalo.toml modulator --corner CORNER --at vin=VIN`, schematic:
+transistor level with the trim logic co-simulated. It releases rst_n after two clocks, trims
+(about 32 clocks), lets 32 codes settle and averages the last 128, in 200 clocks. It prints the
+seven trim codes, the mean number of ones, the DC error, the peak differential quantizer input
+over the measured codes in units of FS_q (0.225 V) and the supply power over the measured codes.
+Results of `signoff sim signoff/dhalo.toml modulator --corner CORNER --at vin=VIN`, schematic, on
+commit 10e2901:
 
-| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Power (mW) |
-|---|---|---|---|
-| tt | 1.734 / 3.508 / 5.258 | 0.45 / 0.22 / 0.22 | 5.10 |
-| ss_cold | 1.945 / 3.508 / 5.055 | 5.58 / 0.22 / 5.58 | 3.72 |
-| ss_hot | 1.750 / 3.492 / 5.234 | 0.00 / 0.22 / 0.45 | 4.07 |
-| ff_cold | 1.742 / 3.500 / 5.266 | 0.22 / 0.00 / 0.45 | 6.42 |
+| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power (mW) | Trim codes | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.742 / 3.500 / 5.258 | 0.22 / 0.00 / 0.22 | 0.92 / 0.32 / 0.91 | 7.08 | 7 on all seven | 848 / 904 / 842 |
+| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.95 / 0.24 / 0.93 | 4.82 | 7 on all seven | 835 / 823 / 852 |
+| ss_hot | 1.742 / 3.492 / 5.258 | 0.22 / 0.22 / 0.22 | 0.84 / 0.30 / 0.72 | 5.26 | 7 on all seven | 781 / 762 / 785 |
+| ff_cold | 1.750 / 3.508 / 5.258 | 0.00 / 0.22 / 0.22 | 1.19 / 0.71 / 1.22 | 9.81 | 7 on all seven | 972 / 958 / 974 |
 
-The ideal means are 1.75, 3.5 and 5.25 ones. At ss_cold the codes stay within 4 to 6 at +250 mV
-and alternate 3 and 4 at zero input, so the loop is stable there, yet the mean reads 7.8 % low
-in gain at both signs. The DC full scale from the dac_gain bench at ss_cold is 491 mV, which
-accounts for 1.8 % in the other direction. The cause of the rest is not found yet, and dc_code
-stays on the pending list with these figures.
+Power is at zero input (7.05 mW at -250 and +250 mV at tt).
 
-A modulator run takes about 17 CPU minutes at tt and 21 at ss_cold on this machine, against a
-plan budget of 4.
+The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in steps of one code in
+128, 0.22 % of FS. The DC error at ss_cold includes the DAC full scale there, 1.8 % low
+(dac_gain), which accounts for about 0.9 % at +-250 mV.
+
+### Defined start
+
+The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV. We reran the committed deck of
+that cut (2e0d8ee) at ss_cold and +250 mV with the analog state saved, and it read 5.5804 % again.
+Its log shows dynamic and true gmin stepping failing and source stepping completing. The
+operating point came out with hold and cal low, because the co-simulated logic drives its outputs
+only after its first event, so both integrators sat railed (v1p 1.06 V, v1n 0, v2p 1.06 V, v2n 0)
+and every SR latch metastable.
+
+The state that carried the error was the charge on the filtered DAC gate lines. The PMOS gate line
+vbp stood at 0.465 V at that operating point, fell to 0.406 V by 78 ns while hold pulled the
+railed integrators back through their reset switches, and was still recovering over the 128
+measured codes (0.432 to 0.447 V), because the gate filters (10 kOhm on about 50 pF of unit gates)
+settle with about 0.5 us and the run lasts 1 us. The PMOS units ran strong throughout, and the
+loop balanced the input with too few ones. The codes were the same under every integration method
+and tolerance because the error was a real transient of the circuit, started from a state that
+the chip never passes through, since the real logic holds hold from reset and waits 10 us before
+it trims. The OTA bias nodes, the common modes and the trim codes (8 on the comparators checked)
+were normal. We did not trace the coupling path from the summing nodes to vbp further.
+
+Every modulator run now starts from a defined state:
+
+- The co-simulation wrapper sends hold and cal inverted and kit inverters restore them, so the
+  operating point is solved with both asserted, as the logic drives them in reset, and both
+  integrators are in reset at the operating point.
+- The seven SR latches start from .ic values, every latch low by default. The parameter
+  start_ones sets how many start high, for comparison runs.
+- benches/modulator.py refuses a run whose log shows source stepping, whose latches start with d
+  and db less than 0.8 vdd apart, or whose hold or cal start low. Gmin stepping is allowed,
+  because it ends on the true solution, which the start check then confirms.
+
+The first-cut blocks from this start, before the loop and comparator changed, read 1.12 % and
+0.89 % at ss_cold at +250 and -250 mV (reltol 1e-3), and 0.89 % at +250 mV with reltol 3e-4.
+
+The same second-cut deck at +250 mV with a tighter tolerance (reltol 3e-4) and with every latch
+starting high (start_ones = 7):
+
+Mean ones over the 128 codes:
+
+| Corner | reltol 1e-3, all latches low | reltol 3e-4 | all latches high | CPU at 1e-3 / 3e-4 / high (s) |
+|---|---|---|---|---|
+| tt | 5.2578 (0.22 %) | 5.2578 | 5.2578 | 842 / 1300 / 889 |
+| ss_cold | 5.2812 (0.89 %) | 5.2812 | 5.2812 | 852 / 1317 / 876 |
+| ss_hot | 5.2578 (0.22 %) | 5.2578 | 5.2578 | 785 / 1245 / 825 |
+| ff_cold | 5.2578 (0.22 %) | 5.2578 | 5.2578 | 974 / 1387 / 936 |
+
+The mean number of ones is the same in every case at every corner, and so are the trim codes (7 on
+all seven comparators). The peak quantizer input moved by at most 0.14 FS_q (ff_cold, 1.22 against
+1.36 FS_q at 3e-4). The result therefore no longer depends on the operating-point path or on the
+tolerance, and the deck keeps reltol 1e-3.
+
+## Crossed corners
+
+The locked corners move process, supply, temperature and passives together. `make crossed` runs
+each block's shortest bench and the modulator at -250 and +250 mV through crossed/dhalo_crossed.toml,
+which adds four corners to signoff/dhalo.toml and stays outside CI: ss_rclow (ss, 1.08 V, -20 C,
+rppd and MIM at bcs, RC 0.81), ff_rchigh (ff, 1.32 V, -20 C, wcs, RC 1.21), ss_highv_hot (ss,
+1.32 V, 85 C, typical passives) and ff_lowv_hot (ff, 1.08 V, 85 C, typical passives). The runs below
+are from commit 10e2901, schematic, made by the same `signoff sim` calls that the target makes.
+
+| Figure | ss_rclow | ff_rchigh | ss_highv_hot | ff_lowv_hot | Limit at the locked corners |
+|---|---|---|---|---|---|
+| DC error at -250 / +250 mV (% of FS) | 0.45 / 1.12 | 0.22 / 0.45 | 0.00 / 0.22 | 0.22 / - | 2 max |
+| Peak quantizer input at -250 / +250 mV (FS_q) | 1.53 / 1.39 | 0.73 / 0.76 | 1.08 / 0.92 | 0.90 / - | 1.5 max; 3.5 here |
+| Power (mW) | 5.80 | 8.46 | 8.11 | - | 10 max at tt |
+| Trim codes | 7/8 | 7 | 7/8 | -/7 |  |
+| Latency at 10 mV (ns) | 0.569 | 0.253 | 0.387 | 0.367 | 1.2 max, 0.62 at ss |
+| Delay slope (ps) | 23.7 | 10.6 | 19.0 | 11.6 | 40 max |
+| Rise-fall difference (ps) | 3.8 | 5.7 | 9.7 | 5.8 | 30 max |
+| Preamplifier lag (ns) | 0.127 | 0.134 | 0.132 | 0.127 | 0.16 max |
+| OTA1 gain (dB) | 55.3 | 61.7 | 58.0 | 52.1 | 50 min |
+| OTA1 loop UGF (MHz) | 938 | 1272 | 693 | 742 | 350 min |
+| OTA1 PM (deg) | 72.3 | 51.1 | 81.7 | 78.9 | 55 min |
+| OTA1 CM PM (deg) | 58.1 | 66.2 | 58.1 | 61.5 | 45 min |
+| OTA2 PM (deg) | 58.5 | 62.1 | 67.2 | 64.2 | 45 min |
+| OTA2 CM PM (deg) | 63.2 | 73.6 | 65.7 | 69.0 | 45 min |
+| Bias loop PM (deg) | 83.9 | 83.0 | 84.8 | 85.1 | 45 min |
+| Held quantizer input (mV) | 1.36 | 0.09 | 1.20 | 0.05 | 1 max (hold bench target) |
+| Full scale through 50 Ohm (mV) | 492.8 | 497.2 | 501.4 | 503.8 | |
+
+What failed there:
+
+- The modulator at ff_lowv_hot and +250 mV found its operating point only through the transient
+  fallback, after gmin and source stepping failed, so the bench refused the run. Its waveforms,
+  read anyway, start with every latch resolved and give 5.25 mean ones (0.00 % of FS) and a peak of
+  0.89 FS_q. Listed as crossed_operating_point.
+- OTA1's phase margin is 51.1 deg at ff_rchigh against the 55 deg of the locked row (61.6 deg at
+  ff_cold, where the passives are fast too). Its loop crosses at 1272 MHz there. We have not traced
+  it further. Listed as crossed_ota1_margin.
+- The held quantizer input reaches 1.36 mV at ss_rclow and 1.20 mV at ss_highv_hot, against the
+  1 mV the hold bench aims for. The PMOS reset switches have the least overdrive there. Listed as
+  crossed_hold.
+- The quantizer peak reaches 1.53 FS_q at ss_rclow, above the 1.5 of the locked corners and well
+  under the 3.5 FS_q that marks overload. No crossed corner overloads the loop, and every DC error
+  is within 1.12 % of FS. SNDR at the crossed corners needs the model and, below 56 dB, RC tuning.
+
+The trim and offset benches were not run at the crossed corners.
+
+## Run time
+
+CPU seconds of each run on commit 10e2901, single-threaded ngspice with eight runs sharing eight
+cores (`/usr/bin/time` around `signoff sim`):
+
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| modulator | one input | 842 to 904 | 823 to 852 | 762 to 785 | 958 to 974 |
+| modulator, reltol 3e-4 | one input | 1300 | 1317 | 1245 | 1387 |
+| trim | two samples | 858 | 855 | 828 | 912 |
+| offset | 20 samples | 389 | 413 | 405 | 414 |
+| latency | one | 176 | 189 | 169 | 197 |
+| ota2 | one | 70 | 30 | 32 | 35 |
+| startup | one | 27 | 28 | 23 | 21 |
+| hold | one | 214 | 227 | 211 | |
+| preamp_step, ota1, noise, bias, dac_gain | one each | 3 to 18 | 3 to 18 | 3 to 6 | 2 to 5 |
+
+The logic bench and the flow took 183 s together. A modulator run takes 13 to 16 CPU minutes,
+against a budget of 15, and misses it at ff_cold and at tt with zero input. It runs 200 clocks,
+against 264 in the first cut, with the co-simulated search shortened to 4 settling clocks and 2
+waiting clocks per trial and 32 settling codes. An offset run takes 19 to 21 s per sample, under
+the 30 s budget. The trim bench takes about 7 CPU minutes per sample, most of it in its search at
+reltol 1e-4.
 
 ## Design failures
+
+### Second cut
+
+- The modulator's operating point, once solved in hold with the latches set by .ic, was followed
+  by a time step too small at 37 ns at tt (gear, reltol 1e-3). All seven comparators, equal
+  without mismatch, were resolving the same 0.5 mV preamplifier difference on one edge during the
+  search. Trapezoidal integration, reltol 3e-4, a tighter chgtol and a maximum step of T/64 each
+  passed a 12-clock run, and the deck now holds the step to T/64, which cost no more than the
+  others.
+- With the latches of comparators 1 to 3 set high and 4 to 7 low, the operating point at zero
+  input failed gmin and source stepping and fell back to the transient operating point (tt, new
+  loop and comparator). All latches low or all high converged by gmin stepping. Every latch now
+  starts low, and the comparison runs start with every latch high.
+- The modulator bench's first peak window ended at the last simulated instant, which the
+  linearized record can miss by a rounding step, and the bench stopped. The window now ends at
+  the last sampling instant.
+- The modulator bench first failed to load sg13g2_inv_1, because a command bench gets only the
+  cells listed for it. It is now in the list.
+- After the faster preamplifier went in, tail B of comparator 7 worked 17 mV into triode at
+  ss_cold (headroom_core). Its pair's gates sit on the lowest tap (0.628 V), and the 6 um pairs need
+  0.466 V of VGS there. The comparator reference diode and the tails are now three times wider at
+  the same current, and tail B keeps 34 mV (VDSAT 0.131 V against 0.179 V). The latency bench at
+  ss_cold then read 0.581 ns, 12.3 ps per e-fold and 1.2 ps of skew, and preamp_step 0.140 ns.
+- The wider reference diode lowered vbcmp, which the long-L trim units copy as well, so their
+  current fell and the trim range shrank to about +-12 mV. Twenty offset samples at tt then read
+  8.23 mV after trim on a sample that started at -19.7 mV and ended on code 15 (ss_cold: 8.77 mV).
+  The trim units are now three times wider too, with the same fingers.
+- The first double-tail latch decided wrongly at 10 mV at ss_cold (reduced deck). Both
+  integrating nodes fell to ground within 100 ps, and the gate-drain charge of the reset devices
+  pulled the output on the faster side down by more than the steering lifted it. A cross-coupled
+  PMOS pair on the integrating nodes now holds the slower node up.
+- With that pair at 1 um, both latch outputs still rose to about 0.5 V together at 1 mV, and the
+  SR latch saw both inputs high. The reset devices and the PMOS pair were widened to 2 um.
+- The first real run of the second-cut comparator gave 0.610 ns, 51.8 ps per e-fold and 27.3 ps of
+  skew at ss_cold (latency bench) against 40 ps for the slope. The attempts that followed:
+
+  | Change (reduced deck at ss_cold unless marked) | Delay 10 mV (ns) | Slope (ps) | Skew (ps) | Kept |
+  |---|---|---|---|---|
+  | StrongARM with 4 um NMOS and 2 um PMOS cross pairs | 0.629 | 116 | 146 | no |
+  | Regenerating pairs at L = 0.3 um | 0.658 | 55 | 43 | no |
+  | Regenerating PMOS pair at 4 um, its tail at 10 um | 0.597 | 58 | 48 | yes |
+  | Integrating-stage PMOS pair at 4 um | 0.595 | 56 | 46 | no |
+  | NMOS cross pair on the integrating nodes, 0.5 to 2 um | 0.614 to 0.665 | 60 to 97 | 41 to 146 | no |
+  | Wider cal switches | 0.596 | 54 | 27.5 | yes |
+  | Weaker clock inverter for the PMOS tail | 0.634 | 24 | 27 | yes |
+  | Clock buffer doubled | 0.599 | 25 | 26 | yes |
+  | 25 fF on each reference gate | 0.600 | 23 | 10 | yes |
+  | All of the above, trim scaled (latency bench) | 0.609 | 28.4 | 1.5 | yes |
+  | PMOS loads carry the trim current, 6 um pairs, SR drivers 2 and 3 um | 0.576 | 20.5 | 13.3 | yes |
+  | The same on the latency bench | 0.580 | 17.0 | 0.8 | yes |
+
+- Slow reference gates behind the cal switches turned kickback into an offset that the
+  preamplifier zero did not show (reduced deck, ss_cold). The effective input at the pair gates
+  was +0.55 mV for the 1 mV up step and -1.43 mV for the down step. Wider switches took the skew
+  from 44 to 27.5 ps, and the 25 fF gate capacitors from 26 to 10 ps.
+- The trim LSB fell to 2.4 mV at tt once the pair gm rose. The trim fingers were widened to bring
+  it back near 4 mV. That moved about 2 uA more onto each preamplifier output and lowered its
+  common mode, and the slope at ss_cold went from 20.0 to 28.4 ps (latency bench). The PMOS loads
+  were widened from 4.4 to 5 um to carry the trim current.
+- Twenty offset samples at tt gave an untrimmed sigma of 8.6 mV and a worst case of 21.2 mV with
+  4.2 um pairs. The pairs were widened to 6 um.
+- The old latency bench balanced five ones while its run held six, and integrator 1 ran into the
+  rails within five clocks (v1p 0.013 V, v1n 1.057 V at ss_cold), so the DAC switched into
+  summing nodes far from vcm. The balance now follows the mean code of the run.
+- The first step sequence of the new latency bench ended its trip probe at +2 mV, so the
+  comparator already read 1 when the 1 mV up step came, and the post script stopped with "the DAC
+  current does not follow the input step". The probe now sits at +3 and then -3 mV and ends below
+  the threshold. An earlier probe at +2 and -4 mV could not find the preamplifier zero from one
+  side, because the preamplifier is not linear enough over that range.
+- The held quantizer input passed 1 mV at ss_cold (1.28 mV) once the hold bench took its bias,
+  vcm and vcmq from dhalo_bias. The PMOS reset switches work with about 0.1 V of overdrive there,
+  so raising OTA1's current, which lowered its output common mode by 14 mV in hold, alone moved
+  the held value from 0.71 to 0.93 mV. The switches of integrator 1 are now 112 um and those of
+  integrator 2's summing nodes 104 um, and the bench reads 0.691 mV.
+- The OTA1 loop lost bandwidth with the real bias, 769 MHz at tt and 549 MHz at ss_hot against
+  841 and 680 MHz with the fixed 31.25 uA. The attempts, all with 80 um reset switches:
+
+  | Change | UGF tt / ss_cold / ss_hot / ff_cold (MHz) | PM at ff_cold (deg) | Result |
+  |---|---|---|---|
+  | Cc 0.30 pF | 797 / 792 / 580 / 1046 | 56.6 | little bandwidth for the margin lost |
+  | Cc 0.28 pF | 811 / 802 / 597 / 1058 | 54.3 | fails 55 deg |
+  | Cc 0.27 pF | 826 / 813 / 613 / 1071 | 51.8 | fails 55 deg |
+  | 1.2 times the current | 1005 / 1048 / 723 / 1301 | 54.2 | fails 55 deg |
+  | 1.2 times, Rc 1.0 kOhm | 1184 at tt | 43.5 | fails |
+  | 1.2 times, Rc 1.2 kOhm | 1288 at tt | 35.3 | fails |
+  | 1.2 times, Cc 0.39 pF | 1000 / 1053 / 705 / 1304 | 56.7 | passes, thin |
+  | 1.2 times, Cc 0.39 pF, Rc 0.65 kOhm | 833 / 875 / 582 / 1119 | 65.1 | bandwidth lost |
+  | 1.2 times, Cc 0.43 pF | 999 / 1061 / 688 / 1310 | 58.6 | kept |
+
+  Cutting Cc alone bought little, because the crossing sits near the output pole and the Miller
+  zero rather than at gm1 / Cc. More current moves the output pole, and the larger Cc buys the
+  margin back at almost no cost in bandwidth.
+- Integrator 2 was short of its bandwidth with the plan's element values (OTA2 loop 473 MHz at tt,
+  closed-loop bandwidth 879 MHz). 1.2 times the OTA2 current cut its tail's margin at ss_cold from
+  39 to 22 mV, because its input common mode is OTA1's output, and Cc down to 0.24 pF failed
+  45 deg at ff_cold. Scaling R2, Rz and C2 by 0.75, 0.75 and 1.33 moved the summing-node pole up
+  and gave 1022 MHz at tt with the current unchanged.
+- The ladder gave FS_q = 0.219 V at tt with segments sized for I_ref / 2, because xmo3 copies xmr
+  at 0.34 V of VDS instead of 0.70 V and delivers 2.4 % less. The segments are now sized for the
+  current xmo3 gives (0.2246 V at tt).
+- vcm was 0.588 V at tt in the first cut, because R_cm measured 37.6 kOhm against the 38.4 kOhm
+  its comment gave. R_cm is now sized from simulation to 2.4 R_ref.
+- The latency bench no longer loaded once integrator 1 gained its v2p and v2n ports. Its
+  instance now carries them.
+- The old offset deck read 27 mV after trim at tt sample 2. Its bench code was handed over to the
+  logic at clock 16, but the co-simulation wrapper now waits 4 clocks, so the first trial bit was
+  decided on the bench code. The two phases are now separate netlists.
+- signoff refused a row with one sample. The trim rows run two.
+- The first trim run lost its 48-clock bound on the search ('RHS "(release + 48) * tclk"
+  invalid'), because release was no control vector. It is now a .csparam.
+- The codes printed at the instant done rose were one search step stale (tt sample 1 read three
+  codes wrong), because done can cross mid-supply before the last trim bit settles. Both decks now
+  read the codes a clock later.
+- The ladder threshold of comparator 1 moved by 3.3 mV during the first servo clock after cal fell
+  (tt sample 1), as the fourteen reference gates left the centre tap. The servo starts a clock
+  after done, and each row records the threshold at its own decision.
+- A guard that ends a servo when the transient stalls fired on a healthy offset run, because the
+  stop time passes with six digits and the pause came a fraction of a picosecond early. The guard
+  now allows 0.01 T, and both post scripts fail when the phases or comparators hold different
+  numbers of rows.
+- A run of the offset deck at reltol 3e-4 stopped with a time step too small at vbcmp, and the
+  servo went on writing rows from the stalled transient. The stall guard now ends the servo.
+- The first trim run cost about 4.6 CPU minutes (81 clocks at about 3.4 s each, tt). Trapezoidal
+  integration saved about 25 % but ended the search on other codes, a larger step saved nothing,
+  and looser abstol and vntol saved 8 %. The servo was cut from seven to five decisions per
+  comparator, and the search later went back to reltol 1e-4, so a run takes about 6 to 7 CPU
+  minutes.
+
+### First cut
 
 - Integrator 2 could not reach its bandwidth. Rz = 8.4 kOhm in parallel with R2 = 20 kOhm and
   OTA2's input capacitance made a feedback pole near 200 MHz, and the loop crossed at 389 MHz with

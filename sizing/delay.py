@@ -66,7 +66,7 @@ def bench_common():
         "vsense reftop refmid 0",
         "xrref refmid 0 0 rppd w=2u l=121u",
         "fref vdd vbn vsense 1",
-        "xdiode vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2",
+        "xdiode vbn vbn 0 0 sg13_lv_nmos w=12u l=1u ng=6",
         "einp inps 0 vol='0.75 + v(diff)/2'",
         "einn inns 0 vol='0.75 - v(diff)/2'",
         "rinp inps inp 50",

@@ -635,6 +635,10 @@ reltol 1e-4.
   current fell and the trim range shrank to about +-12 mV. Twenty offset samples at tt then read
   8.23 mV after trim on a sample that started at -19.7 mV and ended on code 15 (ss_cold: 8.77 mV).
   The trim units are now three times wider too, with the same fingers.
+- The delay-table sweep (sizing/delay.py) still fed the comparator from a copy of the first-cut
+  reference diode, so the wider tails and trim units ran at three times their current there and
+  the SR latch never switched ("no crossing"), which stopped `make tables` in a clean build. The
+  copy now matches xmcd, and the sweep gives 359 ps from clock to output at 1 mV at tt.
 - The first double-tail latch decided wrongly at 10 mV at ss_cold (reduced deck). Both
   integrating nodes fell to ground within 100 ps, and the gate-drain charge of the reset devices
   pulled the output on the faster side down by more than the steering lifted it. A cross-coupled

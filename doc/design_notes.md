@@ -188,14 +188,14 @@ R_g adds about 4 % to the first cut's figures (30.6, 30.5, 34.3 and 27.2 nV/rtHz
 
 ## Headroom at ss_cold
 
-From headroom_core and headroom_bias at ss_cold, 1.08 V. headroom_core takes the OTA currents,
+From headroom_core and headroom_bias at ss_cold, 1.08 V (comparator rows on commit 10e2901, the rest
+from the loop's runs before the comparator merge). headroom_core takes the OTA currents,
 vcm and vcmq from dhalo_bias, so the summing nodes sit where the bias puts them. The tightest
 devices:
 
 | Device | Role | VDS (V) | VDSAT (V) | Margin (mV) |
 |---|---|---|---|---|
-| xcmp7 xpp, xpn | comparator PMOS loads | 0.252 | 0.251 | 1 |
-| xcmp7 xtb | comparator tail B, gates on t1 | 0.165 | 0.131 | 34 |
+| xcmp7 xtb | comparator tail B, gates on t1 | 0.162 | 0.131 | 31 |
 | xbias xmt2 | bias amplifier tail | 0.165 | 0.126 | 38 |
 | xint2 xmt | OTA2 input tail | 0.155 | 0.115 | 39 |
 | xint1 xmb1 | OTA1 sink into the load diode | 0.163 | 0.121 | 43 |
@@ -205,9 +205,8 @@ devices:
 | xbias xmo3 | ladder copy | 0.230 | 0.179 | 51 |
 | xint2 xm7, xm8 | OTA2 output sinks | 0.168 | 0.115 | 53 |
 
-The comparator's PMOS loads sit at the edge of saturation, and the DAC cell's PMOS switch (xmp3)
-works in triode. Both were accepted in the first cut, because the load only sets gain and common
-mode and the cascode under the switch keeps the output resistance. The DAC cell's NMOS switch and
+The comparator's PMOS loads keep 79 mV (VDS 0.330 V), and the DAC cell's PMOS switch (xmp3) works
+in triode, accepted in the first cut because the cascode under it keeps the output resistance. The DAC cell's NMOS switch and
 cascode keep 37 and 44 mV. The OTA1 output common mode is 0.604 V against vcm = 0.594 V, and
 OTA2's is 0.706 V against vcmq = 0.723 V. At ss_hot the ladder copy xmo3 keeps only 8 mV (VDS
 0.233 V, VDSAT 0.225 V, headroom_bias ss_hot), because its VDSAT grows when hot.
@@ -629,7 +628,8 @@ reltol 1e-4.
 - After the faster preamplifier went in, tail B of comparator 7 worked 17 mV into triode at
   ss_cold (headroom_core). Its pair's gates sit on the lowest tap (0.628 V), and the 6 um pairs need
   0.466 V of VGS there. The comparator reference diode and the tails are now three times wider at
-  the same current, and tail B keeps 34 mV (VDSAT 0.131 V against 0.179 V). The latency bench at
+  the same current, and tail B keeps 34 mV (VDSAT 0.131 V against 0.179 V), 31 mV once the trim
+  units were widened too. The latency bench at
   ss_cold then read 0.581 ns, 12.3 ps per e-fold and 1.2 ps of skew, and preamp_step 0.140 ns.
 - The wider reference diode lowered vbcmp, which the long-L trim units copy as well, so their
   current fell and the trim range shrank to about +-12 mV. Twenty offset samples at tt then read

@@ -47,9 +47,10 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 
 * XSPICE lowers trtol to 1 by default, which doubles the time points for no gain here. Without a
 * maximum step the run stopped with a time step too small while all seven latches resolved the
-* same sub-millivolt input during trim, so the step is held to T/64.
+* same sub-millivolt input during trim, so the step is held to T/32. T/64 cost 15 % more CPU and
+* gave the same mean code within one count in 128 at every corner (design notes, Run time).
 .option reltol=1e-3 xtrtol=7 method=gear
-.tran {tclk/16} {clocks*tclk} 0 {tclk/64}
+.tran {tclk/16} {clocks*tclk} 0 {tclk/32}
 .meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
 .meas tran tdone when v(done)={vdd/2} rise=1
 

@@ -24,7 +24,7 @@ vsense reftop refmid 0
 xrref1 refmid refhalf 0 rppd w=1u l=30.9u
 xrref2 refhalf 0 0 rppd w=1u l=30.9u
 fcmp vdd vbcmp vsense 1
-flad vdd ilad vsense 0.5
+flad vdd ilad vsense 4
 xdiode vbcmp vbcmp 0 0 sg13_lv_nmos w=12u l=1u ng=6
 xcwb vbcmp 0 cparasitic c=5f
 

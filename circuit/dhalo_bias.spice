@@ -22,7 +22,7 @@ xrref3 rmid2 vss vss rppd w=1u l=30.9u m=25 $ R_in / 25, brings R_ref to 16.3 kO
 * PMOS COPIES OF I_REF
 xmo1 ibota1 agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ OTA1 bias, copy of xmr
 xmo2 ibota2 agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ OTA2 bias, copy of xmr
-xmo3 ilad agate vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ ladder, half of xmr
+xmo3 ilad agate vdd vdd sg13_lv_pmos w=128u l=2u ng=32 $ ladder, four times xmr, so the taps are stiff against kickback
 xmo4 vcm agate vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ half of xmr into R_cm
 xmo5 nbd agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ DAC NMOS reference
 xmo6 vbcmp agate vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ comparator bias

@@ -1,15 +1,15 @@
 .subckt dhalo_ladder vss ilad t1 t2 t3 t4 t5 t6 t7
 
 * TAP SEGMENTS
-xr8 ilad t7 vss rppd w=1u l=8.1u $ 2.15 kOhm, 32.1 mV at the 14.9 uA that xmo3 gives at tt, so FS_q is +-0.225 V
-xr7 t7 t6 vss rppd w=1u l=8.1u $ same segment
-xr6 t6 t5 vss rppd w=1u l=8.1u $ same segment
-xr5 t5 t4 vss rppd w=1u l=8.1u $ same segment
-xr4 t4 t3 vss rppd w=1u l=8.1u $ same segment
-xr3 t3 t2 vss rppd w=1u l=8.1u $ same segment
-xr2 t2 t1 vss rppd w=1u l=8.1u $ same segment
-xr1 t1 t0 vss rppd w=1u l=8.1u $ same segment
-xr0 t0 vss vss rppd w=1u l=157.8u $ 40.6 kOhm puts t4 at 1.5 vref
+xr8 ilad t7 vss rppd w=8u l=8.02u $ 269 Ohm, 32.1 mV at the 119 uA that xmo3 gives at tt, so FS_q is +-0.225 V; low enough that kickback from six comparators far from balance leaves the taps before the next decision; L trimmed for the width bias of rppd
+xr7 t7 t6 vss rppd w=8u l=8.02u $ same segment
+xr6 t6 t5 vss rppd w=8u l=8.02u $ same segment
+xr5 t5 t4 vss rppd w=8u l=8.02u $ same segment
+xr4 t4 t3 vss rppd w=8u l=8.02u $ same segment
+xr3 t3 t2 vss rppd w=8u l=8.02u $ same segment
+xr2 t2 t1 vss rppd w=8u l=8.02u $ same segment
+xr1 t1 t0 vss rppd w=8u l=8.02u $ same segment
+xr0 t0 vss vss rppd w=8u l=156.16u $ 5.08 kOhm puts t4 at 1.5 vref
 
 * KICKBACK DECOUPLING
 xc1 t1 vss cap_cmim w=6u l=6u $ about 55 fF, settles kickback within 0.1 ns

@@ -45,12 +45,25 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 + v(xdut.db4)={start_ones < 4 ? vdd : 0} v(xdut.db5)={start_ones < 5 ? vdd : 0} v(xdut.db6)={start_ones < 6 ? vdd : 0}
 + v(xdut.db7)={start_ones < 7 ? vdd : 0}
 
+* While clk is low the tails of both latch stages are off, and their nodes float on subthreshold
+* currents. The operating point holds them near their balance, read from solutions that
+* converged, and gmin falls by 3 at each step instead of 10. Without either, gmin stepping failed
+* on one to four of the eighteen corner and input cases of the modulator bench, different ones
+* for each small change of the netlist (design notes, Whole modulator).
+.ic v(xdut.xquant.xcmp1.regen_tail)=0.2 v(xdut.xquant.xcmp1.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp2.regen_tail)=0.2 v(xdut.xquant.xcmp2.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp3.regen_tail)=0.2 v(xdut.xquant.xcmp3.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp4.regen_tail)=0.2 v(xdut.xquant.xcmp4.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp5.regen_tail)=0.2 v(xdut.xquant.xcmp5.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp6.regen_tail)=0.2 v(xdut.xquant.xcmp6.latch_tail)={vdd-0.4}
++ v(xdut.xquant.xcmp7.regen_tail)=0.2 v(xdut.xquant.xcmp7.latch_tail)={vdd-0.4}
+
 * XSPICE lowers trtol to 1 by default, which doubles the time points for no gain here. Without a
 * maximum step the run stopped with a time step too small while all seven latches resolved the
-* same sub-millivolt input during trim, so the step is held to T/32. T/64 cost 15 % more CPU and
-* gave the same mean code within one count in 128 at every corner (design notes, Run time).
-.option reltol=1e-3 xtrtol=7 method=gear
-.tran {tclk/16} {clocks*tclk} 0 {tclk/32}
+* same sub-millivolt input during trim, so the step is held to T/64. T/32 saved 15 % of the CPU
+* time but stopped once with a time step too small at ss_cold and +250 mV (design notes).
+.option reltol=1e-3 xtrtol=7 method=gear gminfactor=3
+.tran {tclk/16} {clocks*tclk} 0 {tclk/64}
 .meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
 .meas tran tdone when v(done)={vdd/2} rise=1
 

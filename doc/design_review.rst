@@ -98,7 +98,7 @@ First review
      - moderate
      - A half-LSB unit, on only while cal is low, centres the residual to +-0.5 LSB.
      - offset bench; logic bench checks the final codes against a model of the search
-     - closed: offset after trim at most 3.72 mV over 20 samples at every corner; logic bench passes
+     - closed: offset after trim at most 3.75 mV over 20 samples at every corner; logic bench passes
    * - 11
      - Every unit current copies vref/R_ref, so reference noise reaches the output in proportion to
        the code, about 52 nV/rtHz at seven ones.
@@ -191,7 +191,7 @@ ss.
      - A faster latch with more preamplifier gain ahead of it. Project rows hold the slope of
        delay against ln(overdrive) to 40 ps and the rise-fall difference to 30 ps at every corner.
      - latency bench (1, 10 and 43 mV both ways), rows latency_slope and latency_skew
-     - closed on the schematic: slope at most 24.3 ps per e-fold and rise-fall difference at most 5.7 ps at every corner, 0.583 ns at 10 mV at ss_cold
+     - closed on the schematic: slope at most 25.0 ps per e-fold and rise-fall difference at most 7.8 ps at every corner, 0.583 ns at 10 mV at ss_cold (sign-off run on c616934)
    * - 14
      - The latency bench steps its input half a period before the edge, so the preamplifier has
        settled and its lag (0.24 ns at tt) never shows in the delay figure.
@@ -199,7 +199,7 @@ ss.
      - The delay budget counts the preamplifier lag, held to 0.16 ns at ss by a project row on
        the preamp_step bench. The model will take the pole from that bench.
      - preamp_step bench, row preamp_lag; model
-     - closed on the schematic: lag 0.150 ns at ss_cold and 0.148 ns at ss_hot; the model is not built
+     - closed on the schematic: lag 0.152 ns at ss_cold and 0.150 ns at ss_hot (sign-off run on c616934); the model is not built
    * - 15
      - The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV, the same 128 codes under
        every simulator setting, while a run whose latches started resolved read 0.45 %.
@@ -232,7 +232,7 @@ ss.
      - The untrimmed offset is taken with a code set by the bench at the comparator's pins, and
        the logic is wired straight to the comparator for the trimmed offset.
      - offset bench (comparator_offset rows)
-     - closed: offset rows met at every corner, at most 3.72 mV after trim over 20 samples
+     - closed: offset rows met at every corner, at most 3.75 mV after trim over 20 samples
    * - 19
      - The co-simulated logic drove hold and cal low until its first event, so the operating point
        was solved with both integrators open and railed, and at ss_cold needed source stepping.
@@ -248,8 +248,8 @@ ss.
      - A trim bench runs the ladder, the seven comparators of the quantizer and the real logic
        under one mismatch sample and servos each comparator after the search. A planted fault
        reverses the trim bus at the quantizer.
-     - trim bench (row trim_residual); planted fault
-     - open: bench and fault built; with the second-cut comparator the residuals run from about +11 to -7.5 mV in proportion to the threshold and miss 8 mV at tt, ss_cold and ff_cold, so the rows and the fault are pending
+     - trim bench (rows quantizer_trim and quantizer_trim_tt); planted fault quantizer_trim_reversed
+     - closed on the schematic: after the ladder went to 4 I_ref, the worst residual is at most 4.51 mV over two samples at every corner, and the reversed trim bus read 15.0 mV at tt and was caught (sign-off run on c616934, design notes)
    * - 21
      - The ota1, ota2 and preamp_step benches fed a fixed 31.25 uA, while the bias gives
        vref / R_ref, about 9 % less at the wcs corners and 10 % more at bcs.

@@ -213,11 +213,35 @@ OTA2's is 0.706 V against vcmq = 0.723 V. At ss_hot the ladder copy xmo3 keeps o
 
 ## Ladder (dhalo_ladder)
 
-Eight rppd segments of about 2.15 kOhm carry the ladder current from the bias, so each step is
-32.1 mV and the outermost comparator trips at 193 mV differential (FS_q = +-0.225 V). The segments
-are sized for the current that xmo3 delivers, 2.4 % below I_ref / 2 at tt, because it copies xmr at
-0.34 V of VDS instead of 0.70 V. A foot of about 40.6 kOhm puts the centre tap near 1.5 vref. Each
-tap carries 55 fF of MIM capacitance so latch kickback settles within 0.1 ns.
+Eight rppd segments of 269 Ohm (8 um wide, 8.02 um long) carry the ladder current, four times
+I_ref from xmo3 (119 uA at tt), so each step is 32.1 mV and the outermost comparator trips at
+193 mV differential (FS_q = +-0.225 V). The segments are sized for the current that xmo3 delivers,
+2.4 % below its nominal ratio at tt, because it copies xmr at 0.34 V of VDS instead of 0.70 V. A
+5.08 kOhm foot puts the centre tap near 1.5 vref. Each tap carries 55 fF of MIM capacitance.
+
+The ladder ran at I_ref / 2 with 2.15 kOhm segments until the trim bench showed every comparator
+tripping about 5 % inside its threshold. A comparator far from balance swings its preamplifier
+outputs by up to about 0.6 V when the preamplifier reset releases, about 1.45 ns before the
+decision, and the gate-drain capacitance of its reference devices puts that charge on two taps.
+With six comparators far from balance the charges add along the ladder, in a pattern close to the
+ladder's slowest mode, which took about 3 ns to settle at the old resistance. A deck of the bias,
+the quantizer and fixed trim codes at tt (outside the repository), with the input set to
+comparator 1's threshold as read from the taps, showed t1 - t7 moving by about 12 mV between the
+reset and amplification phases, and the threshold at the decision instant 8.4 mV away from the
+input. With comparator 1 alone in the same deck the difference was 1.3 mV.
+
+| Ladder current and segment (same deck, tt) | Error at the decision (mV) |
+|---|---|
+| I_ref / 2, 2.15 kOhm (seven comparators) | 8.4 |
+| 2 I_ref, 538 Ohm | 2.4 |
+| 4 I_ref, 269 Ohm | 1.2 |
+| I_ref / 2, one comparator alone | 1.3 |
+
+The ladder now draws 4 I_ref, 105 uA more, about 0.13 mW at 1.2 V. The segments are single 8 um
+strips. Eight 1 um strips in parallel (m = 8) gave the same resistance, but with them the
+modulator's operating point at ff_cold and +250 mV failed gmin and source stepping, and it
+converged with one wide strip. The length is 8.02 um instead of 8.1 um for the width bias of rppd
+(269.0 Ohm against 268.9 Ohm for the eight narrow strips, tt).
 
 ## Comparator (dhalo_comparator)
 
@@ -300,15 +324,21 @@ leaves up to half an LSB, and then steps the input about it to -1, +1, -1, -10, 
 and -43 mV, each level held from a falling edge so it has settled half a period before the edge
 that decides it. The post script fits delay against ln(overdrive) for each direction.
 
-Delays in ns from the clock edge to 50 % of the DAC current step, on commit 10e2901 (latency and
-preamp_step benches, schematic):
+Delays in ns from the clock edge to 50 % of the DAC current step, from the sign-off run on commit
+c616934 (latency and preamp_step benches, schematic):
 
 | Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.403 | 0.367 | 0.364 | 0.407 | 0.367 | 0.364 | 0.367 | 12.0 | 4.2 | 0.130 | 3.14 |
-| ss_cold | 0.665 | 0.583 | 0.578 | 0.663 | 0.583 | 0.577 | 0.583 | 24.3 | 1.4 | 0.150 | 3.62 |
-| ss_hot | 0.650 | 0.580 | 0.576 | 0.651 | 0.580 | 0.576 | 0.580 | 21.2 | 1.3 | 0.148 | 2.79 |
-| ff_cold | 0.277 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.5 | 5.7 | 0.112 | 3.42 |
+| tt | 0.404 | 0.367 | 0.364 | 0.406 | 0.367 | 0.364 | 0.367 | 11.6 | 1.5 | 0.131 | 3.14 |
+| ss_cold | 0.667 | 0.583 | 0.578 | 0.659 | 0.582 | 0.577 | 0.583 | 25.0 | 7.8 | 0.152 | 3.62 |
+| ss_hot | 0.652 | 0.581 | 0.576 | 0.649 | 0.580 | 0.575 | 0.581 | 21.2 | 3.4 | 0.150 | 2.79 |
+| ff_cold | 0.278 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.4 | 4.3 | 0.114 | 3.42 |
+
+The operating point of the latency deck at ff_cold came from ngspice's transient fallback after
+gmin and source stepping failed, which signoff notes. The steps are measured from the fourth clock
+on, after every latch has decided. Holding the floating latch tails and the SR latches in the
+operating point, as the modulator bench does, did not make it converge there, and the deck is
+unchanged.
 
 Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at every corner, and
 0.16 ns of lag.
@@ -384,38 +414,31 @@ search ended on other codes for one to six comparators, and worst_mv moved by up
 sub-millivolt errors. With the search at 1e-4 the split deck matched a run at 1e-4 throughout
 on codes and residuals at every corner.
 
-Results on commit 10e2901, with the second-cut comparator (`signoff sim signoff/dhalo.toml trim --corner C`,
-schematic):
+Results of the sign-off run on commit c616934 (`signoff run signoff/dhalo.toml`, ladder at
+4 I_ref, schematic):
 
 | Corner | Sample | Codes 1 to 7 | Residuals 1 to 7 (mV) | worst_mv |
 |---|---|---|---|---|
-| tt | 1 | 7 5 8 9 8 6 8 | +11.6 +6.5 +6.5 +1.5 -4.5 -8.5 -7.4 | 11.59 |
-| tt | 2 | 8 7 8 7 6 7 8 | +10.5 +8.6 +4.5 -0.5 -6.5 -5.5 -7.4 | 10.53 |
-| ss_cold | 1 | 7 6 8 9 8 6 8 | +6.2 +9.5 +5.5 +2.5 -2.5 -7.4 -5.5 | 9.53 |
-| ss_cold | 2 | 8 7 8 7 7 7 8 | +6.0 +7.7 +5.5 +0.5 -1.5 -3.5 -6.5 | 7.66 |
-| ss_hot | 1 | 7 5 8 9 8 6 8 | +5.9 +3.5 +6.5 +2.5 -1.5 -6.5 -5.5 | 6.50 |
-| ss_hot | 2 | 8 7 8 7 7 6 8 | +5.7 +5.5 +3.5 -0.5 -1.5 -7.5 -4.5 | 7.47 |
-| ff_cold | 1 | 7 5 8 9 8 6 8 | +12.6 +7.6 +5.5 +0.5 -5.5 -8.5 -8.4 | 12.56 |
-| ff_cold | 2 | 8 7 8 7 6 7 8 | +10.5 +9.5 +4.5 -1.5 -4.5 -7.5 -7.4 | 10.53 |
+| tt | 1 | 7 5 8 9 8 6 8 | +3.5 -0.5 +2.5 +1.5 -0.5 -1.5 +0.5 | 3.52 |
+| tt | 2 | 8 7 8 7 6 7 8 | +2.5 +1.5 +0.5 -0.5 -2.5 +1.5 +0.5 | 2.52 |
+| ss_cold | 1 | 7 6 8 9 8 6 8 | +4.5 +3.5 +2.5 +2.5 +0.5 -1.5 +0.5 | 4.51 |
+| ss_cold | 2 | 8 7 8 7 7 7 8 | +3.5 +1.5 +2.5 +0.5 +1.5 +1.5 -0.5 | 3.51 |
+| ss_hot | 1 | 7 5 8 9 8 6 8 | +3.5 -1.5 +3.5 +2.5 +0.5 -1.5 -0.5 | 3.51 |
+| ss_hot | 2 | 8 7 8 7 7 6 8 | +2.5 +1.5 +0.5 -0.5 +1.5 -3.5 +0.5 | 3.50 |
+| ff_cold | 1 | 7 5 8 9 8 6 8 | +3.5 +0.5 +1.5 +0.5 -1.5 -0.5 +0.5 | 3.52 |
+| ff_cold | 2 | 8 7 8 7 6 7 8 | +2.5 +1.5 +0.5 -1.5 -0.5 +0.5 +1.5 | 2.52 |
 
-The row is missed at tt, ss_cold and ff_cold. The residuals are no longer spread about zero as they
-were with the first-cut comparator (worst 5.49 mV over the same eight runs, before the merge). They
-run from about +11 mV on comparator 1 to about -7.5 mV on comparator 7, in proportion to each
-comparator's threshold, on both samples and at every corner, while the codes stay within 5 to 9.
-Every comparator trips about 5 % inside its ladder threshold (tt sample 1: comparator 1 near
--0.186 V against a threshold read at -0.197 V, comparator 7 near +0.190 V against +0.197 V). The
-servo reads the threshold from the taps at each decision, and comparator 7 alone in the offset
-bench stays within 3.7 mV after trim with the same comparator. The error therefore appears only
-with the seven comparators of the new design sharing the input and the ladder. Kickback into the
-taps and the input, which the double-tail latch and the wider pairs make larger, and the settling
-of the reference gates behind the cal switches are the candidates. We have not traced it yet, so
-quantizer_trim and quantizer_trim_tt stand in the pending list with these figures.
+The row is met at every corner, at most 4.51 mV (ss_cold sample 1). The codes are those of the
+runs on commit 10e2901, because the search runs in cal mode, where every reference gate sits on the
+centre tap and no comparator is far from balance. The residuals are now spread about zero. On
+commit 10e2901, with the ladder at I_ref / 2, they ran from about +11 mV on comparator 1 to about
+-7.5 mV on comparator 7 in proportion to each threshold (11.6 mV at tt, 9.5 at ss_cold, 7.5 at
+ss_hot and 12.6 at ff_cold): section Ladder gives the cause and the design failures the attempts.
 
 The planted fault (tests/faults/quantizer_trim_reversed.patch) makes comparator K take trim bus
-8 - K. On a patched copy at tt, with the first-cut comparator, the row read 15.0 mV (two servos
-never crossed) on sample 1 and 14.5 mV on sample 2, against 5.48 mV for the clean tree. With the
-clean tree now above 8 mV at tt, the fault cannot turn a passing row into a failing one, and it
-stands in the pending list with the row.
+8 - K. In the same sign-off run the fault check reran quantizer_trim_tt on a patched copy, which
+read 15.006 mV (two servos never crossed, so their residual stands as a bound of 15 mV) against
+3.52 mV for the clean tree, and the check passed: the row caught the fault.
 
 ## Offset bench
 
@@ -434,15 +457,19 @@ ss_cold sample 3.
 Each phase is a bisection of eight decisions, from 0 through steps of 32 mV down to 0.5 mV, so
 the trip point is good to 0.25 mV within +-63.5 mV.
 
-Results on commit 10e2901, 20 samples (`signoff sim signoff/dhalo.toml offset --corner C --samples 20`,
-schematic):
+Results of the sign-off run on commit c616934, 20 samples at each corner (`signoff run
+signoff/dhalo.toml`, schematic):
 
-| Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes | CPU for 20 samples (s) |
-|---|---|---|---|---|---|
-| tt | 17.2 | 7.4 | 3.23 | 5 to 11 | 389 |
-| ss_cold | 17.7 | 7.4 | 3.72 | 5 to 11 | 413 |
-| ss_hot | 18.7 | 7.8 | 3.22 | 5 to 11 | 405 |
-| ff_cold | 16.2 | 7.0 | 2.26 | 5 to 11 | 414 |
+| Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes |
+|---|---|---|---|---|
+| tt | 17.2 | 7.2 | 3.25 | 5 to 11 |
+| ss_cold | 17.7 | 7.3 | 3.75 | 5 to 11 |
+| ss_hot | 18.8 | 7.7 | 3.25 | 5 to 11 |
+| ff_cold | 16.2 | 6.9 | 2.25 | 5 to 11 |
+
+The sigma is the standard deviation of the 20 signed untrimmed offsets (divided by 20, not 19). On commit 10e2901, with the ladder at
+I_ref / 2, the trimmed worst cases were 3.23, 3.72, 3.22 and 2.26 mV. The offset bench makes its
+own ladder current from the bench's R_ref (flad, now 4 I_ref).
 
 The deck runs at reltol 1e-3. Against 1e-4 throughout, on sample 1 at each corner (decks that
 signoff wrote, before the comparator tails were widened):
@@ -610,6 +637,24 @@ reltol 1e-4.
 
 ### Second cut
 
+- Every comparator tripped about 5 % inside its ladder threshold on the trim bench once the seven
+  second-cut comparators shared the input and the ladder (11.6 mV worst residual at tt, 12.6 mV at
+  ff_cold, commit 10e2901). The attempts:
+
+  | Attempt | Deck | Result | Kept |
+  |---|---|---|---|
+  | Trace by the trim and offset benches: comparator 7 alone met 3.7 mV after trim | trim, offset | cause not found | |
+  | Half-width twins of the four pair devices, off, drain and source on the other output, so their overlap cancels the Cgd charge | tap deck at tt; preamp_step and latency at ss_cold | 0.8 mV at the decision instead of 8.4; lag 0.204 ns against 0.16 (it was 0.150), skew 15.7 ps | no |
+  | Ladder at 2 I_ref, 538 Ohm | tap deck at tt | 2.4 mV | no |
+  | Ladder at 4 I_ref, 269 Ohm | tap deck at tt; trim at every corner | 1.2 mV; trim bench below | yes |
+
+  The cause was the charge that the preamplifiers far from balance put on the taps when their
+  reset released, and the slow ladder (section Ladder). The twins added about 4 fF to each
+  preamplifier output, which the lag row cannot spare.
+- The ladder at 4 I_ref first used eight 1 um rppd strips in parallel per segment (m = 8). The
+  modulator's operating point at ff_cold and +250 mV then failed gmin and source stepping, and the
+  bench refused the run. The same deck converged by gmin stepping with the old ladder, with single
+  8 um strips, and with m = 8 under the KLU solver. The segments are now single 8 um strips.
 - The modulator's operating point, once solved in hold with the latches set by .ic, was followed
   by a time step too small at 37 ns at tt (gear, reltol 1e-3). All seven comparators, equal
   without mismatch, were resolving the same 0.5 mV preamplifier difference on one edge during the

@@ -78,7 +78,7 @@ First review
      - The offset bench uses a short tracking servo; the modulator bench will run the model at the
        same corner and input itself; faults aim at short rows.
      - wall time printed by .ci/run
-     - open: a modulator run takes 13 to 16 CPU minutes and an offset run 19 to 21 s per sample (design notes); .ci/run prints the sign-off's wall and CPU time
+     - closed: an offset run takes 19 to 21 s per sample, and the clean-clone .ci/run of 37bc24a took 2613 s and 265 CPU minutes (design notes)
    * - 8
      - The DC error budget left out the 50 Ohm source, which reads 0.6 % low against 8 kOhm.
      - moderate
@@ -216,7 +216,7 @@ ss.
      - The coefficients were chosen with both crossings as constraints (no overload, quantizer
        peak under 3.5 FS_q). SNDR below 56 dB there is expected until RC tuning.
      - `make crossed` (outside CI), recorded in the design notes
-     - measured: no crossed corner overloads (peak at most 1.53 FS_q) and every DC error is within 1.12 %; OTA1 margin at ff_rchigh, the held input at ss_rclow and ss_highv_hot and one operating point at ff_lowv_hot miss and are listed
+     - measured: no crossed corner overloads (peak at most 1.71 FS_q) and every DC error is within 0.67 % (circuits of c616934, modulator deck of 37bc24a); OTA1 margin at ff_rchigh, the held input at ss_rclow and ss_highv_hot, and the latency deck's operating point at ss_rclow miss and are listed
    * - 17
      - A modulator run took 16 to 21 CPU minutes and the sign-off about 310 CPU minutes, 45 to
        58 minutes of CI on 8 cores.
@@ -224,7 +224,7 @@ ss.
      - Shorter co-simulated search waits and 4 settling clocks through parameters of the logic,
        32 settling codes, 200 clocks in all.
      - per-run CPU times in the design notes; CI wall time printed by .ci/run
-     - open: a modulator run takes 13 to 16 CPU minutes, over 15 at ff_cold; .ci/run prints the sign-off's wall and CPU time
+     - closed: the clean-clone .ci/run of 37bc24a took 2613 s and 265 CPU minutes, and each of its modulator runs at most 821 s of wall time on its own core; a maximum step of T/32 stopped once with a time step too small and was dropped
    * - 18
      - The offset deck passed cal and trim from the logic through behavioural selectors to set a
        bench code before the search.
@@ -240,7 +240,7 @@ ss.
      - The co-simulation wrapper sends hold and cal inverted and kit inverters restore them, so
        the operating point is taken with both asserted, as the logic drives them in reset.
      - modulator runs (start check); co-simulation test of the logic
-     - closed: every modulator run at the four corners started in hold with its latches set, and the bench refuses source stepping; one crossed-corner run was refused (finding 16)
+     - closed: every modulator run at the four corners and the four crossed corners started in hold with its latches set, by dynamic gmin stepping, once the operating point held the floating latch tails (design notes); the bench refuses source stepping
    * - 20
      - Without mismatch every search ends at the same code, so a trim bus routed to the wrong
        comparator passes every row.

@@ -22,47 +22,46 @@ puts the noise-transfer zeros near the band edge. The quantizer full scale is +-
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/dhalo.toml BENCH --corner CORNER` on commit
-10e2901, from the schematic with estimated wire loads. The logic row is an RTL simulation in
-Icarus and the flow row is the kit's OpenROAD flow on the trim logic, both run by `signoff sim`
-on the same RTL. Nothing is drawn or extracted yet, and the Python model is not built, so the SNDR
+Every figure below comes from the sign-off inside the clean-clone CI run of commit 37bc24a
+(`.ci/run`, which runs `signoff run signoff/dhalo.toml`), from the schematic with estimated wire
+loads. The logic row is an RTL simulation in Icarus and the flow row is the kit's OpenROAD flow on
+the trim logic, both run by the same sign-off on the same RTL. Nothing is drawn or extracted yet, and the Python model is not built, so the SNDR
 row has no figure. The design notes give each run's details and the runs at the crossed corners.
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.67 / 0.00 / 0.89 | 0.22 / 0.22 / 0.22 | 0.00 / 0.22 / 0.22 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.92 / 0.32 / 0.91 | 0.95 / 0.24 / 0.93 | 0.84 / 0.30 / 0.72 | 1.19 / 0.71 / 1.22 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.08 | 4.82 | 5.26 | 9.81 | 10 max at tt | mW | modulator |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.367 | 0.583 | 0.580 | 0.248 | 1.2 max; 0.62 max at ss | ns | latency |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 12.0 | 24.3 | 21.2 | 10.5 | 40 max | ps | latency |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 4.2 | 1.4 | 1.3 | 5.7 | 30 max | ps | latency |
-| Preamplifier lag | input step to half the output step | 0.130 | 0.150 | 0.148 | 0.112 | 0.16 max | ns | preamp_step |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.00 / 0.00 / 0.22 | 0.67 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.45 / 0.22 / 0.22 | 2 max | % of FS | modulator |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 1.01 / 0.32 / 0.95 | 0.93 / 0.24 / 0.94 | 0.85 / 0.30 / 0.73 | 1.25 / 0.70 / 1.22 | 1.5 max | FS_q | modulator |
+| Supply power | over the 128 codes, zero input | 7.20 | 4.92 | 5.36 | 9.97 | 10 max at tt | mW | modulator |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.367 | 0.583 | 0.581 | 0.248 | 1.2 max; 0.62 max at ss | ns | latency |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 11.6 | 25.0 | 21.2 | 10.4 | 40 max | ps | latency |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 1.5 | 7.8 | 3.4 | 4.3 | 30 max | ps | latency |
+| Preamplifier lag | input step to half the output step | 0.131 | 0.152 | 0.150 | 0.114 | 0.16 max | ns | preamp_step |
 | Preamplifier gain | 40 mV step | 3.14 | 3.62 | 2.79 | 3.42 |  |  | preamp_step |
-| Comparator offset after trim | worst of 20 samples | 3.23 | 3.72 | 3.22 | 2.26 | 8 max | mV | offset |
-| Comparator offset before trim | worst of 20 samples | 17.2 | 17.7 | 18.7 | 16.2 | reported | mV | offset |
-| Trim residual, seven comparators | worst of 2 samples | 11.59 | 9.53 | 7.47 | 12.56 | 8 max | mV | trim |
+| Comparator offset after trim | worst of 20 samples | 3.25 | 3.75 | 3.25 | 2.25 | 8 max | mV | offset |
+| Comparator offset before trim | worst of 20 samples | 17.3 | 17.7 | 18.8 | 16.2 | reported | mV | offset |
+| Trim residual, seven comparators | worst of 2 samples | 3.52 | 4.51 | 3.51 | 3.52 | 8 max | mV | trim |
 | OTA1 DC gain | in integrator 1 | 56.7 | 56.0 | 52.4 | 61.0 | 50 min | dB | ota1 |
-| OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1233 | 350 min | MHz | ota1 |
+| OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
 | OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
-| OTA1 CM phase margin | in integrator 1 | 61.1 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
+| OTA1 CM phase margin | in integrator 1 | 61.2 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
 | OTA2 loop UGF | in integrator 2 with the quantizer | 523 | 474 | 390 | 679 |  | MHz | ota2 |
 | OTA2 phase margin | in integrator 2 with the quantizer | 63.2 | 64.9 | 69.5 | 56.6 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 68.0 | 72.0 | 70.5 | 64.6 | 45 min | deg | ota2 |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 68.3 | 72.4 | 70.6 | 65.0 | 45 min | deg | ota2 |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
-| Bias loop phase margin |  | 84.2 | 84.4 | 85.8 | 82.4 | 45 min | deg | bias |
-| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.31 | 1.83 | 1.61 | 1.06 | 10 max | us | startup |
-tt hold {'v1_held': '0.0051392', 'v2_held': '7.6184e-05', 'v1_peak': '0.2258', 'v2_peak': '0.19346', 't1_settled': '1.5718e-08', 't2_settled': '1.6929e-08', 'v2_plus_plus': '0.0002259', 'v2_plus_minus': '-7.4128e-05', 'v2_minus_plus': '7.4131e-05', 'v2_minus_minus': '-0.00022593', 'v1_plus_plus': '0.015234', 'v1_plus_minus': '-0.0049982', 'v1_minus_plus': '0.004998', 'v1_minus_minus': '-0.015232', 'reset_clocks': '0.737', 'v2_hold_mv': '0.22593'}
+| Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
+| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.54 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
 | Trim logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic |
 | Flow violations, slack slow and fast | 5 % derate | 0, 0.185, 0.102 | | | | 0, 0 min | ns | flow |
 | SNDR for a -3 dBFS tone | | model not built | | | | 56 min | dB | model |
 
-The trim residual misses its 8 mV row at tt, ss_cold and ff_cold. Every comparator of the
-quantizer trips about 5 % inside its ladder threshold once the seven comparators of the second
-cut share the input and the ladder, while comparator 7 alone stays within 3.7 mV after trim. The
-cause is not found yet, and the row stands in the pending list. A modulator run takes 13 to 16 CPU
-minutes, over its budget of 15 at ff_cold. The noise figure is an estimate from .noise, because
-ngspice has no periodic noise analysis. Rows not yet met, and the parts not yet built, are listed
-in signoff/pending.
+The trim residual of the seven comparators together is at most 4.51 mV. It missed its row (up to
+12.6 mV) until the ladder went to four times I_ref: with the ladder at I_ref / 2, the charge that
+comparators far from balance put on the taps had not settled by the decision. In that CI run each
+modulator run took 717 to 821 s on its own core, and the whole of .ci/run 2613 s and 265 CPU
+minutes on eight cores. The noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis. Rows not yet met, and the parts not yet
+built, are listed in signoff/pending.
 
 ## Using it
 

@@ -26,8 +26,8 @@ k2 = 1.2 and no resonator, which the behavioural loop put near 54 dB of SQNR at 
 | C2 | cap_cmim 48.6u x 48.6u | 3.553 pF | as R2 |
 | Rz | rppd 1u x 11.55u | 3.04 kOhm | Rz / R2 = 0.810 for k2 = 1.8 |
 | R_ref | two R_in units in series plus 25 in parallel | 16.34 kOhm = 2.04 R_in | DC gain 1 with the resonator |
-| Ladder segment | rppd 1u x 8.1u | 2.15 kOhm | 32.1 mV at the current xmo3 gives |
-| Ladder foot | rppd 1u x 157.8u | 40.6 kOhm | centre tap near 1.5 vref |
+| Ladder segment | rppd 8u x 8.02u | 269 Ohm | 32.1 mV at the 4 I_ref xmo3 gives; stiff against kickback |
+| Ladder foot | rppd 8u x 156.16u | 5.08 kOhm | centre tap near 1.5 vref |
 | R_cm | rppd 2u x 303.2u | 39.2 kOhm = 2.4 R_ref | vcm = 1.2 vref |
 
 From the element values at tt and the nominal FS_q of 0.225 V, k1 = (FS / FS_q) T^2 /
@@ -325,7 +325,8 @@ and -43 mV, each level held from a falling edge so it has settled half a period 
 that decides it. The post script fits delay against ln(overdrive) for each direction.
 
 Delays in ns from the clock edge to 50 % of the DAC current step, from the sign-off run on commit
-c616934 (latency and preamp_step benches, schematic):
+c616934 (latency and preamp_step benches, schematic; the CI run of 37bc24a gave the same
+delay_ns, slope_ps, skew_ps and lag_ns):
 
 | Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -415,7 +416,8 @@ sub-millivolt errors. With the search at 1e-4 the split deck matched a run at 1e
 on codes and residuals at every corner.
 
 Results of the sign-off run on commit c616934 (`signoff run signoff/dhalo.toml`, ladder at
-4 I_ref, schematic):
+4 I_ref, schematic). The clean-clone CI run of commit 37bc24a, with the same circuits and trim deck,
+gave the same figures:
 
 | Corner | Sample | Codes 1 to 7 | Residuals 1 to 7 (mV) | worst_mv |
 |---|---|---|---|---|
@@ -458,11 +460,11 @@ Each phase is a bisection of eight decisions, from 0 through steps of 32 mV down
 the trip point is good to 0.25 mV within +-63.5 mV.
 
 Results of the sign-off run on commit c616934, 20 samples at each corner (`signoff run
-signoff/dhalo.toml`, schematic):
+signoff/dhalo.toml`, schematic; the CI run of 37bc24a gave the same worst cases):
 
 | Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes |
 |---|---|---|---|---|
-| tt | 17.2 | 7.2 | 3.25 | 5 to 11 |
+| tt | 17.3 | 7.2 | 3.25 | 5 to 11 |
 | ss_cold | 17.7 | 7.3 | 3.75 | 5 to 11 |
 | ss_hot | 18.8 | 7.7 | 3.25 | 5 to 11 |
 | ff_cold | 16.2 | 6.9 | 2.25 | 5 to 11 |
@@ -495,21 +497,27 @@ transistor level with the trim logic co-simulated. It releases rst_n after two c
 (about 32 clocks), lets 32 codes settle and averages the last 128, in 200 clocks. It prints the
 seven trim codes, the mean number of ones, the DC error, the peak differential quantizer input
 over the measured codes in units of FS_q (0.225 V) and the supply power over the measured codes.
-Results of `signoff sim signoff/dhalo.toml modulator --corner CORNER --at vin=VIN`, schematic, on
-commit 10e2901:
+Results of the clean-clone CI run of commit 37bc24a (`.ci/run`, which runs `signoff run
+signoff/dhalo.toml`), schematic, ladder at 4 I_ref:
 
-| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power (mW) | Trim codes | CPU (s) |
+| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power at 0 mV (mW) | Trim codes | Wall time (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.742 / 3.500 / 5.258 | 0.22 / 0.00 / 0.22 | 0.92 / 0.32 / 0.91 | 7.08 | 7 on all seven | 848 / 904 / 842 |
-| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.95 / 0.24 / 0.93 | 4.82 | 7 on all seven | 835 / 823 / 852 |
-| ss_hot | 1.742 / 3.492 / 5.258 | 0.22 / 0.22 / 0.22 | 0.84 / 0.30 / 0.72 | 5.26 | 7 on all seven | 781 / 762 / 785 |
-| ff_cold | 1.750 / 3.508 / 5.258 | 0.00 / 0.22 / 0.22 | 1.19 / 0.71 / 1.22 | 9.81 | 7 on all seven | 972 / 958 / 974 |
+| tt | 1.750 / 3.500 / 5.258 | 0.00 / 0.00 / 0.22 | 1.01 / 0.32 / 0.95 | 7.20 | 7 on all seven | 812 / 801 / 799 |
+| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.93 / 0.24 / 0.94 | 4.92 | 7 on all seven | 812 / 794 / 814 |
+| ss_hot | 1.742 / 3.492 / 5.250 | 0.22 / 0.22 / 0.00 | 0.85 / 0.30 / 0.73 | 5.36 | 7 on all seven | 764 / 739 / 717 |
+| ff_cold | 1.734 / 3.508 / 5.258 | 0.45 / 0.22 / 0.22 | 1.25 / 0.70 / 1.22 | 9.97 | 7 on all seven | 821 / 795 / 816 |
 
-Power is at zero input (7.05 mW at -250 and +250 mV at tt).
+Power is 7.17 and 7.18 mW at -250 and +250 mV at tt, about 0.1 mW above commit 10e2901 for the
+ladder. The wall times are from the run folders, with eight single-threaded runs on eight cores.
+Every operating point converged by dynamic gmin stepping.
 
 The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in steps of one code in
 128, 0.22 % of FS. The DC error at ss_cold includes the DAC full scale there, 1.8 % low
 (dac_gain), which accounts for about 0.9 % at +-250 mV.
+
+At +250 mV the four means are those of runs of the same circuits on commit c616934 with the
+earlier operating-point path (no hold on the latch tails, gmin by factors of 10): 5.2578, 5.2812,
+5.25 and 5.2578 ones at tt, ss_cold, ss_hot and ff_cold.
 
 ### Defined start
 
@@ -541,11 +549,17 @@ Every modulator run now starts from a defined state:
 - benches/modulator.py refuses a run whose log shows source stepping, whose latches start with d
   and db less than 0.8 vdd apart, or whose hold or cal start low. Gmin stepping is allowed,
   because it ends on the true solution, which the start check then confirms.
+- The tails of both latch stages of every comparator float on subthreshold currents while clk is
+  low. The operating point holds them by .ic (regenerating tail 0.2 V, integrating tail vdd - 0.4 V,
+  near the balance that converged solutions gave), and gmin falls by a factor of 3 a step. Both are
+  released when the transient starts, and the first rising clock edge drives both tails. Without
+  them gmin stepping failed on some corner and input cases once the ladder changed (design
+  failures).
 
 The first-cut blocks from this start, before the loop and comparator changed, read 1.12 % and
 0.89 % at ss_cold at +250 and -250 mV (reltol 1e-3), and 0.89 % at +250 mV with reltol 3e-4.
 
-The same second-cut deck at +250 mV with a tighter tolerance (reltol 3e-4) and with every latch
+The second-cut deck of commit 10e2901 at +250 mV with a tighter tolerance (reltol 3e-4) and every latch
 starting high (start_ones = 7):
 
 Mean ones over the 128 codes:
@@ -569,43 +583,50 @@ each block's shortest bench and the modulator at -250 and +250 mV through crosse
 which adds four corners to signoff/dhalo.toml and stays outside CI: ss_rclow (ss, 1.08 V, -20 C,
 rppd and MIM at bcs, RC 0.81), ff_rchigh (ff, 1.32 V, -20 C, wcs, RC 1.21), ss_highv_hot (ss,
 1.32 V, 85 C, typical passives) and ff_lowv_hot (ff, 1.08 V, 85 C, typical passives). The runs below
-are from commit 10e2901, schematic, made by the same `signoff sim` calls that the target makes.
+are from the schematic, made by the same `signoff sim` calls that the target makes: the block
+benches on the circuits of commit c616934 (ladder at 4 I_ref), and the modulator runs with the deck
+of commit 37bc24a (operating point with the latch tails held), on the same circuits.
 
 | Figure | ss_rclow | ff_rchigh | ss_highv_hot | ff_lowv_hot | Limit at the locked corners |
 |---|---|---|---|---|---|
-| DC error at -250 / +250 mV (% of FS) | 0.45 / 1.12 | 0.22 / 0.45 | 0.00 / 0.22 | 0.22 / - | 2 max |
-| Peak quantizer input at -250 / +250 mV (FS_q) | 1.53 / 1.39 | 0.73 / 0.76 | 1.08 / 0.92 | 0.90 / - | 1.5 max; 3.5 here |
-| Power (mW) | 5.80 | 8.46 | 8.11 | - | 10 max at tt |
-| Trim codes | 7/8 | 7 | 7/8 | -/7 |  |
-| Latency at 10 mV (ns) | 0.569 | 0.253 | 0.387 | 0.367 | 1.2 max, 0.62 at ss |
-| Delay slope (ps) | 23.7 | 10.6 | 19.0 | 11.6 | 40 max |
-| Rise-fall difference (ps) | 3.8 | 5.7 | 9.7 | 5.8 | 30 max |
-| Preamplifier lag (ns) | 0.127 | 0.134 | 0.132 | 0.127 | 0.16 max |
-| OTA1 gain (dB) | 55.3 | 61.7 | 58.0 | 52.1 | 50 min |
+| DC error at -250 / +250 mV (% of FS) | 0.67 / 0.45 | 0.22 / 0.45 | 0.22 / 0.22 | 0.22 / 0.45 | 2 max |
+| Peak quantizer input at -250 / +250 mV (FS_q) | 1.71 / 1.43 | 0.74 / 0.73 | 1.05 / 1.04 | 0.90 / 0.77 | 1.5 max; 3.5 here |
+| Power at -250 mV (mW) | 5.92 | 8.57 | 8.24 | 6.65 | 10 max at tt |
+| Trim codes at -250 / +250 mV | 7 / 8 | 7 / 7 | 7 / 8 | 7 / 7 |  |
+| Latency at 10 mV (ns) | no operating point | 0.253 | 0.387 | 0.368 | 1.2 max, 0.62 at ss |
+| Delay slope (ps) | - | 10.4 | 18.7 | 11.4 | 40 max |
+| Rise-fall difference (ps) | - | 4.0 | 6.7 | 4.2 | 30 max |
+| Preamplifier lag (ns) | 0.128 | 0.135 | 0.134 | 0.128 | 0.16 max |
+| OTA1 gain (dB) | 55.3 | 61.8 | 58.0 | 52.1 | 50 min |
 | OTA1 loop UGF (MHz) | 938 | 1272 | 693 | 742 | 350 min |
-| OTA1 PM (deg) | 72.3 | 51.1 | 81.7 | 78.9 | 55 min |
+| OTA1 PM (deg) | 72.4 | 51.1 | 81.7 | 78.9 | 55 min |
 | OTA1 CM PM (deg) | 58.1 | 66.2 | 58.1 | 61.5 | 45 min |
-| OTA2 PM (deg) | 58.5 | 62.1 | 67.2 | 64.2 | 45 min |
-| OTA2 CM PM (deg) | 63.2 | 73.6 | 65.7 | 69.0 | 45 min |
-| Bias loop PM (deg) | 83.9 | 83.0 | 84.8 | 85.1 | 45 min |
-| Held quantizer input (mV) | 1.36 | 0.09 | 1.20 | 0.05 | 1 max (hold bench target) |
-| Full scale through 50 Ohm (mV) | 492.8 | 497.2 | 501.4 | 503.8 | |
+| OTA2 PM (deg) | 58.5 | 62.1 | 67.3 | 64.2 | 45 min |
+| OTA2 CM PM (deg) | 63.4 | 74.1 | 65.9 | 69.2 | 45 min |
+| Bias loop PM (deg) | 86.0 | 85.2 | 86.4 | 87.0 | 45 min |
+| Held quantizer input (mV) | 1.36 | 0.09 | 1.21 | 0.05 | 1 max (hold bench target) |
+| Full scale through 50 Ohm (mV) | 492.8 | 497.1 | 501.4 | 503.7 | |
+
+Every modulator run found its operating point by dynamic gmin stepping. On commit 10e2901 the run
+at ff_lowv_hot and +250 mV had needed the transient fallback, and the bench had refused it; that
+case now converges.
 
 What failed there:
 
-- The modulator at ff_lowv_hot and +250 mV found its operating point only through the transient
-  fallback, after gmin and source stepping failed, so the bench refused the run. Its waveforms,
-  read anyway, start with every latch resolved and give 5.25 mean ones (0.00 % of FS) and a peak of
-  0.89 FS_q. Listed as crossed_operating_point.
+- The latency deck at ss_rclow found no operating point ("Transient op failed, timestep too
+  small"), so it gave no figures there. On commit 10e2901, with the ladder at I_ref / 2, it read
+  0.569 ns, 23.7 ps per e-fold and 3.8 ps there. The preamplifier lag there is 0.128 ns. Listed as
+  crossed_latency_operating_point.
 - OTA1's phase margin is 51.1 deg at ff_rchigh against the 55 deg of the locked row (61.6 deg at
   ff_cold, where the passives are fast too). Its loop crosses at 1272 MHz there. We have not traced
   it further. Listed as crossed_ota1_margin.
-- The held quantizer input reaches 1.36 mV at ss_rclow and 1.20 mV at ss_highv_hot, against the
+- The held quantizer input reaches 1.36 mV at ss_rclow and 1.21 mV at ss_highv_hot, against the
   1 mV the hold bench aims for. The PMOS reset switches have the least overdrive there. Listed as
   crossed_hold.
-- The quantizer peak reaches 1.53 FS_q at ss_rclow, above the 1.5 of the locked corners and well
-  under the 3.5 FS_q that marks overload. No crossed corner overloads the loop, and every DC error
-  is within 1.12 % of FS. SNDR at the crossed corners needs the model and, below 56 dB, RC tuning.
+- The quantizer peak reaches 1.71 FS_q at ss_rclow and -250 mV (1.53 on commit 10e2901), above the
+  1.5 of the locked corners and well under the 3.5 FS_q that marks overload. No crossed corner
+  overloads the loop, and every DC error is within 0.67 % of FS. SNDR at the crossed corners needs
+  the model and, below 56 dB, RC tuning.
 
 The trim and offset benches were not run at the crossed corners.
 
@@ -626,12 +647,32 @@ cores (`/usr/bin/time` around `signoff sim`):
 | hold | one | 214 | 227 | 211 | |
 | preamp_step, ota1, noise, bias, dac_gain | one each | 3 to 18 | 3 to 18 | 3 to 6 | 2 to 5 |
 
-The logic bench and the flow took 183 s together. A modulator run takes 13 to 16 CPU minutes,
-against a budget of 15, and misses it at ff_cold and at tt with zero input. It runs 200 clocks,
-against 264 in the first cut, with the co-simulated search shortened to 4 settling clocks and 2
-waiting clocks per trial and 32 settling codes. An offset run takes 19 to 21 s per sample, under
+The logic bench and the flow took 183 s together. An offset run takes 19 to 21 s per sample, under
 the 30 s budget. The trim bench takes about 7 CPU minutes per sample, most of it in its search at
 reltol 1e-4.
+
+CPU seconds of the runs made on commit c616934 (ladder at 4 I_ref), from `time` around
+`signoff sim` with up to eight runs sharing the machine:
+
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| modulator, maximum step T/64, +250 mV | one | 794 on average over tt, ss_cold and ss_hot (2383 for the three) | | | 947 |
+| modulator, maximum step T/32, +250 mV | one | | | | 806 |
+| trim | two samples | 671 | 775 on average over ss_cold, ss_hot and ff_cold (2325 for the six runs) | | |
+
+The clean-clone CI run of commit 37bc24a took 2613 s of wall time and 265 CPU minutes for all
+of .ci/run (the `times` line it prints: 263.9 min user, 1.2 min system), against 60 minutes and
+300 CPU minutes. Its twelve modulator runs took 717 to 821 s of wall time each, eight at a time
+on eight cores, so none used more than 821 s of CPU against the 15-minute budget; the spec check
+took 2013 s and the fault check 353 s.
+
+The 947 s at ff_cold in the table above came from a run that shared the machine with ten other
+single-threaded runs on eight cores. The modulator runs 200 clocks, against 264 in the first cut,
+with the co-simulated search shortened to 4 settling clocks and 2 waiting clocks per trial and 32
+settling codes. A maximum step of T/32 saved 15 % at ff_cold and gave 5.25 ones at +250 mV against
+5.2578 at T/64 there, but in a later run at ss_cold and +250 mV the transient stopped at 701.5 ns
+with a time step too small ("trouble with node vref"), so the deck keeps T/64. The search ends
+about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would do, 4 % less.
 
 ## Design failures
 
@@ -651,6 +692,21 @@ reltol 1e-4.
   The cause was the charge that the preamplifiers far from balance put on the taps when their
   reset released, and the slow ladder (section Ladder). The twins added about 4 fF to each
   preamplifier output, which the lag row cannot spare.
+- After the ladder change the modulator's operating point failed gmin and source stepping at ss_hot
+  with zero input in the sign-off run on c616934 and at ss_rclow and -250 mV in the crossed run, and
+  the bench refused both runs. In 0.5 ns decks of the eighteen corner and input cases, gmin stepping
+  failed on three to seven of them for each variant tried, different cases each time: nodesets on the
+  latch tails (seven failed), the KLU solver (three), rshunt of 1e12 Ohm (four), gminfactor 3
+  alone (four) and .ic on the latch tails alone (four). The latch tails float on subthreshold
+  currents while clk is low, and were the only nodes that differed between a solution by KLU and one
+  by the transient fallback. With .ic on the fourteen tail nodes and gminfactor 3 together, all
+  eighteen converged by dynamic gmin stepping, and the deck now holds both. The latency deck at
+  ff_cold still takes its operating point from the transient fallback (signoff notes it), and
+  neither change helped there.
+- A maximum step of T/32 in the modulator deck stopped with a time step too small at ss_cold and
+  +250 mV (701.5 ns, node vref) in the first set of runs after the operating-point change, while
+  the eleven transients of the sign-off run on c616934 that had an operating point all finished at
+  T/32. The deck keeps T/64.
 - The ladder at 4 I_ref first used eight 1 um rppd strips in parallel per segment (m = 8). The
   modulator's operating point at ff_cold and +250 mV then failed gmin and source stepping, and the
   bench refused the run. The same deck converged by gmin stepping with the old ladder, with single

@@ -208,7 +208,7 @@ ss.
        the logic's reset outputs and every SR latch set by .ic. The bench refuses a run whose log
        shows source stepping or whose latches start unresolved, and prints the seven trim codes.
      - dc_code at every corner; tolerance and start-state comparisons in the design notes
-     - closed: dc_code at most 0.89 % of FS at every corner; the 128-code means did not move at reltol 3e-4 or with every latch starting high, at any corner (design notes)
+     - closed for dc_code: at most 0.89 % of FS at every corner (CI run of 37bc24a); at reltol 3e-4 the +250 mV means moved by at most one code in 128, but the quantizer peak at ff_cold rose from 1.22 to 1.57 FS_q, which stands in the pending list (quantizer_peak_tolerance)
    * - 16
      - The kit's MOS and passive corners are independent. Slow transistors with RC 0.81 drove the
        first-cut loop to 5.2 FS_q at the quantizer.

@@ -56,12 +56,14 @@ row has no figure. The design notes give each run's details and the runs at the 
 | SNDR for a -3 dBFS tone | | model not built | | | | 56 min | dB | model |
 
 The trim residual of the seven comparators together is at most 4.51 mV. It missed its row (up to
-12.6 mV) until the ladder went to four times I_ref: with the ladder at I_ref / 2, the charge that
-comparators far from balance put on the taps had not settled by the decision. In that CI run each
-modulator run took 717 to 821 s on its own core, and the whole of .ci/run 2613 s and 265 CPU
-minutes on eight cores. The noise figure is an estimate from .noise, because ngspice has no
-periodic noise analysis. Rows not yet met, and the parts not yet
-built, are listed in signoff/pending.
+12.6 mV on commit 10e2901, schematic, trim bench) until the ladder went to four times I_ref: with
+the ladder at I_ref / 2, the charge that comparators far from balance put on the taps had not
+settled by the decision. In that CI run each modulator run took 717 to 821 s on its own core, and
+the whole of .ci/run 2613 s and 265 CPU minutes on eight cores. The noise figure is an estimate
+from .noise, because ngspice has no periodic noise analysis. A modulator run at ff_cold and
++250 mV with the tolerance tightened to reltol 3e-4 (schematic, `signoff sim`, outside CI) reads a
+quantizer peak of 1.57 FS_q, above the 1.5 row, and stands in the pending list. Rows not yet met,
+and the parts not yet built, are listed in signoff/pending.
 
 ## Using it
 

@@ -49,7 +49,8 @@ filters to settle. It then holds both integrators in reset, moves every comparat
 pair to the centre tap (cal), and searches the seven 4-bit trim codes in parallel, one bit every
 11 clocks. done rises when the search ends, and hold and cal fall. The codes are kept until the
 next reset. The input need not be zero during trim, because the held quantizer input stays below
-1 mV for any input and DAC state at every corner (hold bench).
+1 mV for any input and DAC state at every corner (hold bench, schematic, `signoff sim` on the
+circuits of 37bc24a: at most 0.69 mV, at ss_cold).
 
 ## Characteristics
 

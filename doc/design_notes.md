@@ -237,7 +237,10 @@ input. With comparator 1 alone in the same deck the difference was 1.3 mV.
 | 4 I_ref, 269 Ohm | 1.2 |
 | I_ref / 2, one comparator alone | 1.3 |
 
-The ladder now draws 4 I_ref, 105 uA more, about 0.13 mW at 1.2 V. The segments are single 8 um
+The ladder now draws 4 I_ref, 105 uA more, about 0.13 mW at 1.2 V. The wider xmo3 adds 112 um x
+2 um of gate on agate, and the start-up settling rose from 1.31 to 1.54 us at tt and from 1.83
+to 2.19 us at ss_cold (startup bench, 10e2901 against the CI run of 37bc24a), against 10 us; the
+bias loop margin stays above 84 deg. The segments are single 8 um
 strips. Eight 1 um strips in parallel (m = 8) gave the same resistance, but with them the
 modulator's operating point at ff_cold and +250 mV failed gmin and source stepping, and it
 converged with one wide strip. The length is 8.02 um instead of 8.1 um for the width bias of rppd
@@ -559,6 +562,23 @@ Every modulator run now starts from a defined state:
 The first-cut blocks from this start, before the loop and comparator changed, read 1.12 % and
 0.89 % at ss_cold at +250 and -250 mV (reltol 1e-3), and 0.89 % at +250 mV with reltol 3e-4.
 
+The deck of commit 37bc24a (ladder at 4 I_ref, latch tails held in the operating point) at +250 mV
+and reltol 3e-4 (`signoff sim signoff/dhalo.toml modulator --corner C --at vin=0.25 --at
+reltol=3e-4`, schematic), against the CI run at 1e-3:
+
+| Corner | Mean ones 1e-3 / 3e-4 | Peak (FS_q) 1e-3 / 3e-4 | Trim codes |
+|---|---|---|---|
+| tt | 5.2578 / 5.2500 | 0.95 / 1.03 | 7 on all seven, both |
+| ss_cold | 5.2812 / 5.2812 | 0.94 / 0.93 | 7 on all seven, both |
+| ss_hot | 5.2500 / 5.2500 | 0.73 / 0.73 | 7 on all seven, both |
+| ff_cold | 5.2578 / 5.2500 | 1.22 / 1.57 | 7 on all seven, both |
+
+The mean moved by one code in 128 (0.22 % of FS) at tt and ff_cold, within the 2 % row either
+way. The peak at ff_cold moved from 1.22 to 1.57 FS_q, above the 1.5 of the quantizer_peak row:
+the peak is the largest of 128 samples of a loop whose trajectory follows the tolerance, and at
+ff_cold it sits close to the row. The row passes in the sign-off at reltol 1e-3; the miss at 3e-4
+stands in the pending list (quantizer_peak_tolerance) until the loop has more margin there.
+
 The second-cut deck of commit 10e2901 at +250 mV with a tighter tolerance (reltol 3e-4) and every latch
 starting high (start_ones = 7):
 
@@ -652,13 +672,13 @@ the 30 s budget. The trim bench takes about 7 CPU minutes per sample, most of it
 reltol 1e-4.
 
 CPU seconds of the runs made on commit c616934 (ladder at 4 I_ref), from `time` around
-`signoff sim` with up to eight runs sharing the machine:
+`signoff sim`, with up to eleven single-threaded runs sharing eight cores:
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| modulator, maximum step T/64, +250 mV | one | 794 on average over tt, ss_cold and ss_hot (2383 for the three) | | | 947 |
-| modulator, maximum step T/32, +250 mV | one | | | | 806 |
-| trim | two samples | 671 | 775 on average over ss_cold, ss_hot and ff_cold (2325 for the six runs) | | |
+- modulator at +250 mV, maximum step T/64: 2383 s for tt, ss_cold and ss_hot together (794 s
+  each on average), 947 s at ff_cold;
+- modulator at ff_cold and +250 mV, maximum step T/32: 806 s;
+- trim, two samples: 671 s at tt; 2325 s for the six runs at ss_cold, ss_hot and ff_cold (775 s
+  for two samples on average).
 
 The clean-clone CI run of commit 37bc24a took 2613 s of wall time and 265 CPU minutes for all
 of .ci/run (the `times` line it prints: 263.9 min user, 1.2 min system), against 60 minutes and
@@ -666,7 +686,7 @@ of .ci/run (the `times` line it prints: 263.9 min user, 1.2 min system), against
 on eight cores, so none used more than 821 s of CPU against the 15-minute budget; the spec check
 took 2013 s and the fault check 353 s.
 
-The 947 s at ff_cold in the table above came from a run that shared the machine with ten other
+The 947 s at ff_cold above came from a run that shared the machine with ten other
 single-threaded runs on eight cores. The modulator runs 200 clocks, against 264 in the first cut,
 with the co-simulated search shortened to 4 settling clocks and 2 waiting clocks per trial and 32
 settling codes. A maximum step of T/32 saved 15 % at ff_cold and gave 5.25 ones at +250 mV against
@@ -703,6 +723,10 @@ about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would
   eighteen converged by dynamic gmin stepping, and the deck now holds both. The latency deck at
   ff_cold still takes its operating point from the transient fallback (signoff notes it), and
   neither change helped there.
+- `make crossed` flagged every modulator run as failed ("a run failed"), because its check for
+  "not measured" also matched the model_agreement row, which no run can measure until the model
+  exists. The check now leaves that row out, and still flags the latency run at ss_rclow that found
+  no operating point.
 - A maximum step of T/32 in the modulator deck stopped with a time step too small at ss_cold and
   +250 mV (701.5 ns, node vref) in the first set of runs after the operating-point change, while
   the eleven transients of the sign-off run on c616934 that had an operating point all finished at

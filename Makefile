@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VIN ?= 0.25
 
-.PHONY: all setup build tables unit signoff test modulator crossed clean
+.PHONY: all setup build tables loop unit signoff test modulator crossed clean
 
 all: build
 
@@ -25,6 +25,10 @@ build: setup cosim tables
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/delay.py --out build/sizing
+
+# Behavioural coefficient scan, outside CI (about a minute)
+loop: setup
+	$(PYTHON) sizing/loop.py --out build/sizing
 
 unit: build
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,11 @@ DECK = ROOT / "benches" / "modulator.sp"
 MEASURED = 128
 SETTLING = 32
 
+# Dynamic gmin stepping fails on a few corner and input cases for any one step factor, a different
+# few for each, so a 0.5 ns probe of the same deck finds a factor that converges before the run.
+GMIN_FACTORS = (3, 2, 1.5)
+PROBE_STOP = "0.5n"
+
 
 def deck_text(header, netlist, params, tolerance=None):
     lines = DECK.read_text().split("\n")
@@ -33,6 +38,26 @@ def deck_text(header, netlist, params, tolerance=None):
         body[options[0]] = re.sub(r"\breltol=\S+", f"reltol={tolerance}", body[options[0]])
     given = [f".param {name}={value}" for name, value in params.items()]
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *given, ".end", ""])
+
+
+def with_gmin_factor(text, factor, stop=None):
+    """The deck with gmin falling by factor at each step, and its transient cut at stop if given."""
+    options = re.findall(r"(?im)^\.option\s.*\bgminfactor=\S+", text)
+    if len(options) != 1:
+        raise codes.CodeError("the deck sets gminfactor on no single .option line")
+    text = re.sub(r"(?im)^(\.option\s.*\bgminfactor=)\S+", rf"\g<1>{factor}", text)
+    if stop:
+        text, count = re.subn(r"(?im)^(\.tran\s+\S+\s+)\S+", rf"\g<1>{stop}", text)
+        if count != 1:
+            raise codes.CodeError("the deck has no single .tran line")
+    return text
+
+
+def operating_point_found(log):
+    """True when ngspice solved the operating point by Newton or gmin stepping alone."""
+    if "Initial Transient Solution" not in log:
+        return False
+    return not re.search(r"(?i)source stepping|transient op|timestep too small|could not be simulated", log)
 
 
 def parameter(text, name):
@@ -62,6 +87,19 @@ def main():
         params["start_ones"] = int(float(os.environ["SIGNOFF_START_ONES"]))
     tolerance = os.environ.get("SIGNOFF_RELTOL")
     text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
+
+    for factor in GMIN_FACTORS:
+        probe = folder / f"probe_gmin_{factor}"
+        probe.mkdir(exist_ok=True)
+        (probe / "modulator.sp").write_text(with_gmin_factor(text, factor, PROBE_STOP))
+        done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=probe, capture_output=True, text=True)
+        (probe / "ngspice.log").write_text(done.stdout + done.stderr)
+        if operating_point_found(done.stdout + done.stderr):
+            break
+    else:
+        sys.exit(f"no gmin factor of {GMIN_FACTORS} found the operating point; see {folder}/probe_gmin_*")
+    print(f"gmin_factor = {factor}")
+    text = with_gmin_factor(text, factor)
     (folder / "modulator.sp").write_text(text)
 
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)

@@ -49,7 +49,8 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 * currents. The operating point holds them near their balance, read from solutions that
 * converged, and gmin falls by 3 at each step instead of 10. With neither, gmin stepping failed at
 * ss_hot with zero input and at ss_rclow at -250 mV; with only one of the two, on four of the
-* eighteen corner and input cases, different ones for each (design notes, design failures).
+* eighteen corner and input cases, different ones for each (design notes, design failures). Where
+* a factor of 3 still fails, benches/modulator.py finds another with a short probe of this deck.
 .ic v(xdut.xquant.xcmp1.regen_tail)=0.2 v(xdut.xquant.xcmp1.latch_tail)={vdd-0.4}
 + v(xdut.xquant.xcmp2.regen_tail)=0.2 v(xdut.xquant.xcmp2.latch_tail)={vdd-0.4}
 + v(xdut.xquant.xcmp3.regen_tail)=0.2 v(xdut.xquant.xcmp3.latch_tail)={vdd-0.4}

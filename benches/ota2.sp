@@ -31,8 +31,8 @@ ixn 0 bn dc 0 ac 0
 * RZ AND C2 IN FEEDBACK
 xc2p sump kp cap_cmim w=48.6u l=48.6u
 xc2n sumn kn cap_cmim w=48.6u l=48.6u
-xrzp kp bn vss rppd w=1u l=11.55u
-xrzn kn bp vss rppd w=1u l=11.55u
+xrzp kp bn vss rppd w=1u l=8.92u
+xrzn kn bp vss rppd w=1u l=8.92u
 
 * RESET SWITCHES, OFF
 xsw1 kp vdd bn vdd sg13_lv_pmos w=16u l=0.25u ng=4

@@ -149,7 +149,7 @@ Second reading
      - A trim bench runs the seven comparators of the quantizer with the real logic under
        mismatch and servos each after the search (finding 20 below).
      - trim bench, rows quantizer_trim and quantizer_trim_tt; planted fault quantizer_trim_reversed
-     - open: bench and fault built; the residuals miss 8 mV with the second-cut comparator (finding 20)
+     - closed on the schematic: worst residual at most 4.51 mV at every corner, and the reversed trim bus is caught (finding 20)
    * - 5
      - The search may run before the bias and mirror filters settle, and is never repeated.
      - The logic waits 2560 clocks (10 us) after reset; the co-simulation wrapper uses 16

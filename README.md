@@ -102,7 +102,7 @@ build/crossed:
 | circuit/ | one SPICE subcircuit a block |
 | benches/ | ngspice testbenches and the scripts that read their results |
 | rtl/ | trim logic (SystemVerilog), its co-simulation wrapper and testbench |
-| sizing/ | gm/ID and delay tables built from ngspice sweeps (written to build/sizing) |
+| sizing/ | gm/ID and delay tables built from ngspice sweeps, and the behavioural scan of the loop coefficients (`make loop`), all written to build/sizing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossed/ | configuration of the crossed corners, run by `make crossed` |
 | doc/ | datasheet, design notes and the plan review |

@@ -24,15 +24,15 @@ k2 = 1.2 and no resonator, which the behavioural loop put near 54 dB of SQNR at 
 | R_g | rppd 0.5u x 355u | 180.4 kOhm per side | g = 0.020 |
 | R2 | rppd 1u x 14.32u | 3.75 kOhm | R2 C2 = 3.41 T for k1 = 0.65 |
 | C2 | cap_cmim 48.6u x 48.6u | 3.553 pF | as R2 |
-| Rz | rppd 1u x 11.55u | 3.04 kOhm | Rz / R2 = 0.810 for k2 = 1.8 |
+| Rz | rppd 1u x 8.92u | 2.36 kOhm | Rz / R2 = 0.630 for k2 = 1.4 |
 | R_ref | two R_in units in series plus 25 in parallel | 16.34 kOhm = 2.04 R_in | DC gain 1 with the resonator |
 | Ladder segment | rppd 8u x 8.02u | 269 Ohm | 32.1 mV at the 4 I_ref xmo3 gives; stiff against kickback |
 | Ladder foot | rppd 8u x 156.16u | 5.08 kOhm | centre tap near 1.5 vref |
 | R_cm | rppd 2u x 303.2u | 39.2 kOhm = 2.4 R_ref | vcm = 1.2 vref |
 
 From the element values at tt and the nominal FS_q of 0.225 V, k1 = (FS / FS_q) T^2 /
-(R_in C1 R2 C2) = 0.650, k2 = (FS / FS_q) Rz / R2 = 1.800 and g = 0.0200. With the FS_q that the
-ladder gives at tt (0.2246 V, dac_gain) they read 0.651, 1.803 and 0.0199.
+(R_in C1 R2 C2) = 0.650, k2 = (FS / FS_q) Rz / R2 = 1.400 and g = 0.0200. With the FS_q that the
+ladder gives at tt (0.2246 V, dac_gain) they read 0.651, 1.402 and 0.0199.
 
 - R_g is a 0.5 um strip, because g needs no tracking. A 5 % error in R_g moves the DC gain by 0.1 %.
   Its noise current is 4.4 % of that of R_in in power.
@@ -40,10 +40,10 @@ ladder gives at tt (0.2246 V, dac_gain) they read 0.651, 1.803 and 0.0199.
   series and one instance of 25 units in parallel, so the end resistance and width bias of rppd
   cancel as in the first cut's two-unit R_ref. The exact ratio for a unit DC gain is 2 / (1 - g) =
   2.0408, and the 0.04 % difference is about 0.1 mV at 250 mV.
-- R2, Rz and C2 started at the plan's 5 kOhm, 4.05 kOhm and 2.67 pF. They are now 0.75, 0.75 and
-  1.33 times those values, which keeps k1 and k2 and lowers R2 || Rz from 2.24 to 1.68 kOhm, so the
-  pole of the OTA2 summing node moves up (see the design failures). OTA1 then drives 3.75 kOhm and
-  loses 1.4 dB of gain.
+- R2, Rz and C2 started at the plan's 5 kOhm, 4.05 kOhm and 2.67 pF. R2 and C2 are now 0.75 and
+  1.33 times those values, which keeps k1 and raises the pole of the OTA2 summing node (see the
+  design failures). OTA1 then drives 3.75 kOhm and loses 1.4 dB of gain. Rz went to 0.75 times
+  with them and then to 2.36 kOhm for k2 = 1.4 (below), so R2 || Rz is 1.45 kOhm.
 - R_g carries about 0.8 uA of common-mode current from vcmq into each summing node, which sits
   5 mV above vcm at ss_cold (headroom_core).
 
@@ -54,6 +54,36 @@ the input through 50 Ohm, hold low, tt). From the differential input to v2 the n
 gives 27.0 dB at DC (R_g / R_in) and a peak of 37.7 dB at 4.37 MHz, near the optimum for an 8 MHz
 band (f_B / sqrt(3) = 4.6 MHz) and the plan's sqrt(g k1) / (2 pi T) = 4.64 MHz. The reversed wiring
 gives the same DC gain with no peak, a real pole pair with one pole in the right half-plane.
+
+### Proportional gain
+
+The CI run of 37bc24a held the quantizer peak at ff_cold and +250 mV to 1.22 FS_q, but the same
+deck at reltol 3e-4 fell into a cycle of four codes, 7 3 4 7, which it kept for all 128 measured
+codes. The mean stayed at 5.25 ones and the peak rose to 1.57 FS_q. ff_cold has the lowest RC
+product (0.81), which raises both coefficients (k1 to 0.99, k2 to 2.22), and the codes of the run
+at 1e-3 show the same ringing near fs/4 in shorter bursts (7 3 5 and 7 5 4 among them). The loop
+there had two stable patterns, and the tolerance chose between them.
+
+sizing/loop.py (`make loop`) is a behavioural loop for the coefficient search. It holds the two
+integrators with the resonator, a first-order lag at each integrator's closed-loop bandwidth, the
+NRZ DAC after the pure delay (the latency at 10 mV plus the preamplifier lag) and the 3-bit
+quantizer, with each corner's figures from the block benches. It gives the mean SQNR of four
+-3 dBFS tones near 2 MHz over 8 MHz, the peak at -1 dBFS, and the worst peak at DC inputs from
+random starts and from forced four-code cycles at the rails. Because this model only falls into
+the transistors' cycle with more delay than the benches measure, the ff_cold peak is also taken
+with the delay stretched to 0.15 and 0.2 T. With k1 = 0.65:
+
+| k2 | SQNR tt / ss_cold / ss_hot / ff_cold (dB) | Peak at -1 dBFS, ff_cold / ss_rclow (FS_q) | DC peak at ff_cold, 0.093 / 0.15 / 0.2 T (FS_q) | DC peak at ss_rclow (FS_q) |
+|---|---|---|---|---|
+| 1.3 | 62.6 / 58.9 / 59.1 / 64.9 | 1.33 / 1.71 | 0.89 / 0.93 / 1.09 | 1.34 |
+| 1.4 | 62.5 / 58.8 / 58.9 / 64.8 | 1.37 / 1.81 | 1.00 / 1.03 / 1.25 | 1.34 |
+| 1.5 | 62.4 / 58.8 / 58.8 / 64.8 | 1.44 / 1.94 | 1.03 / 1.04 / 1.30 | 1.42 |
+| 1.6 | 62.7 / 59.0 / 59.2 / 65.0 | 1.53 / 2.13 | 1.07 / 1.07 / 1.17 | 1.40 |
+| 1.8 | 62.9 / 58.8 / 59.1 / 64.7 | 1.69 / 1.86 | 1.14 / 1.14 / 1.48 | 1.46 |
+
+Once both integrator lags are in, k2 buys no SQNR at ss (58.8 to 59.0 dB at ss_cold from 1.3 to
+1.8, within the scatter of the four tones), but it sets the peak at the low-RC corners. 1.3 and 1.4
+read within that scatter of each other, and the transistor runs took 1.4, so Rz is now 2.36 kOhm.
 
 ## Bias (dhalo_bias)
 

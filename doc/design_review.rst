@@ -28,7 +28,7 @@ First review
      - Both integrator lags are in the coefficient search (k1 = 0.85, k2 = 1.4). OTA1 is designed
        for a loop UGF near 1 GHz at tt, integrator 2 for a closed-loop bandwidth near 1 GHz.
      - ota1 and ota2 benches; model_sndr once the model exists
-     - open: every ota row met on the schematic at every corner with the real bias (OTA1 loop 930 MHz at tt, 635 MHz at ss_hot; integrator 2 closed-loop bandwidth 1022 MHz at tt). The loop moved to k1 = 0.65, k2 = 1.8 with a resonator after the second review. model_sndr not built
+     - open: every ota row met on the schematic at every corner with the real bias (OTA1 loop 930 MHz at tt, 635 MHz at ss_hot; integrator 2 closed-loop bandwidth 1022 MHz at tt). The loop moved to k1 = 0.65, k2 = 1.8 with a resonator after the second review, and to k2 = 1.4 once the ff_cold loop showed a four-code cycle (design notes, Proportional gain). model_sndr not built
    * - 2
      - With FS_q = +-0.3 V the outer comparators decide with their input pairs steered fully, so
        gm at the threshold is a few percent, the trim LSB grows to volts, and comparators 6 and 7
@@ -78,7 +78,7 @@ First review
      - The offset bench uses a short tracking servo; the modulator bench will run the model at the
        same corner and input itself; faults aim at short rows.
      - wall time printed by .ci/run
-     - closed: an offset run takes 19 to 21 s per sample, and the clean-clone .ci/run of 37bc24a took 2613 s and 265 CPU minutes (design notes)
+     - closed: an offset run takes 19 to 21 s per sample, and the clean-clone .ci/run of 8c99880 took 2536 s and 233 CPU minutes (design notes)
    * - 8
      - The DC error budget left out the 50 Ohm source, which reads 0.6 % low against 8 kOhm.
      - moderate
@@ -183,7 +183,7 @@ ss.
      - A resonator (R_g from integrator 2's outputs to integrator 1's summing nodes, g = 0.02),
        k1 = 0.65, k2 = 1.8, and a pure delay of at most 0.2 T at ss.
      - model_sndr at every corner; dc_code and quantizer_peak on transistors at every corner
-     - open: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.22 FS_q; model_sndr not built
+     - open: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.09 FS_q (CI run of 8c99880, k2 = 1.4); model_sndr not built
    * - 13
      - The DAC delay fell by about 118 ps per e-fold of comparator overdrive at ss_cold, so the
        DAC edges spread by about 3 % of T with the toggling comparator's overdrive.
@@ -208,7 +208,7 @@ ss.
        the logic's reset outputs and every SR latch set by .ic. The bench refuses a run whose log
        shows source stepping or whose latches start unresolved, and prints the seven trim codes.
      - dc_code at every corner; tolerance and start-state comparisons in the design notes
-     - closed for dc_code: at most 0.89 % of FS at every corner (CI run of 37bc24a); at reltol 3e-4 the +250 mV means moved by at most one code in 128, but the quantizer peak at ff_cold rose from 1.22 to 1.57 FS_q, which stands in the pending list (quantizer_peak_tolerance)
+     - closed: dc_code at most 0.89 % of FS at every corner (CI run of 8c99880); at reltol 3e-4 the +250 mV means at every corner and the -250 mV mean at ff_cold equal those at 1e-3, with peaks of at most 0.99 FS_q. The four-code cycle that the tighter tolerance had found at ff_cold with k2 = 1.8 is gone with k2 = 1.4
    * - 16
      - The kit's MOS and passive corners are independent. Slow transistors with RC 0.81 drove the
        first-cut loop to 5.2 FS_q at the quantizer.
@@ -216,7 +216,7 @@ ss.
      - The coefficients were chosen with both crossings as constraints (no overload, quantizer
        peak under 3.5 FS_q). SNDR below 56 dB there is expected until RC tuning.
      - `make crossed` (outside CI), recorded in the design notes
-     - measured: no crossed corner overloads (peak at most 1.71 FS_q) and every DC error is within 0.67 % (circuits of c616934, modulator deck of 37bc24a); OTA1 margin at ff_rchigh, the held input at ss_rclow and ss_highv_hot, and the latency deck's operating point at ss_rclow miss and are listed
+     - measured: no crossed corner overloads (peak at most 1.17 FS_q) and every DC error is within 1.12 % (circuits of 8c99880); OTA1 margin at ff_rchigh, the held input at ss_rclow and ss_highv_hot, and the latency deck's operating point at ss_rclow miss and are listed
    * - 17
      - A modulator run took 16 to 21 CPU minutes and the sign-off about 310 CPU minutes, 45 to
        58 minutes of CI on 8 cores.
@@ -224,7 +224,7 @@ ss.
      - Shorter co-simulated search waits and 4 settling clocks through parameters of the logic,
        32 settling codes, 200 clocks in all.
      - per-run CPU times in the design notes; CI wall time printed by .ci/run
-     - closed: the clean-clone .ci/run of 37bc24a took 2613 s and 265 CPU minutes, and each of its modulator runs at most 821 s of wall time on its own core; a maximum step of T/32 stopped once with a time step too small and was dropped
+     - closed: the clean-clone .ci/run of 8c99880 took 2536 s and 233 CPU minutes; in the run of 37bc24a, alone on the machine, each modulator run took at most 821 s of wall time on its own core. A maximum step of T/32 stopped once with a time step too small and was dropped
    * - 18
      - The offset deck passed cal and trim from the logic through behavioural selectors to set a
        bench code before the search.
@@ -240,7 +240,7 @@ ss.
      - The co-simulation wrapper sends hold and cal inverted and kit inverters restore them, so
        the operating point is taken with both asserted, as the logic drives them in reset.
      - modulator runs (start check); co-simulation test of the logic
-     - closed: every modulator run at the four corners and the four crossed corners started in hold with its latches set, by dynamic gmin stepping, once the operating point held the floating latch tails (design notes); the bench refuses source stepping
+     - closed: every modulator run at the four corners and the four crossed corners started in hold with its latches set, by dynamic gmin stepping; the bench probes the gmin step factor (3, 2, then 1.5) with a short run of the same deck and refuses source stepping (design notes)
    * - 20
      - Without mismatch every search ends at the same code, so a trim bus routed to the wrong
        comparator passes every row.

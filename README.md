@@ -17,12 +17,12 @@ differential. Clock and reference (vref = 0.5 V) come from outside.
  clk --> clock buffer --> latches      dhalo_trim: SAR trim search <-- d --> trim, cal, hold
 ```
 
-The loop filter is k1/(sT)^2 + k2/(sT) with k1 = 0.65, k2 = 1.8 and a resonator g = 0.02, which
+The loop filter is k1/(sT)^2 + k2/(sT) with k1 = 0.65, k2 = 1.4 and a resonator g = 0.02, which
 puts the noise-transfer zeros near the band edge. The quantizer full scale is +-0.225 V.
 
 ## Results
 
-Every figure below comes from the sign-off inside the clean-clone CI run of commit 37bc24a
+Every figure below comes from the sign-off inside the clean-clone CI run of commit 8c99880
 (`.ci/run`, which runs `signoff run signoff/dhalo.toml`), from the schematic with estimated wire
 loads. The logic row is an RTL simulation in Icarus and the flow row is the kit's OpenROAD flow on
 the trim logic, both run by the same sign-off on the same RTL. Nothing is drawn or extracted yet, and the Python model is not built, so the SNDR
@@ -30,9 +30,9 @@ row has no figure. The design notes give each run's details and the runs at the 
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.00 / 0.00 / 0.22 | 0.67 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.45 / 0.22 / 0.22 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 1.01 / 0.32 / 0.95 | 0.93 / 0.24 / 0.94 | 0.85 / 0.30 / 0.73 | 1.25 / 0.70 / 1.22 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.20 | 4.92 | 5.36 | 9.97 | 10 max at tt | mW | modulator |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.89 / 0.00 / 0.89 | 0.00 / 0.00 / 0.00 | 0.45 / 0.00 / 0.00 | 2 max | % of FS | modulator |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.77 / 0.32 / 0.78 | 0.78 / 0.20 / 0.77 | 0.70 / 0.07 / 0.80 | 1.04 / 0.29 / 1.09 | 1.5 max | FS_q | modulator |
+| Supply power | over the 128 codes, zero input | 7.21 | 4.92 | 5.37 | 9.96 | 10 max at tt | mW | modulator |
 | Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.367 | 0.583 | 0.581 | 0.248 | 1.2 max; 0.62 max at ss | ns | latency |
 | Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 11.6 | 25.0 | 21.2 | 10.4 | 40 max | ps | latency |
 | Rise-fall delay difference | worst of 1, 10 and 43 mV | 1.5 | 7.8 | 3.4 | 4.3 | 30 max | ps | latency |
@@ -45,9 +45,9 @@ row has no figure. The design notes give each run's details and the runs at the 
 | OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
 | OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
 | OTA1 CM phase margin | in integrator 1 | 61.2 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
-| OTA2 loop UGF | in integrator 2 with the quantizer | 523 | 474 | 390 | 679 |  | MHz | ota2 |
-| OTA2 phase margin | in integrator 2 with the quantizer | 63.2 | 64.9 | 69.5 | 56.6 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 68.3 | 72.4 | 70.6 | 65.0 | 45 min | deg | ota2 |
+| OTA2 loop UGF | in integrator 2 with the quantizer | 619 | 564 | 461 | 802 |  | MHz | ota2 |
+| OTA2 phase margin | in integrator 2 with the quantizer | 61.5 | 63.0 | 68.7 | 54.4 | 45 min | deg | ota2 |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
 | Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.54 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
@@ -58,12 +58,13 @@ row has no figure. The design notes give each run's details and the runs at the 
 The trim residual of the seven comparators together is at most 4.51 mV. It missed its row (up to
 12.6 mV on commit 10e2901, schematic, trim bench) until the ladder went to four times I_ref: with
 the ladder at I_ref / 2, the charge that comparators far from balance put on the taps had not
-settled by the decision. In that CI run each modulator run took 717 to 821 s on its own core, and
-the whole of .ci/run 2613 s and 265 CPU minutes on eight cores. The noise figure is an estimate
-from .noise, because ngspice has no periodic noise analysis. A modulator run at ff_cold and
-+250 mV with the tolerance tightened to reltol 3e-4 (schematic, `signoff sim`, outside CI) reads a
-quantizer peak of 1.57 FS_q, above the 1.5 row, and stands in the pending list. Rows not yet met,
-and the parts not yet built, are listed in signoff/pending.
+settled by the decision. With k2 at 1.8, a modulator run at ff_cold and +250 mV with the tolerance
+tightened to reltol 3e-4 settled into a cycle of four codes and read a quantizer peak of 1.57 FS_q.
+With k2 at 1.4 the same comparison at every corner (schematic, `signoff sim`, outside CI) reads
+the same means as this CI run and a peak of at most 0.92 FS_q. In this CI run each modulator run
+took 652 to 1006 s of wall time (the first eight while three runs outside CI shared the eight
+cores for about ten minutes), and the whole of .ci/run 2536 s and 233 CPU minutes. The noise figure is an estimate from .noise, because ngspice has no periodic noise
+analysis. Rows not yet met, and the parts not yet built, are listed in signoff/pending.
 
 ## Using it
 

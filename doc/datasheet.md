@@ -50,22 +50,22 @@ pair to the centre tap (cal), and searches the seven 4-bit trim codes in paralle
 11 clocks. done rises when the search ends, and hold and cal fall. The codes are kept until the
 next reset. The input need not be zero during trim, because the held quantizer input stays below
 1 mV for any input and DAC state at every corner (hold bench, schematic, `signoff sim` on the
-circuits of 37bc24a: at most 0.69 mV, at ss_cold).
+circuits of 8c99880: at most 0.69 mV, at ss_cold).
 
 ## Characteristics
 
-Figures are from the schematic, by the sign-off inside the clean-clone CI run of commit 37bc24a
+Figures are from the schematic, by the sign-off inside the clean-clone CI run of commit 8c99880
 (`signoff run signoff/dhalo.toml`), except the held input and the full scale, which come from
 `signoff sim signoff/dhalo.toml BENCH --corner CORNER` on the same circuits, because no row runs
-those benches. The loop runs with k1 = 0.65, k2 = 1.8 and a resonator g = 0.02, and a
+those benches. The loop runs with k1 = 0.65, k2 = 1.4 and a resonator g = 0.02, and a
 quantizer full scale of +-0.225 V (ladder step 32.1 mV). Every modulator run starts from a defined
 state, in hold with every latch set.
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.00 / 0.00 / 0.22 | 0.67 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.45 / 0.22 / 0.22 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 1.01 / 0.32 / 0.95 | 0.93 / 0.24 / 0.94 | 0.85 / 0.30 / 0.73 | 1.25 / 0.70 / 1.22 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.20 | 4.92 | 5.36 | 9.97 | 10 max at tt | mW | modulator |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.89 / 0.00 / 0.89 | 0.00 / 0.00 / 0.00 | 0.45 / 0.00 / 0.00 | 2 max | % of FS | modulator |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.77 / 0.32 / 0.78 | 0.78 / 0.20 / 0.77 | 0.70 / 0.07 / 0.80 | 1.04 / 0.29 / 1.09 | 1.5 max | FS_q | modulator |
+| Supply power | over the 128 codes, zero input | 7.21 | 4.92 | 5.37 | 9.96 | 10 max at tt | mW | modulator |
 | Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.367 | 0.583 | 0.581 | 0.248 | 1.2 max; 0.62 max at ss | ns | latency |
 | Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 11.6 | 25.0 | 21.2 | 10.4 | 40 max | ps | latency |
 | Rise-fall delay difference | worst of 1, 10 and 43 mV | 1.5 | 7.8 | 3.4 | 4.3 | 30 max | ps | latency |
@@ -78,9 +78,9 @@ state, in hold with every latch set.
 | OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
 | OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
 | OTA1 CM phase margin | in integrator 1 | 61.2 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
-| OTA2 loop UGF | in integrator 2 with the quantizer | 523 | 474 | 390 | 679 |  | MHz | ota2 |
-| OTA2 phase margin | in integrator 2 with the quantizer | 63.2 | 64.9 | 69.5 | 56.6 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 68.3 | 72.4 | 70.6 | 65.0 | 45 min | deg | ota2 |
+| OTA2 loop UGF | in integrator 2 with the quantizer | 619 | 564 | 461 | 802 |  | MHz | ota2 |
+| OTA2 phase margin | in integrator 2 with the quantizer | 61.5 | 63.0 | 68.7 | 54.4 | 45 min | deg | ota2 |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
 | Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.54 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |

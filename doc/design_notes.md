@@ -85,6 +85,13 @@ Once both integrator lags are in, k2 buys no SQNR at ss (58.8 to 59.0 dB at ss_c
 1.8, within the scatter of the four tones), but it sets the peak at the low-RC corners. 1.3 and 1.4
 read within that scatter of each other, and the transistor runs took 1.4, so Rz is now 2.36 kOhm.
 
+On transistors (CI run of 8c99880, schematic) the largest peak over the twelve locked runs fell
+from 1.25 to 1.09 FS_q, at ff_cold, and the ff_cold runs at reltol 3e-4 read 0.92 and 0.99 FS_q
+with the same means as at 1e-3 (section Defined start). At ss_rclow, the crossed corner with the
+least margin, the peak fell from 1.71 to 1.17 FS_q (section Crossed corners). The codes at ff_cold
+still show short bursts near fs/4 (7 5 3 6 once in 128 codes at +250 mV). Whether the lower k2
+costs SNDR at ss is for the model to show.
+
 ## Bias (dhalo_bias)
 
 An amplifier forces vref across R_ref, so I_ref = vref / R_ref = 30.6 uA at vref = 0.5 V. PMOS
@@ -177,16 +184,23 @@ and a second switch shorts each Rz. The quantizer input is then held at -(R_sw /
 
 | ota2 | Gain (dB) | Loop UGF (MHz) | PM (deg) | CM PM (deg) |
 |---|---|---|---|---|
-| tt | 56.5 | 523 | 63.2 | 68.0 |
-| ss_cold | 55.9 | 474 | 64.9 | 72.0 |
-| ss_hot | 51.7 | 390 | 69.5 | 70.5 |
-| ff_cold | 60.7 | 679 | 56.6 | 64.6 |
+| tt | 56.5 | 619 | 61.5 | 67.1 |
+| ss_cold | 55.9 | 564 | 63.0 | 71.2 |
+| ss_hot | 51.7 | 461 | 68.7 | 69.3 |
+| ff_cold | 60.7 | 802 | 54.4 | 63.8 |
+
+These are from the CI run of 8c99880, with Rz at 2.36 kOhm. With Rz at 3.04 kOhm the loop
+crossed at 523, 474, 390 and 679 MHz with 63.2, 64.9, 69.5 and 56.6 deg, because the lower Rz
+feeds more of the output back.
 
 The ota2 bench loads OTA2 with R2, Rz, C2, its reset switches, R_g into integrator 1's summing
 nodes and the seven comparators with the ladder, all biased by dhalo_bias. The closed-loop
 bandwidth of integrator 2 came from a short AC deck outside the repository (integrator 2 driven
 through 50 Ohm with its loads and the real bias, its response divided by the ideal
-(Rz + 1 / (s C2)) / R2 with the elements simulated in the same run):
+(Rz + 1 / (s C2)) / R2 with the elements simulated in the same run), with Rz at 3.04 kOhm. It was
+not repeated for 2.36 kOhm. A fit outside the repository to the ota2 bench's loaded-gain run at
+ff_cold (response over a + b / s fitted from 3 to 30 MHz) read 1679 MHz and 1.19 dB of peaking
+with the new Rz, against 1413 MHz and 0.73 dB with the old one by the same fit.
 
 | Integrator 2 | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -358,8 +372,8 @@ and -43 mV, each level held from a falling edge so it has settled half a period 
 that decides it. The post script fits delay against ln(overdrive) for each direction.
 
 Delays in ns from the clock edge to 50 % of the DAC current step, from the sign-off run on commit
-c616934 (latency and preamp_step benches, schematic; the CI run of 37bc24a gave the same
-delay_ns, slope_ps, skew_ps and lag_ns):
+c616934 (latency and preamp_step benches, schematic; the CI runs of 37bc24a and 8c99880 gave
+the same delay_ns, slope_ps, skew_ps and lag_ns):
 
 | Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -368,11 +382,13 @@ delay_ns, slope_ps, skew_ps and lag_ns):
 | ss_hot | 0.652 | 0.581 | 0.576 | 0.649 | 0.580 | 0.575 | 0.581 | 21.2 | 3.4 | 0.150 | 2.79 |
 | ff_cold | 0.278 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.4 | 4.3 | 0.114 | 3.42 |
 
-The operating point of the latency deck at ff_cold came from ngspice's transient fallback after
-gmin and source stepping failed, which signoff notes. The steps are measured from the fourth clock
-on, after every latch has decided. Holding the floating latch tails and the SR latches in the
-operating point, as the modulator bench does, did not make it converge there, and the deck is
-unchanged.
+The steps are measured from the fourth clock on, after every latch has decided. The operating
+point of the latency deck at ff_cold came from ngspice's transient fallback after gmin and source
+stepping failed on the circuits of c616934 and 37bc24a, and holding the floating latch tails and
+the SR latches, as the modulator bench does, did not help. On 8c99880, whose only change to this
+deck is Rz, it converges by dynamic gmin stepping (CI run and a rerun with `signoff sim`), with the
+same delays. Nothing was mended, and the deck still finds no operating point at ss_rclow (section
+Crossed corners).
 
 Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at every corner, and
 0.16 ns of lag.
@@ -449,8 +465,8 @@ sub-millivolt errors. With the search at 1e-4 the split deck matched a run at 1e
 on codes and residuals at every corner.
 
 Results of the sign-off run on commit c616934 (`signoff run signoff/dhalo.toml`, ladder at
-4 I_ref, schematic). The clean-clone CI run of commit 37bc24a, with the same circuits and trim deck,
-gave the same figures:
+4 I_ref, schematic). The clean-clone CI runs of commits 37bc24a and 8c99880, with the same circuits and
+trim deck, gave the same figures:
 
 | Corner | Sample | Codes 1 to 7 | Residuals 1 to 7 (mV) | worst_mv |
 |---|---|---|---|---|
@@ -493,7 +509,7 @@ Each phase is a bisection of eight decisions, from 0 through steps of 32 mV down
 the trip point is good to 0.25 mV within +-63.5 mV.
 
 Results of the sign-off run on commit c616934, 20 samples at each corner (`signoff run
-signoff/dhalo.toml`, schematic; the CI run of 37bc24a gave the same worst cases):
+signoff/dhalo.toml`, schematic; the CI runs of 37bc24a and 8c99880 gave the same worst cases):
 
 | Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes |
 |---|---|---|---|---|
@@ -528,29 +544,27 @@ trimmed figure stays under 4.3 mV either way. A run at 1e-4 throughout takes 36 
 The modulator bench (benches/modulator.sp through benches/modulator.py) runs every block at
 transistor level with the trim logic co-simulated. It releases rst_n after two clocks, trims
 (about 32 clocks), lets 32 codes settle and averages the last 128, in 200 clocks. It prints the
-seven trim codes, the mean number of ones, the DC error, the peak differential quantizer input
+gmin factor that its operating-point probe chose (section Defined start), the seven trim codes, the mean number of ones, the DC error, the peak differential quantizer input
 over the measured codes in units of FS_q (0.225 V) and the supply power over the measured codes.
-Results of the clean-clone CI run of commit 37bc24a (`.ci/run`, which runs `signoff run
-signoff/dhalo.toml`), schematic, ladder at 4 I_ref:
+Results of the clean-clone CI run of commit 8c99880 (`.ci/run`, which runs `signoff run
+signoff/dhalo.toml`), schematic, k2 = 1.4:
 
-| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power at 0 mV (mW) | Trim codes | Wall time (s) |
-|---|---|---|---|---|---|---|
-| tt | 1.750 / 3.500 / 5.258 | 0.00 / 0.00 / 0.22 | 1.01 / 0.32 / 0.95 | 7.20 | 7 on all seven | 812 / 801 / 799 |
-| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.93 / 0.24 / 0.94 | 4.92 | 7 on all seven | 812 / 794 / 814 |
-| ss_hot | 1.742 / 3.492 / 5.250 | 0.22 / 0.22 / 0.00 | 0.85 / 0.30 / 0.73 | 5.36 | 7 on all seven | 764 / 739 / 717 |
-| ff_cold | 1.734 / 3.508 / 5.258 | 0.45 / 0.22 / 0.22 | 1.25 / 0.70 / 1.22 | 9.97 | 7 on all seven | 821 / 795 / 816 |
+| Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power at 0 mV (mW) | Trim codes | gmin factor | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.742 / 3.500 / 5.242 | 0.22 / 0.00 / 0.22 | 0.77 / 0.32 / 0.78 | 7.21 | 7 on all seven | 3 / 3 / 3 | 944 / 895 / 851 |
+| ss_cold | 1.719 / 3.500 / 5.281 | 0.89 / 0.00 / 0.89 | 0.78 / 0.20 / 0.77 | 4.92 | 7 on all seven | 3 / 3 / 2 | 921 / 910 / 1006 |
+| ss_hot | 1.750 / 3.500 / 5.250 | 0.00 / 0.00 / 0.00 | 0.70 / 0.07 / 0.80 | 5.37 | 7 on all seven | 3 / 3 / 3 | 872 / 880 / 652 |
+| ff_cold | 1.734 / 3.500 / 5.250 | 0.45 / 0.00 / 0.00 | 1.04 / 0.29 / 1.09 | 9.96 | 7 on all seven | 3 / 3 / 3 | 723 / 725 / 734 |
 
-Power is 7.17 and 7.18 mW at -250 and +250 mV at tt, about 0.1 mW above commit 10e2901 for the
-ladder. The wall times are from the run folders, with eight single-threaded runs on eight cores.
-Every operating point converged by dynamic gmin stepping.
+The wall times are from the run folders and include the probe of the gmin factor (10 to 43 s,
+128 s at ss_cold and +250 mV, which needed two). Eight runs shared the eight cores, and for the
+first ten minutes or so three more modulator runs outside CI shared them too, so the first runs'
+wall times overstate their CPU time. Every operating point converged by dynamic gmin stepping. With
+k2 = 1.8 (CI run of 37bc24a) the peaks were 0.73 to 1.25 FS_q, the largest at ff_cold.
 
 The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in steps of one code in
 128, 0.22 % of FS. The DC error at ss_cold includes the DAC full scale there, 1.8 % low
 (dac_gain), which accounts for about 0.9 % at +-250 mV.
-
-At +250 mV the four means are those of runs of the same circuits on commit c616934 with the
-earlier operating-point path (no hold on the latch tails, gmin by factors of 10): 5.2578, 5.2812,
-5.25 and 5.2578 ones at tt, ss_cold, ss_hot and ff_cold.
 
 ### Defined start
 
@@ -588,26 +602,35 @@ Every modulator run now starts from a defined state:
   released when the transient starts, and the first rising clock edge drives both tails. Without
   them gmin stepping failed on some corner and input cases once the ladder changed (design
   failures).
+- Even so, gmin stepping by a factor of 3 failed on four of 25 corner and input cases after Rz
+  changed, and every other factor or option tried failed on a different few (design failures).
+  benches/modulator.py therefore first runs the same deck for 0.5 ns with gmin falling by 3, then
+  2, then 1.5 at each step, takes the first factor whose operating point came from Newton or gmin
+  stepping alone, and prints it as gmin_factor. On the four cases that failed at 3, factors 2 and
+  1.5 both converged.
 
 The first-cut blocks from this start, before the loop and comparator changed, read 1.12 % and
 0.89 % at ss_cold at +250 and -250 mV (reltol 1e-3), and 0.89 % at +250 mV with reltol 3e-4.
 
-The deck of commit 37bc24a (ladder at 4 I_ref, latch tails held in the operating point) at +250 mV
-and reltol 3e-4 (`signoff sim signoff/dhalo.toml modulator --corner C --at vin=0.25 --at
-reltol=3e-4`, schematic), against the CI run at 1e-3:
+The circuits of 8c99880 (k2 = 1.4) at reltol 3e-4 (`signoff sim signoff/dhalo.toml modulator
+--corner C --at vin=V --at reltol=3e-4`, schematic, outside CI), against the CI run of 8c99880
+at 1e-3:
 
-| Corner | Mean ones 1e-3 / 3e-4 | Peak (FS_q) 1e-3 / 3e-4 | Trim codes |
+| Corner, input | Mean ones 1e-3 / 3e-4 | Peak (FS_q) 1e-3 / 3e-4 | Trim codes |
 |---|---|---|---|
-| tt | 5.2578 / 5.2500 | 0.95 / 1.03 | 7 on all seven, both |
-| ss_cold | 5.2812 / 5.2812 | 0.94 / 0.93 | 7 on all seven, both |
-| ss_hot | 5.2500 / 5.2500 | 0.73 / 0.73 | 7 on all seven, both |
-| ff_cold | 5.2578 / 5.2500 | 1.22 / 1.57 | 7 on all seven, both |
+| tt, +250 mV | 5.2422 / 5.2422 | 0.78 / 0.78 | 7 on all seven, both |
+| ss_cold, +250 mV | 5.2812 / 5.2812 | 0.77 / 0.78 | 7 on all seven, both |
+| ss_hot, +250 mV | 5.2500 / 5.2500 | 0.80 / 0.80 | 7 on all seven, both |
+| ff_cold, +250 mV | 5.2500 / 5.2500 | 1.09 / 0.92 | 7 on all seven, both |
+| ff_cold, -250 mV | 1.7344 / 1.7344 | 1.04 / 0.99 | 7 on all seven, both |
 
-The mean moved by one code in 128 (0.22 % of FS) at tt and ff_cold, within the 2 % row either
-way. The peak at ff_cold moved from 1.22 to 1.57 FS_q, above the 1.5 of the quantizer_peak row:
-the peak is the largest of 128 samples of a loop whose trajectory follows the tolerance, and at
-ff_cold it sits close to the row. The row passes in the sign-off at reltol 1e-3; the miss at 3e-4
-stands in the pending list (quantizer_peak_tolerance) until the loop has more margin there.
+The means are the same at both tolerances, and every peak stays under 1.1 FS_q. The four +250 mV
+runs at 3e-4 were made before the bench probed the gmin factor, and each converged at 3, the
+factor the probe tries first. At ff_cold and -250 mV, gmin stepping by 3 failed at 3e-4, so that
+run was made from a copy of the deck with gmin falling by 2, the factor that the probe finds there.
+With k2 = 1.8 (deck of 37bc24a) the ff_cold run at +250 mV and 3e-4 had settled into the four-code
+cycle of section Proportional gain (1.57 FS_q against 1.22 at 1e-3), while the means moved by at
+most one code in 128.
 
 The second-cut deck of commit 10e2901 at +250 mV with a tighter tolerance (reltol 3e-4) and every latch
 starting high (start_ones = 7):
@@ -633,33 +656,35 @@ each block's shortest bench and the modulator at -250 and +250 mV through crosse
 which adds four corners to signoff/dhalo.toml and stays outside CI: ss_rclow (ss, 1.08 V, -20 C,
 rppd and MIM at bcs, RC 0.81), ff_rchigh (ff, 1.32 V, -20 C, wcs, RC 1.21), ss_highv_hot (ss,
 1.32 V, 85 C, typical passives) and ff_lowv_hot (ff, 1.08 V, 85 C, typical passives). The runs below
-are from the schematic, made by the same `signoff sim` calls that the target makes: the block
-benches on the circuits of commit c616934 (ladder at 4 I_ref), and the modulator runs with the deck
-of commit 37bc24a (operating point with the latch tails held), on the same circuits.
+are from the schematic, made by the same `signoff sim` calls that the target makes, on the
+circuits of commit 8c99880 (k2 = 1.4). `make crossed` ran before the bench probed the gmin factor,
+and two of its modulator runs (ff_lowv_hot at -250 mV and ss_highv_hot at +250 mV) then failed
+gmin stepping and were refused. Both were rerun with the bench of 8c99880, which took a factor of 2
+for each.
 
 | Figure | ss_rclow | ff_rchigh | ss_highv_hot | ff_lowv_hot | Limit at the locked corners |
 |---|---|---|---|---|---|
-| DC error at -250 / +250 mV (% of FS) | 0.67 / 0.45 | 0.22 / 0.45 | 0.22 / 0.22 | 0.22 / 0.45 | 2 max |
-| Peak quantizer input at -250 / +250 mV (FS_q) | 1.71 / 1.43 | 0.74 / 0.73 | 1.05 / 1.04 | 0.90 / 0.77 | 1.5 max; 3.5 here |
+| DC error at -250 / +250 mV (% of FS) | 0.67 / 1.12 | 0.22 / 0.45 | 0.22 / 0.00 | 0.22 / 0.45 | 2 max |
+| Peak quantizer input at -250 / +250 mV (FS_q) | 1.17 / 1.17 | 0.77 / 0.69 | 0.95 / 1.05 | 0.72 / 0.89 | 1.5 max; 3.5 here |
 | Power at -250 mV (mW) | 5.92 | 8.57 | 8.24 | 6.65 | 10 max at tt |
 | Trim codes at -250 / +250 mV | 7 / 8 | 7 / 7 | 7 / 8 | 7 / 7 |  |
 | Latency at 10 mV (ns) | no operating point | 0.253 | 0.387 | 0.368 | 1.2 max, 0.62 at ss |
-| Delay slope (ps) | - | 10.4 | 18.7 | 11.4 | 40 max |
+| Delay slope (ps) | - | 10.4 | 18.6 | 11.4 | 40 max |
 | Rise-fall difference (ps) | - | 4.0 | 6.7 | 4.2 | 30 max |
 | Preamplifier lag (ns) | 0.128 | 0.135 | 0.134 | 0.128 | 0.16 max |
 | OTA1 gain (dB) | 55.3 | 61.8 | 58.0 | 52.1 | 50 min |
 | OTA1 loop UGF (MHz) | 938 | 1272 | 693 | 742 | 350 min |
 | OTA1 PM (deg) | 72.4 | 51.1 | 81.7 | 78.9 | 55 min |
 | OTA1 CM PM (deg) | 58.1 | 66.2 | 58.1 | 61.5 | 45 min |
-| OTA2 PM (deg) | 58.5 | 62.1 | 67.3 | 64.2 | 45 min |
-| OTA2 CM PM (deg) | 63.4 | 74.1 | 65.9 | 69.2 | 45 min |
+| OTA2 PM (deg) | 57.4 | 58.5 | 66.3 | 63.0 | 45 min |
+| OTA2 CM PM (deg) | 62.1 | 73.0 | 64.5 | 68.0 | 45 min |
 | Bias loop PM (deg) | 86.0 | 85.2 | 86.4 | 87.0 | 45 min |
 | Held quantizer input (mV) | 1.36 | 0.09 | 1.21 | 0.05 | 1 max (hold bench target) |
 | Full scale through 50 Ohm (mV) | 492.8 | 497.1 | 501.4 | 503.7 | |
 
-Every modulator run found its operating point by dynamic gmin stepping. On commit 10e2901 the run
-at ff_lowv_hot and +250 mV had needed the transient fallback, and the bench had refused it; that
-case now converges.
+With k2 at 1.8 the peak had reached 1.71 and 1.43 FS_q at ss_rclow. The lower Rz cost OTA2 1 to
+4 deg of phase margin here. The ss_rclow DC error at +250 mV rose from 0.45 to 1.12 % of FS (5.2891 ones
+against the ideal 5.25), within the 2 % of the locked corners.
 
 What failed there:
 
@@ -673,10 +698,9 @@ What failed there:
 - The held quantizer input reaches 1.36 mV at ss_rclow and 1.21 mV at ss_highv_hot, against the
   1 mV the hold bench aims for. The PMOS reset switches have the least overdrive there. Listed as
   crossed_hold.
-- The quantizer peak reaches 1.71 FS_q at ss_rclow and -250 mV (1.53 on commit 10e2901), above the
-  1.5 of the locked corners and well under the 3.5 FS_q that marks overload. No crossed corner
-  overloads the loop, and every DC error is within 0.67 % of FS. SNDR at the crossed corners needs
-  the model and, below 56 dB, RC tuning.
+- Two modulator runs needed the gmin probe (above). No crossed corner overloads the loop, every
+  peak is within the 1.5 FS_q of the locked corners, and every DC error is within 1.12 % of FS.
+  SNDR at the crossed corners needs the model and, below 56 dB, RC tuning.
 
 The trim and offset benches were not run at the crossed corners.
 
@@ -710,11 +734,15 @@ CPU seconds of the runs made on commit c616934 (ladder at 4 I_ref), from `time` 
 - trim, two samples: 671 s at tt; 2325 s for the six runs at ss_cold, ss_hot and ff_cold (775 s
   for two samples on average).
 
-The clean-clone CI run of commit 37bc24a took 2613 s of wall time and 265 CPU minutes for all
-of .ci/run (the `times` line it prints: 263.9 min user, 1.2 min system), against 60 minutes and
-300 CPU minutes. Its twelve modulator runs took 717 to 821 s of wall time each, eight at a time
-on eight cores, so none used more than 821 s of CPU against the 15-minute budget; the spec check
-took 2013 s and the fault check 353 s.
+The clean-clone CI run of commit 8c99880 took 2536 s of wall time and 233 CPU minutes for all
+of .ci/run (the `times` line it prints: 231.7 min user, 1.1 min system), against 60 minutes and
+300 CPU minutes; the spec check took 1980 s and the fault check 346 s. Its twelve modulator runs
+took 652 to 1006 s of wall time each, probe included, eight at a time on eight cores. For about
+the first ten minutes three modulator runs and the hold and dac_gain runs outside CI shared the
+same cores. The four runs over 900 s were among the first eight and were slowed by that load, so
+their CPU time is not known from this run.
+The CI run of 37bc24a, alone on the machine, had taken 717 to 821 s per modulator run, 2613 s and
+265 CPU minutes in all.
 
 The 947 s at ff_cold above came from a run that shared the machine with ten other
 single-threaded runs on eight cores. The modulator runs 200 clocks, against 264 in the first cut,
@@ -751,8 +779,8 @@ about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would
   currents while clk is low, and were the only nodes that differed between a solution by KLU and one
   by the transient fallback. With .ic on the fourteen tail nodes and gminfactor 3 together, all
   eighteen converged by dynamic gmin stepping, and the deck now holds both. The latency deck at
-  ff_cold still takes its operating point from the transient fallback (signoff notes it), and
-  neither change helped there.
+  ff_cold took its operating point from the transient fallback until Rz changed, and neither
+  change helped there (section Delay).
 - `make crossed` flagged every modulator run as failed ("a run failed"), because its check for
   "not measured" also matched the model_agreement row, which no run can measure until the model
   exists. The check now leaves that row out, and still flags the latency run at ss_rclow that found
@@ -761,6 +789,30 @@ about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would
   +250 mV (701.5 ns, node vref) in the first set of runs after the operating-point change, while
   the eleven transients of the sign-off run on c616934 that had an operating point all finished at
   T/32. The deck keeps T/64.
+- At ff_cold (RC 0.81) the loop with k2 = 1.8 had a second stable pattern, a cycle of four codes
+  (7 3 4 7) reaching 1.57 FS_q, which the deck at reltol 3e-4 settled into at +250 mV while the
+  deck at 1e-3 stayed in normal operation (1.22 FS_q). k2 is now 1.4 (section Proportional gain).
+- With Rz at 2.36 kOhm, gmin stepping by 3 failed on four of the 25 corner and input cases of a
+  0.5 ns deck (the twelve of the sign-off and eight crossed at reltol 1e-3, and five at 3e-4):
+  ff_lowv_hot at -250 mV, ss_cold and ss_highv_hot at +250 mV, and ff_cold at -250 mV and 3e-4.
+  The three at 1e-3 had converged before the change. Variants, each on all 25 cases:
+
+  | Variant | Cases that failed |
+  |---|---|
+  | As committed, gmin by 3 | 4 |
+  | A long-L bleeder on each latch tail (about 1 uA), .ic kept | 2 |
+  | rshunt of 1e10 Ohm | 6 |
+  | rshunt of 1e9 Ohm | 5 |
+  | itl1 of 1000 | 4 |
+  | Trim logic replaced by fixed sources (diagnosis only) | 2 |
+  | Transient operating point alone (optran 0 0 0) | 21, each a NaN at the first step |
+  | Gmin stepping, then the transient operating point with no source stepping | 4 |
+  | Gmin by 2 and by 1.5, on the four that failed at 3 | none |
+
+  Gmin by 2 on its own had failed ff_cold at 0 and +250 mV at 3e-4, which converge at 3. We did
+  not find the cause. Where both a transient operating point and gmin stepping reached a solution
+  (ss_highv_hot, +250 mV, gmin stepping with rshunt of 1e10 Ohm), the two agreed within 23 uV on
+  every node except the latch tails that the .ic holds. The bench now probes the factor before each run (section Defined start).
 - The ladder at 4 I_ref first used eight 1 um rppd strips in parallel per segment (m = 8). The
   modulator's operating point at ff_cold and +250 mV then failed gmin and source stepping, and the
   bench refused the run. The same deck converged by gmin stepping with the old ladder, with single

@@ -739,8 +739,11 @@ of .ci/run (the `times` line it prints: 231.7 min user, 1.1 min system), against
 300 CPU minutes; the spec check took 1980 s and the fault check 346 s. Its twelve modulator runs
 took 652 to 1006 s of wall time each, probe included, eight at a time on eight cores. For about
 the first ten minutes three modulator runs and the hold and dac_gain runs outside CI shared the
-same cores. The four runs over 900 s were among the first eight and were slowed by that load, so
-their CPU time is not known from this run.
+same cores. The four runs over 900 s were among the first eight and were slowed by that load. Those
+four cases were rerun after CI on the same commit, four at a time on eight cores with
+`/usr/bin/time` around `signoff sim`, and took 692 s (ss_cold, -250 mV), 682 s (ss_cold, 0 mV),
+766 s (ss_cold, +250 mV, two probes) and 708 s (tt, -250 mV) of CPU, user and system, probe
+included, with the same codes as in CI.
 The CI run of 37bc24a, alone on the machine, had taken 717 to 821 s per modulator run, 2613 s and
 265 CPU minutes in all.
 

@@ -16,15 +16,14 @@ RESONATOR = 0.02
 
 # CORNERS (RC product, pure delay in T, closed-loop bandwidths of integrators 1 and 2 in MHz)
 # Pure delay is the latency at 10 mV plus the preamplifier lag (latency and preamp_step benches, CI
-# run of 37bc24a). Integrator 1 takes the OTA1 loop UGF, integrator 2 its measured closed-loop
-# bandwidth. ss_rclow and ff_rchigh are crossed corners, with OTA figures from make crossed.
+# run of 37bc24a). Integrator 1 takes the OTA1 loop UGF, integrator 2 its closed-loop bandwidth
+# measured with Rz at 3.04 kOhm. ss_rclow is a crossed corner, with OTA figures from make crossed.
 CORNERS = {
     "tt": (1.00, 0.1275, 930, 1022),
     "ss_cold": (1.21, 0.188, 996, 948),
     "ss_hot": (1.21, 0.187, 635, 746),
     "ff_cold": (0.81, 0.093, 1233, 1298),
     "ss_rclow": (0.81, 0.19, 938, 900),
-    "ff_rchigh": (1.21, 0.09, 1272, 1300),
 }
 
 # The transistor loop at ff_cold fell into a saturating fs/4 cycle that this model only shows with

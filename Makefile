@@ -22,9 +22,25 @@ include rtl/rules.mk
 
 build: setup cosim tables
 
-tables:
-	$(PYTHON) sizing/gmid.py --out build/sizing
-	$(PYTHON) sizing/delay.py --out build/sizing
+# SIZING TABLES
+SIZING_DIR := build/sizing
+SIZING_CORNERS := tt ss_cold ss_hot ff_cold
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+MOS_MODELS := $(wildcard $(KIT_SPICE)/.spiceinit $(KIT_SPICE)/osdi/psp103.osdi \
+  $(addprefix $(KIT_SPICE)/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib))
+PASSIVE_MODELS := $(wildcard $(KIT_SPICE)/osdi/r3_cmc.osdi \
+  $(addprefix $(KIT_SPICE)/models/,cornerRES.lib resistors_mod.lib cornerCAP.lib capacitors_mod.lib))
+GMID_TABLES := $(foreach corner,$(SIZING_CORNERS),$(SIZING_DIR)/nmos_$(corner).csv $(SIZING_DIR)/pmos_$(corner).csv)
+DELAY_TABLE := $(SIZING_DIR)/comparator_delay.csv
+
+tables: $(GMID_TABLES) $(DELAY_TABLE)
+
+$(GMID_TABLES) &: sizing/gmid.py $(MOS_MODELS) | $(VENV)/installed
+	$(PYTHON) sizing/gmid.py --out $(SIZING_DIR)
+
+$(DELAY_TABLE): sizing/delay.py circuit/dhalo_comparator.spice circuit/dhalo_clock.spice \
+  $(MOS_MODELS) $(PASSIVE_MODELS) | $(VENV)/installed
+	$(PYTHON) sizing/delay.py --out $(SIZING_DIR)
 
 # Behavioural coefficient scan, outside CI (about a minute)
 loop: setup

@@ -67,26 +67,50 @@ foreach int xint1 xint2
 end
 
 * COMPARATOR 7
+* These figures are differences of node voltages, because the extracted comparator is flat and
+* its devices are renumbered. The layout must label every internal net read here. VDSAT of the
+* comparator devices comes from the schematic, since no node voltage gives it.
 * The steering switches that are on act as cascodes of the trim units, so they are kept.
-foreach dev xa1 xa2 xb1 xb2
-  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_nmos
-  let vgs = abs(@{$inner}[vgs])
-  echo "xcmp7_{$dev}_vgs = $&vgs"
-end
-foreach dev xa1 xa2 xb1 xb2 xta xtb xpr xu3 xu2 xu1 xu0 xuh xw3n xw2p xw1p xw0p xwhp
-  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_nmos
-  let vds = abs(@{$inner}[vds])
-  let vdsat = abs(@{$inner}[vdss])
-  echo "xcmp7_{$dev}_vds = $&vds"
-  echo "xcmp7_{$dev}_vdsat = $&vdsat"
-end
-foreach dev xpd xpp xpn
-  set inner = n.xquant.xcmp7.{$dev}.nsg13_lv_pmos
-  let vds = abs(@{$inner}[vds])
-  let vdsat = abs(@{$inner}[vdss])
-  echo "xcmp7_{$dev}_vds = $&vds"
-  echo "xcmp7_{$dev}_vdsat = $&vdsat"
-end
+let amp_p = v(xquant.xcmp7.amp_p)
+let amp_n = v(xquant.xcmp7.amp_n)
+let tail_a = v(xquant.xcmp7.tail_a)
+let tail_b = v(xquant.xcmp7.tail_b)
+let gate_p = v(xquant.xcmp7.gate_p)
+let gate_n = v(xquant.xcmp7.gate_n)
+let pbias = v(xquant.xcmp7.pbias)
+
+let xcmp7_xa1_vgs = v(inp) - tail_a
+let xcmp7_xa2_vgs = gate_p - tail_a
+let xcmp7_xb1_vgs = v(inn) - tail_b
+let xcmp7_xb2_vgs = gate_n - tail_b
+print xcmp7_xa1_vgs xcmp7_xa2_vgs xcmp7_xb1_vgs xcmp7_xb2_vgs
+
+let xcmp7_xa1_vds = amp_n - tail_a
+let xcmp7_xa2_vds = amp_p - tail_a
+let xcmp7_xb1_vds = amp_p - tail_b
+let xcmp7_xb2_vds = amp_n - tail_b
+let xcmp7_xta_vds = tail_a - v(vss)
+let xcmp7_xtb_vds = tail_b - v(vss)
+let xcmp7_xpr_vds = pbias - v(vss)
+print xcmp7_xa1_vds xcmp7_xa2_vds xcmp7_xb1_vds xcmp7_xb2_vds xcmp7_xta_vds xcmp7_xtb_vds xcmp7_xpr_vds
+
+let xcmp7_xu3_vds = v(xquant.xcmp7.unit3) - v(vss)
+let xcmp7_xu2_vds = v(xquant.xcmp7.unit2) - v(vss)
+let xcmp7_xu1_vds = v(xquant.xcmp7.unit1) - v(vss)
+let xcmp7_xu0_vds = v(xquant.xcmp7.unit0) - v(vss)
+let xcmp7_xuh_vds = v(xquant.xcmp7.unith) - v(vss)
+let xcmp7_xw3n_vds = amp_n - v(xquant.xcmp7.unit3)
+let xcmp7_xw2p_vds = amp_p - v(xquant.xcmp7.unit2)
+let xcmp7_xw1p_vds = amp_p - v(xquant.xcmp7.unit1)
+let xcmp7_xw0p_vds = amp_p - v(xquant.xcmp7.unit0)
+let xcmp7_xwhp_vds = amp_p - v(xquant.xcmp7.unith)
+print xcmp7_xu3_vds xcmp7_xu2_vds xcmp7_xu1_vds xcmp7_xu0_vds xcmp7_xuh_vds
+print xcmp7_xw3n_vds xcmp7_xw2p_vds xcmp7_xw1p_vds xcmp7_xw0p_vds xcmp7_xwhp_vds
+
+let xcmp7_xpd_vds = v(vdd) - pbias
+let xcmp7_xpp_vds = v(vdd) - amp_p
+let xcmp7_xpn_vds = v(vdd) - amp_n
+print xcmp7_xpd_vds xcmp7_xpp_vds xcmp7_xpn_vds
 
 * LADDER
 * The ladder has no transistor of its own. Its current comes from xmo3 in the bias.

@@ -19,8 +19,9 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 include rtl/rules.mk
+include layout/rules.mk
 
-build: setup cosim tables
+build: setup cosim tables layout
 
 # SIZING TABLES
 SIZING_DIR := build/sizing

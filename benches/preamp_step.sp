@@ -1,5 +1,10 @@
 DHALO comparator 7 preamplifier step response, clock low
 
+* The comparator's own configuration lists only the comparator, so the bias and the ladder come
+* in here. Where a configuration lists them, its cells take their place.
+.include ../circuit/dhalo_bias.spice
+.include ../circuit/dhalo_ladder.spice
+
 * SUPPLY, REFERENCE AND BIAS
 vdd vdd 0 {vdd}
 vrefs vrefsrc 0 {vref}

@@ -23,10 +23,10 @@ xta tail_a vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 $ copy of the bias diode, 2
 xtb tail_b vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 $ matches xta
 xpr pbias vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 $ I_ref for the load mirror
 xpd pbias pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2 $ load mirror diode
-xpp amp_p pbias vdd vdd sg13_lv_pmos w=4.3u l=0.5u ng=2 $ 60 % of the output and trim current, so the resistor drops 0.3 V
-xpn amp_n pbias vdd vdd sg13_lv_pmos w=4.3u l=0.5u ng=2 $ matches xpp
-xrp amp_p vdd vss rppd w=0.5u l=20.5u $ about 11 kOhm, gain near 3 with 0.15 ns of lag at ss_cold behind the wire loads
-xrn amp_n vdd vss rppd w=0.5u l=20.5u $ matches xrp
+xpp amp_p pbias vdd vdd sg13_lv_pmos w=3.9u l=0.5u ng=2 $ 55 % of the output and trim current, so the resistor drops 0.3 V
+xpn amp_n pbias vdd vdd sg13_lv_pmos w=3.9u l=0.5u ng=2 $ matches xpp
+xrp amp_p vdd vss rppd w=0.5u l=18.5u $ about 10 kOhm, gain near 2.8 with 0.15 ns of lag at ss_cold behind the drawn wiring
+xrn amp_n vdd vss rppd w=0.5u l=18.5u $ matches xrp
 xrst amp_p reset_gate amp_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well below 2R, so the reset leaves little of the last input
 
 * RESET TIMING
@@ -65,9 +65,9 @@ xwhp amp_p calb unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB up while c
 xwhn amp_n cal unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB down while cal is high
 
 * LATCH, INTEGRATING STAGE
-xlt latch_tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ twice the pair width, so the pair sets the current
-xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 0.26 um2, its offset is divided by the preamplifier gain
-xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xl1
+xlt latch_tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3 $ over twice the pair width, so the pair sets the current
+xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.33 um2, its offset is divided by the preamplifier gain
+xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ matches xl1
 xlp1 fall_p clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the low phase
 xlp2 fall_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xlp1
 xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ holds the slower node up, so one reset device stays on
@@ -90,45 +90,16 @@ xlr2 reset fall_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xlr1
 * SR LATCH
 * Each output has a driven pull-up and pull-down, and a weak keeper holds the state while both
 * latch outputs rest low. The first edge of either decision is a pull-down, so up and down match.
-xis1p set_b set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ active-low copy for the pull-up
-xis1n set_b set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ active-low copy for the pull-up
-xir1p reset_b reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xis1p
-xir1n reset_b reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xis1n
-xq1p d set_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ pull-up of d on a decision for 1
-xq1n d reset vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ pull-down of d on a decision for 0, the first edge
-xqb1p db reset_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ matches xq1p
-xqb1n db set vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xq1n
+xis1p set_b set vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ active-low copy for the pull-up
+xis1n set_b set vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ active-low copy for the pull-up
+xir1p reset_b reset vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ matches xis1p
+xir1n reset_b reset vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ matches xis1n
+xq1p d set_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 $ pull-up of d on a decision for 1, sized for the drawn d wiring
+xq1n d reset vss vss sg13_lv_nmos w=3u l=0.13u ng=3 $ pull-down of d on a decision for 0, the first edge
+xqb1p db reset_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 $ matches xq1p
+xqb1n db set vss vss sg13_lv_nmos w=3u l=0.13u ng=3 $ matches xq1n
 xk1p d db vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
 xk1n d db vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 $ keeper, weak against the drivers
 xk2p db d vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ matches xk1p
 xk2n db d vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 $ matches xk1n
-
-* WIRE LOADS
-* Estimated from the floorplan: preamplifier over the tails, the trim array below it, the latch and
-* SR latch to one side. Metal1 at 35 aF/um2 and 40 aF/um of fringe per edge, 29 aF/um beside a
-* parallel wire.
-xcw1 amp_p vss cparasitic c=4f $ 35 um of Metal1 beside the trim array to ten devices
-xcw2 amp_n vss cparasitic c=4f $ matches xcw1
-xcw3 amp_p amp_n cparasitic c=1f $ the two outputs run side by side along the trim array
-xcw4 gate_p vss cparasitic c=2f $ reference gate behind the cal switches
-xcw5 gate_n vss cparasitic c=2f $ matches xcw4
-xcw6 fall_p vss cparasitic c=1.5f $ integrating stage to the cross pair and the regenerating stage
-xcw7 fall_n vss cparasitic c=1.5f $ matches xcw6
-xcw8 fall_p fall_n cparasitic c=0.3f $ parallel run inside the latch
-xcw9 set vss cparasitic c=1.5f $ latch output to the SR latch
-xcw10 reset vss cparasitic c=1.5f $ matches xcw9
-xcw11 set reset cparasitic c=0.3f $ parallel run into the SR latch
-xcw12 set_b vss cparasitic c=1f $ inverter to one pull-up
-xcw13 reset_b vss cparasitic c=1f $ matches xcw12
-xcw14 d vss cparasitic c=2f $ SR latch output inside the cell
-xcw15 db vss cparasitic c=2f $ matches xcw14
-xcw16 clk vss cparasitic c=2.5f $ cell clock to the latch tail, precharge, local inverter and reset chain
-xcw17 clk_b vss cparasitic c=1.5f $ local inverter to the wide PMOS tail
-xcw18 reset_gate vss cparasitic c=1.5f $ delay chain beside the latch to the reset switch
-xcw19 calb vss cparasitic c=2f $ cal inverter to four switch gates
-xcw20 latch_tail vss cparasitic c=1f $ local node
-xcw21 regen_tail vss cparasitic c=1f $ local node
-xcw22 tail_a vss cparasitic c=1f $ pair sources to the tail
-xcw23 tail_b vss cparasitic c=1f $ matches xcw22
-xcw24 pbias vss cparasitic c=2f $ load mirror gate line
 .ends dhalo_comparator

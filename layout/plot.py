@@ -1,0 +1,21 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+lyp = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+view = lay.LayoutView()
+view.load_layout(gds, True)
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+view.zoom_fit()
+box = view.box()
+height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+view.save_image(png, width, height)
+print("wrote", png, width, "x", height)

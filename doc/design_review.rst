@@ -259,6 +259,80 @@ ss.
      - ota1, ota2 and preamp_step benches
      - closed: ota1, ota2 and preamp_step take dhalo_bias, and every ota row is met at every corner
 
+Third review: the corners cut, before the comparator is drawn
+-------------------------------------------------------------
+
+The corners cut (k1 = 0.65, k2 = 1.4, g = 0.02, double-tail comparator with a driven SR latch,
+ladder at 4 I_ref) was read again by a reviewer outside the design, with the drawn comparator and
+the model as the next steps. Runs on the landed circuits (commit 1672d57, schematic) added
+finding 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 22
+     - The OTA benches give OTA1 and OTA2 no differential DC path, so a mismatch sample runs them
+       open loop on their own offset. Over 20 samples at ff_cold, ota1 read 35.0 dB of DC gain and
+       2.0 deg of common-mode margin at worst, with 0.70 V across the outputs.
+     - serious
+     - The OTA benches hold their outputs at balance with a DC-only servo, and project rows hold
+       the OTA1 figures over the model's samples at every corner.
+     - ota1 and ota2 with samples; model inputs
+     - open
+   * - 23
+     - amp_p and amp_n each join ten devices beside the trim array. About 35 um of Metal1 and the
+       coupling between them give about 5 fF a node against the 2 fF estimated, which takes the
+       preamplifier lag past 0.16 ns at ss, and the clock net inside the comparator carried no
+       estimate at all.
+     - serious
+     - The schematic carries loads estimated from the floorplan (section Wire loads of the design
+       notes), and the preamplifier load and the clock buffer were resized to hold the lag and
+       latency rows with them before the cell was drawn.
+     - preamp_step and latency, schematic and extracted, every corner
+     - open: the lag is met on the extracted comparator at every corner (0.148 ns at worst);
+       the latency at 10 mV reads 0.649 ns at ss_cold against the loop's 0.62, and slope and
+       skew miss on the drawn latch's asymmetry (signoff/pending)
+   * - 24
+     - The latency bench centred its steps on the preamplifier's zero, which leaves out the latch
+       offset (3 to 4 mV sigma at the input), so in most mismatch samples a 1 mV step does not
+       toggle the decision and the run has no figure.
+     - serious
+     - The bench finds the trip point from the decision itself and centres its steps there.
+     - latency at every corner; four mismatch samples at ss_cold in the design notes
+     - closed: four mismatch samples at ss_cold give all six delays with the trip point up to
+       5.4 mV from the preamplifier's zero
+   * - 25
+     - A model with relative DAC weights misses the agreement row at ss_cold, where the
+       transistors' full scale is 491.2 mV.
+     - serious
+     - The model takes the absolute full scale of each corner and sample from its block
+       simulations.
+     - model_agreement; model unit test
+     - open
+   * - 26
+     - Sixteen model runs that each repeat the block decks would take about 112 CPU minutes and
+       break the sign-off budget.
+     - serious
+     - Short block decks of the model's own, at most 3 CPU minutes per corner and sample, and a
+       fault on a model row names a copy of the row at tt with one sample.
+     - CPU time printed by .ci/run
+     - open
+   * - 27
+     - headroom_core read about 20 comparator device parameters by schematic name, which the flat,
+       renumbered extracted netlist does not have.
+     - moderate
+     - The comparator part reads node voltages only, and VDSAT of the comparator devices is taken
+       from the schematic.
+     - headroom_core at every corner
+     - closed: headroom_core reads node voltages only, and ran on the extracted comparator
+
 Accepted deviations
 -------------------
 

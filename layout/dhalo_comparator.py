@@ -103,7 +103,8 @@ INNER_LABELS = "amp_p amp_n latch_tail regen_tail fall_p fall_n set reset gate_p
 # PLACEMENT: rows from the bottom up. An entry is a device name (all its fingers, one PCell), or
 # (name, k) for k of its fingers as one PCell ("!" after the name swaps source and drain, or puts a
 # resistor's end 1 on its left), "D" a dummy of the row's kind with every terminal on its rail ("DU"
-# one of the trim rows), "T" a substrate or well tie, ("@", x) a row that starts at x, uncentred.
+# one of the trim rows, "DP" a PMOS one the size of xrst, which balances xrst across the pairs),
+# "T" a substrate or well tie, ("@", x) a row that starts at x, uncentred.
 # PMOS devices and "TN" (an NWell tie) in an NMOS row share a well of their own.
 TRIM_DUMMY = (1.8, 8, 1)  # w, l, ng of a trim-row dummy
 ROWS = [
@@ -120,16 +121,18 @@ ROWS = [
     # loads in wells of their own, and the pairs in common centroid with dummies, drains facing
     ("nmos~", [("T", "xrp", "xw3p", "xw2p!", "xw1p", "xw0p!", "xwhp", "xl1", "TN", "xpp", "xrst", "D",
                 ("xa1", 1), ("xb2!", 1), ("xb1", 1), ("xa2!", 1), ("xa2", 1), ("xb1!", 1), ("xb2", 1), ("xa1!", 1),
-                "D", "xpn", "TN", "xl2", "xwhn!", "xw0n", "xw1n!", "xw2n", "xw3n!", "xrn!", "T")]),
+                "D", "DP", "xpn", "TN", "xl2", "xwhn!", "xw0n", "xw1n!", "xw2n", "xw3n!", "xrn!", "T")]),
     # latch precharge and cross PMOS, over the latch inputs
     ("pmos", [("T", "xlp1", "xlc1", "xlc2", "xlp2!", "T")]),
     # regenerating stage and SR latch, with the clock inverter and the reset delay at the end,
     # both rows flipped so that their gates meet the latch precharge row's
-    ("nmos~", [("T", "xis1n", "xq1n", "xk1n", "xlr1", "xl3", "xlt", "xl4!", "xlr2", "xk2n!", "xqb1n", "xir1n!",
+    ("nmos~", [("T", "xis1n", "xq1n", "xk1n", "xlr1", "xl3", "xlt", "xl4!", "xlr2", "xk2n!", "xqb1n!", "xir1n!",
                 "xci1n", "xdl1n", "xdl2n", "xdl3n", "T")]),
-    ("pmos~", [("T", "xis1p", "xq1p", "xk1p", "xl5", "xlt2", "xl6", "xk2p!", "xqb1p", "xir1p!", "xci1p",
+    ("pmos~", [("T", "xis1p", "xq1p", "xk1p", "xl5", "xlt2", "xl6", "xk2p!", "xqb1p!", "xir1p!", "xci1p",
                "xdl1p", "xdl2p", "xdl3p", "T")]),
 ]
+# Rows with a differential core centre that core on the preamplifier pairs, the others their outline.
+AXES = {5: ("xa1", "xa2", "xb1", "xb2"), 6: ("xlc1", "xlc2"), 7: ("xlt",), 8: ("xlt2",)}
 CAP_ROW = 5        # the preamplifier row: rows centre on it, and the MIM capacitors sit at its height
 GAP = 0.45         # um between the bounding boxes of neighbouring devices of a row
 WELL_GAP = 1.65    # um from a PMOS island's devices to the NMOS devices beside it
@@ -188,6 +191,13 @@ class Cell:
         return [s.bbox().transformed(trans) for s in cell.shapes(li).each()]
 
 
+def axis(r, cell, spans):
+    if r not in AXES:
+        return (cell.bbox().left + cell.bbox().right) / 2000
+    xs = [x for name in AXES[r] for span in spans[name] for x in span]
+    return (min(xs) + max(xs)) / 2
+
+
 def via_stack(c, x, y, low, high):
     """Vias with 0.29 um landing squares from metal `low` up to metal `high` (1 = Metal1 ... 5 = Metal5)."""
     metals = [None, L_M1, L_M2, L_M3, L_M4, L_M5]
@@ -206,12 +216,12 @@ def draw_row(c, r):
     kind = kind.rstrip("~")
     cell = c.ly.create_cell(f"row{r}")
     c.cur = cell
-    pins, counts, xs_mos = [], {}, []
+    pins, counts, xs_mos, spans = [], {}, [], {}
     x, top, bottom = 0.0, 1.0, -0.6
     wells, last = [], ""   # PMOS islands of an NMOS row: NWell left, right, gate top
     for e in [e for g in groups for e in g] + [None]:
         name = e if isinstance(e, str) else (e[0] if e else "")
-        in_well = name == "TN" or (kind == "nmos" and DEV.get(name.rstrip("!"), ("", ""))[1] == "pmos")
+        in_well = name in ("TN", "DP") or (kind == "nmos" and DEV.get(name.rstrip("!"), ("", ""))[1] == "pmos")
         if kind == "nmos" and in_well != bool(wells and wells[-1][1] is None):
             # The well reaches 1.3 um past a tie at the island's edge, like a PMOS row's, and keeps
             # 0.31 um from N+ outside. A PMOS cell's own outline already gives that.
@@ -260,9 +270,9 @@ def draw_row(c, r):
             top = max(top, inst.bbox().top / 1000)
             bottom = min(bottom, inst.bbox().bottom / 1000)
             continue
-        if e in ("D", "DU"):
-            w, l, nf = (TRIM_DUMMY if e == "DU" else (3, 0.35, 1))
-            rail = "vss" if kind == "nmos" else "vdd"
+        if e in ("D", "DU", "DP"):
+            w, l, nf = {"DU": TRIM_DUMMY, "DP": DEV["xrst"][2:5]}.get(e, (3, 0.35, 1))
+            rail = "vss" if kind == "nmos" and not in_well else "vdd"
             nets = (rail, rail, rail)
         else:
             name, k = (e, None) if isinstance(e, str) else e
@@ -305,6 +315,7 @@ def draw_row(c, r):
         pins.append(("g", gc, ya + 0.545, nets[1]))
         bb = inst.bbox()
         xs_mos.append((bb.left / 1000, bb.right / 1000))
+        spans.setdefault(name, []).append(xs_mos[-1])
         top = max(top, ya + 0.69)
         if in_well:
             wells[-1][2] = max(wells[-1][2], ya + 0.69)
@@ -316,7 +327,7 @@ def draw_row(c, r):
     for x0, x1, gate_top in wells:
         c.rect(L_NW, x0, -1.3, x1, max(gate_top - 0.69 + 0.31, 2.5))
     c.cur = c.top
-    return cell, pins, bottom, top, counts
+    return cell, pins, bottom, top, counts, spans
 
 
 def build(out):
@@ -333,38 +344,57 @@ def build(out):
     # upper half those of row k's nets going down, each nearest its own row; Metal4 columns join them.
     n = len(ROWS)
     pins_of = []
-    for r, (cell, pins, lo, hi, _) in enumerate(made):
+    for r, (cell, pins, lo, hi, *_) in enumerate(made):
         flip = ROWS[r][0].endswith("~")
         pins_of.append([("up" if (side == "g") != flip else "down", x, y, net) for side, x, y, net in pins])
+    shift = [axis(r, m[0], m[5]) for r, m in enumerate(made)]
+    centre = shift[CAP_ROW]
+    # every row is centred on the preamplifier pairs, unless it starts at a given place
+    offset = [0.0 if ROWS[r][1][0][0] == "@" else round((centre - shift[r]) / 0.005) * 0.005 for r in range(n)]
+
+    def sides(k, way, nets):
+        """Pin x of each net in one half of channel k, for track_order to find pairs on either side."""
+        r = k - 1 if way == "up" else k
+        if not 0 <= r < n:
+            return {}
+        xs = {}
+        for p in pins_of[r]:
+            if p[0] == way and p[3] in nets:
+                xs.setdefault(p[3], []).append(p[1] + offset[r] - centre)
+        if k == CAP_ROW + 2 and way == "up":   # the latch inputs' gates join the shared track
+            for p in pins_of[k]:
+                if p[0] == "down" and p[3] in SHARED:
+                    xs.setdefault(p[3], []).append(p[1] + offset[k] - centre)
+        return xs
+
     chans = []
     for k in range(n + 1):
         below = {p[3] for p in pins_of[k - 1] if p[0] == "up"} if k > 0 else set()
         above = {p[3] for p in pins_of[k] if p[0] == "down"} if k < n else set()
-        lower = track_order(below - set(AMP))
+        lower = track_order(below - set(AMP), sides(k, "up", below), k % 2 == 1)
         if k == CAP_ROW:
             above -= set(AMP)
         if k == CAP_ROW + 1:
             # amp_n runs on the row's pad line, amp_p's outer track keeps two free tracks from the tails
-            lower = [None, "amp_p", None, None] + lower
+            lower = [None, ("amp_p",), None, None] + lower
         if k == CAP_ROW + 2:
+            # the precharge clock below the crossing fall nodes: each latch input gate drops past
+            # the precharge gate just beside it
             above -= below & SHARED
-        chans.append((lower, track_order(above)))
+            lower = [("clk",), None] + [slot for slot in lower if slot != ("clk",)]
+        chans.append((lower, track_order(above, sides(k, "down", above), k % 2 == 1)))
     gpins, rows, tracks, amp_gates = [], [], {}, []
     cursor = 0.0
-    shift = [(cell.bbox().left + cell.bbox().right) / 2000 for (cell, *_) in made]
-    centre = shift[CAP_ROW]
-    for r, (cell, pins, lo, hi, _) in enumerate(made):
+    for r, (cell, pins, lo, hi, *_) in enumerate(made):
         flip = ROWS[r][0].endswith("~")
         low, up = chans[r]
         if r > 0:
             cursor += 2 * (MARGIN + 0.6) + PITCH * max(len(low) + len(up) - 1, 0)
-        for i, net in enumerate(up):
-            if net is None:
-                continue
-            tracks[(r, "hi", net)] = cursor - MARGIN - 0.6 - PITCH * i
+        for i, slot in enumerate(up):
+            for net in slot or ():
+                tracks[(r, "hi", net)] = cursor - MARGIN - 0.6 - PITCH * i
         y0 = cursor + hi if flip else cursor - lo
-        # every row is centred on the preamplifier pairs, unless it starts at a given place
-        dx = 0.0 if ROWS[r][1][0][0] == "@" else round((centre - shift[r]) / 0.005) * 0.005
+        dx = offset[r]
         trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, um(dx), um(y0))
         c.top.insert(db.CellInstArray(cell.cell_index(), trans))
         for way, x, y, net in pins_of[r]:
@@ -377,12 +407,11 @@ def build(out):
             gpins.append((key, x + dx, y0 - y if flip else y0 + y, net))
         rows.append((r, cursor, cursor + hi - lo))
         cursor += hi - lo
-        for i, net in enumerate(chans[r + 1][0]):
-            if net is None:
-                continue
-            tracks[(r + 1, "lo", net)] = cursor + MARGIN + 0.6 + PITCH * i
+        for i, slot in enumerate(chans[r + 1][0]):
+            for net in slot or ():
+                tracks[(r + 1, "lo", net)] = cursor + MARGIN + 0.6 + PITCH * i
     check_drops(gpins, tracks)
-    wire(c, gpins, rows, tracks, amp_gates)
+    wire(c, gpins, rows, tracks, amp_gates, centre)
     c.top.flatten(True)
     c.ly.write(out)
     return c
@@ -396,21 +425,36 @@ SPACED = {"fall_p", "fall_n", "latch_tail", "set", "reset"}
 PAIRS = [("amp_p", "amp_n"), ("fall_p", "fall_n"), ("set", "reset"), ("d", "db"), ("gate_p", "gate_n"),
          ("set_b", "reset_b"), ("tail_a", "tail_b")]
 AMP = ("amp_p", "amp_n")   # wired on their own, in wire_amp
+SPLIT = PAIRS[1:4]   # the first net of each left of the axis, the second right
 SHARED = {"fall_p", "fall_n"}   # one track for both halves of the channel over the precharge row
 # Columns are laid in this order, each as near the middle of its net's pins as the ones before allow.
 FIRST_COLUMNS = ["fall_p", "fall_n", "set", "reset", "clk", "clk_b", "d", "db",
                  "gate_p", "gate_n", "latch_tail", "regen_tail"]
 
 
-def track_order(nets):
-    """Nets of a channel half, nearest the row first; an empty track (None) after each preamplifier
-    output that has neighbours, to keep its coupling low."""
+def track_order(nets, xs, turn=False):
+    """Tracks of a channel half, nearest the row first, each a tuple of its nets, with empty tracks
+    (None) beside each latch node that has neighbours, to keep its coupling low. The two nets of a
+    pair in SPLIT whose pins lie on their own sides of the axis (xs, from the axis) share one track,
+    so that each sees the same neighbours. Where set and reset cross, they change places with
+    every channel (turn), so that each spends as long beside the row."""
     order = sorted(nets, key=lambda n: (NEAR.index(n) if n in NEAR else len(NEAR) + (n in ("vss", "vdd")), n))
+    for a, b in SPLIT:
+        if a in order and b in order and max(xs[a]) < 0 < min(xs[b]):
+            order.remove(b)
+            order[order.index(a)] = (a, b)
+    if turn and "set" in order and "reset" in order:
+        i, j = order.index("set"), order.index("reset")
+        order[i], order[j] = "reset", "set"
     out = []
     for i, n in enumerate(order):
-        out.append(n)
-        if n in SPACED and i + 1 < len(order):
+        # two empty tracks around a shared pair track, one after any other latch node
+        gap = 2 if isinstance(n, tuple) else 1
+        while out and isinstance(n, tuple) and out[-gap:].count(None) < gap:
             out.append(None)
+        out.append(n if isinstance(n, tuple) else (n,))
+        if set(out[-1]) & SPACED and i + 1 < len(order):
+            out += [None] * gap
     return out
 
 
@@ -480,7 +524,7 @@ def check_drops(pins, tracks):
                 raise SystemExit(f"Metal2 drops of {net} ({y0:.2f} to {y1:.2f}) and {net2} ({z0:.2f} to {z1:.2f}) meet at x = {x:.2f}")
 
 
-def wire(c, pins, rows, tracks, amp_gates):
+def wire(c, pins, rows, tracks, amp_gates, centre):
     by_track = {}
     amp_pins = [(x, y, net) for (k, x, y, net) in pins if net in AMP]
     for (k, x, y, net) in sorted(p for p in pins if p[3] not in AMP):
@@ -505,7 +549,9 @@ def wire(c, pins, rows, tracks, amp_gates):
     extra = {cap[5]: [cap[7]] for cap in caps}
     # Metal4 columns for nets that reach more than one channel
     need = [n for n in keys_of if len(keys_of[n]) > 1 or n in extra]
-    order = [n for n in FIRST_COLUMNS if n in need] + sorted(n for n in need if n not in FIRST_COLUMNS)
+    # latch_tail first, on the axis
+    order = ["latch_tail"] * ("latch_tail" in need) + [n for n in FIRST_COLUMNS if n in need]
+    order += sorted(n for n in need if n not in FIRST_COLUMNS)
     col, span, segments = {}, {}, []
     wire_amp(c, amp_pins, amp_gates, tracks, segments)
     partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
@@ -525,16 +571,40 @@ def wire(c, pins, rows, tracks, amp_gates):
         segments.append((net, x, lo, hi))
         return x
 
-    for net in order:
+    def reach(net):
         ys = [tracks[k] for k in keys_of[net]] + extra.get(net, [])
-        lo, hi = min(ys), max(ys)
-        # where the column lengthens its tracks least (ties: the middle of its pins)
+        return min(ys), max(ys)
+
+    def wanted(net):
+        """Where the column lengthens its tracks least (ties: the middle of its pins)."""
+        if net == "latch_tail":
+            return centre
         spans = [(min(by_track[k]), max(by_track[k])) for k in keys_of[net]]
         xs = sorted(x for k in keys_of[net] for x in by_track[k])
         grid = [round(x / PITCH) * PITCH + PITCH / 2 for x in xs]
-        want = min(grid, key=lambda x: (sum(max(0, x - b) + max(0, a - x) for a, b in spans),
+        return min(grid, key=lambda x: (sum(max(0, x - b) + max(0, a - x) for a, b in spans),
                                         abs(x - xs[len(xs) // 2])))
-        col[net], span[net] = place(net, want, lo, hi), (lo, hi)
+
+    # The columns of a pair are mirrored about the axis, the first on its own side.
+    for net in order:
+        if net in col:
+            continue
+        other = partner.get(net)
+        if other not in need or other in col:
+            col[net], span[net] = place(net, wanted(net), *reach(net)), reach(net)
+            continue
+        xs = [x for k in keys_of[net] for x in by_track[k]]
+        side = -1 if (net, other) in SPLIT or sum(xs) / len(xs) < centre else 1
+        want = wanted(net)
+        lo, hi = reach(net)
+        lo2, hi2 = reach(other)
+        tries = (want + s * k * PITCH for k in range(400) for s in (1, -1))
+        x = next(x for x in tries if side * (x - centre) >= 1.2 and free(net, x, lo, hi)
+                 and free(other, 2 * centre - x, lo2, hi2))
+        segments.append((net, x, lo, hi))
+        segments.append((other, 2 * centre - x, lo2, hi2))
+        col[net], span[net] = x, (lo, hi)
+        col[other], span[other] = 2 * centre - x, (lo2, hi2)
     # right of every column that passes their height, with a short vss column under the first plate
     # down to the nearest vss track below it
     _, _, cy, w, l, tn, bn, iy, yb = caps[0]

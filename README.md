@@ -85,7 +85,13 @@ peak quantizer input and the power:
 
     make modulator CORNER=tt VIN=0.25
 
-Build everything from source, run the unit tests and sign off every configuration:
+Draw the comparator (build/layout/dhalo_comparator.gds) and extract it, which `make test` does
+before the sign-off:
+
+    make layout
+
+Build everything from source, run the unit tests and sign off every configuration
+(signoff/dhalo.toml for the modulator, signoff/comparator.toml for the drawn comparator alone):
 
     make test
 
@@ -103,6 +109,7 @@ build/crossed:
 | circuit/ | one SPICE subcircuit a block |
 | benches/ | ngspice testbenches and the scripts that read their results |
 | rtl/ | trim logic (SystemVerilog), its co-simulation wrapper and testbench |
+| layout/ | the comparator's layout script, its picture and the finger merge of its extraction |
 | sizing/ | gm/ID and delay tables built from ngspice sweeps, and the behavioural scan of the loop coefficients (`make loop`), all written to build/sizing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossed/ | configuration of the crossed corners, run by `make crossed` |

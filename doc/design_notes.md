@@ -302,8 +302,10 @@ preamplifier lag.
 ### Preamplifier
 
 Each pair is 6 um / 0.35 um and carries 2 I_ref from a copy of the comparator reference diode. A
-PMOS current source supplies about 70 % of the current of each output, trim units included, so
-the 15 kOhm rppd load drops only 0.3 V and the output common mode sits near 0.78 V at 1.08 V.
+PMOS current source supplies about 55 % of the current of each output, trim units included, so
+the 10 kOhm rppd load drops only 0.3 V and the output common mode sits near 0.78 V at 1.08 V.
+The load was 15 kOhm (gain 3.6 at ss_cold) until the drawn wiring was estimated (section Wire
+loads), and is now sized for the lag behind the drawn cell.
 
 - The first cut had 8 um / 1 um pairs at I_ref with 6 kOhm loads, a gain of 0.92 at tt and 0.24 ns
   of lag. Drain and gate capacitance set the lag, so L is now 0.35 um.
@@ -326,7 +328,7 @@ tripped away from its preamplifier zero. With the capacitor the kick is common t
 
 ### Latch and SR latch
 
-The integrating stage of the double-tail latch (input pair 2 um / 0.13 um, NMOS tail, PMOS
+The integrating stage of the double-tail latch (input pair 2.5 um / 0.13 um, 6 um NMOS tail, PMOS
 precharge) discharges fall_p and fall_n while clk is high. A cross-coupled PMOS pair holds the
 slower node up, so its reset device keeps that output low. The regenerating stage has a PMOS tail
 on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset devices. Its outputs
@@ -340,7 +342,7 @@ on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset de
   rising together and waiting at mid-rail. This took the slope from 54 to 24 ps per e-fold on the
   reduced deck at ss_cold, for about 38 ps of delay at 10 mV, which a larger clock buffer recovered.
 
-Each of d and db has a 3 um pull-up PMOS driven by the inverted latch output and a 2 um pull-down
+Each of d and db has a 4.5 um pull-up PMOS driven by the inverted latch output and a 3 um pull-down
 NMOS driven by the latch output, with a weak keeper that holds the state while both latch outputs
 rest low. A decision either way passes the same gates in the same order, which is what keeps the
 rise-fall difference small. The first cut needed two inverters and a NAND pair with series NMOS
@@ -366,10 +368,21 @@ These come from the reduced deck with codes 0, 7 and 8 side by side, before the 
 ### Delay
 
 The latency bench runs comparator 7 of the quantizer with the seven DAC cells into integrator 1.
-It first finds the trip point from the preamplifier output at +3 and -3 mV, because the trim
-leaves up to half an LSB, and then steps the input about it to -1, +1, -1, -10, +10, -10, -43, +43
-and -43 mV, each level held from a falling edge so it has settled half a period before the edge
-that decides it. The post script fits delay against ln(overdrive) for each direction.
+It first finds the comparator's trip point from its own decision, by a bisection of ten decisions
+over +-32 mV (62.5 uV at the end) in a transient of 40 ps steps with the integrators held, so the
+latch offset is included. It then reads the circuit again with the input centred there and steps
+it to -1, +1, -1, -10, +10, -10, -43, +43 and -43 mV, each level held from a falling edge so it has
+settled half a period before the edge that decides it. The post script fits delay against
+ln(overdrive) for each direction. The deck also prints the preamplifier's zero, fitted from its
+output 30 ps before each search edge, next to the trip point.
+
+The bench centred its steps on the preamplifier's zero until the latch offset was counted in.
+On four mismatch samples at ss_cold (schematic, `signoff sim signoff/dhalo.toml latency --corner
+ss_cold --schematic --samples 4`) the trip point and the preamplifier's zero lie 5.4, 2.6, 0.0 and
+1.4 mV apart, and every sample gives all six delays. The old deck failed on three of the same four
+samples, because a 1 mV step about the preamplifier's zero did not toggle the decision. On the
+nominal schematic the two decks agree within 0.3 ps at 10 and 43 mV at tt and ss_cold. The search
+costs about half of the run again, 1.57 times the old deck's CPU time on the same netlist.
 
 Delays in ns from the clock edge to 50 % of the DAC current step, from the sign-off run on commit
 c616934 (latency and preamp_step benches, schematic; the CI runs of 37bc24a and 8c99880 gave
@@ -382,6 +395,34 @@ the same delay_ns, slope_ps, skew_ps and lag_ns):
 | ss_hot | 0.652 | 0.581 | 0.576 | 0.649 | 0.580 | 0.575 | 0.581 | 21.2 | 3.4 | 0.150 | 2.79 |
 | ff_cold | 0.278 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.4 | 4.3 | 0.114 | 3.42 |
 
+On the extracted comparator (final layout, fingers joined; `signoff sim signoff/dhalo.toml latency
+--corner C` on the circuits of commit 9bc30d8 with the layout script of the following commit). The
+lag is the figure of `signoff run signoff/comparator.toml`, on Magic's netlist with one device a
+finger:
+
+| Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | trip point (mV) | preamplifier zero (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.520 | 0.413 | 0.398 | 0.510 | 0.415 | 0.401 | 0.415 | 33.8 | 10.4 | 0.131 | -0.28 | -2.55 |
+| ss_cold | 0.767 | 0.648 | 0.633 | 0.774 | 0.653 | 0.639 | 0.653 | 37.3 | 6.2 | 0.149 | -0.03 | -2.29 |
+| ss_hot | 0.757 | 0.645 | 0.633 | 0.769 | 0.651 | 0.638 | 0.651 | 36.3 | 12.6 | 0.148 | -0.34 | -1.83 |
+| ff_cold | 0.331 | 0.305 | 0.266 | 0.344 | 0.285 | 0.267 | 0.305 | 20.8 | 19.4 | 0.115 | -2.66 | -1.76 |
+
+The delay at 10 mV meets the specification's 1.2 ns at every corner, but misses the loop's 0.62 ns
+budget at ss by 31 to 33 ps, which signoff/pending lists. The loop keeps its SQNR to a pure delay
+of about 0.3 T (1.17 ns), so the miss costs margin that the model must confirm, not the SNDR row.
+Slope, skew and lag are met at every corner. On the second layout, whose latch was not symmetric,
+the same bench read 32 to 51 ps of skew and up to 44 ps per e-fold of slope (section Layout).
+
+Four mismatch samples at ss_cold on the extracted comparator of the second layout (`--samples 4`)
+all gave the six delays, with trip points from -6.1 to -2.0 mV, delays at 10 mV of 0.652 to
+0.670 ns and skew of 17 to 68 ps.
+
+On the joined netlist the lag reads 0.137 ns at ss_cold, 12 ps under Magic's netlist with one
+device a finger, although both carry the same junction areas and capacitors. We have not found
+why. The delays above come from the joined netlist and may read low by a similar share, and
+signoff/pending says so.
+
+The schematic figures below came before the drawn wiring, with the second cut's 2 fF estimates.
 The steps are measured from the fourth clock on, after every latch has decided. The operating
 point of the latency deck at ff_cold came from ngspice's transient fallback after gmin and source
 stepping failed on the circuits of c616934 and 37bc24a, and holding the floating latch tails and
@@ -396,6 +437,51 @@ Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at ev
 The first cut read 0.92 ns (10 mV after -50 mV) and 0.73 ns (-50 mV after 10 mV) at ss_cold on
 the old two-step bench. The latch itself (clock to set) takes about 270 ps at ss_cold on the
 reduced deck, and is the next place to look for delay.
+
+### Wire loads
+
+Before the cell was drawn, the schematic carried loads estimated from the planned floorplan
+(preamplifier over its tails, the trim array below, the latch and SR latch to one side), with
+Metal1 at 35 aF/um2, 40 aF/um of fringe per edge and 29 aF/um beside a parallel wire. amp_p and
+amp_n each run about 35 um beside the trim array to ten devices, which gave 4 fF each and 1 fF
+between them, against the 2 fF the second cut had carried. The comparator's own clock net had no
+estimate at all. Once the cell was drawn the estimates were removed, and every deck now takes the
+extracted netlist (section Layout).
+
+Wiring capacitance per node in fF. The extracted figures are each net's total from Magic
+(`signoff extract`), coupling to every other net included, on the first and the final layout.
+
+| Node | Second cut | Floorplan estimate | First layout | Final layout |
+|---|---|---|---|---|
+| amp_p | 2 | 4, and 1 to amp_n | 12.3 | 7.6 |
+| amp_n | 2 | 4, and 1 to amp_p | 16.6 | 7.4 |
+| fall_p | 1 | 1.5, and 0.3 to fall_n | 10.2 | 7.9 |
+| fall_n | 1 | 1.5, and 0.3 to fall_p | 12.7 | 7.8 |
+| set | 1 | 1.5, and 0.3 to reset | 12.7 | 10.5 |
+| reset | 1 | 1.5, and 0.3 to set | 14.8 | 10.2 |
+| clk | none | 2.5 | 19.1 | 7.9 |
+| clk_b | 1 | 1.5 | 13.8 | 8.0 |
+| d | 2 | 2 | 18.6 | 15.9 |
+| db | 2 | 2 | 16.3 | 15.4 |
+| reset_gate | 1 | 1.5 | | 13.9 |
+| latch_tail | 1 | 1 | | 13.1 |
+
+With the floorplan estimates the lag rose to 0.180 ns at ss_cold and 0.177 ns at ss_hot, and the
+latency at 10 mV to 0.601 ns at ss_cold. The preamplifier load went from 15 to 11 kOhm (PMOS share
+60 %) and the clock buffer to 1.5 times its size, which brought the schematic back inside its rows
+with its old margins before the layout was started:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lag, ns | 0.126 | 0.147 | 0.145 | 0.108 |
+| Preamplifier gain | 2.61 | 2.99 | 2.30 | 2.88 |
+| Latency at 10 mV, ns | 0.370 | 0.585 | 0.587 | 0.250 |
+| Slope, ps | 17.6 | 23.4 | 24.5 | 15.4 |
+| Skew, ps | 2.0 | 5.7 | 2.1 | 6.2 |
+
+These are schematic runs with the estimates (`signoff sim` on commit bcd3744, the latency bench of
+that commit, which still centred its steps on the preamplifier). The drawn wiring came out well
+above the estimates, and the final sizes were set on the extracted netlist (section Layout).
 
 ### Supply current
 
@@ -412,11 +498,66 @@ Each preamplifier takes 156 uA (two pairs at 2 I_ref and the load mirror) and it
 chain. The cross-coupled PMOS pair of the integrating stage conducts against the input pair while
 clk is high.
 
+## Layout (dhalo_comparator)
+
+layout/dhalo_comparator.py draws the comparator with the kit's PCells, one at a time, in eight
+rows of devices (`make layout` writes build/layout/dhalo_comparator.gds). From the bottom:
+
+- three rows of trim units, the 8 um long fingers of xu3 to xu0 interleaved finger by finger
+  around the half unit xuh, with a dummy at each end of every row;
+- the static PMOS row (cal switches, trim inverters, load mirror diode) and the static NMOS row
+  (cal switches, the pair tails xta and xtb, the mirror reference xpr);
+- the preamplifier row, flipped so that drains face up, with the load resistors at its ends, the
+  steering switches of each output beside them, the latch inputs xl1 and xl2, the PMOS loads and
+  the reset switch in NWell islands, and the four pair devices in common centroid with a dummy at
+  each end (xa1 xb2 xb1 xa2 xa2 xb1 xb2 xa1, one finger each). The two MIM capacitors of the
+  reference gates sit at the same height beside the row;
+- the latch precharge and cross-coupled PMOS row, then the regenerating stage with the SR latch,
+  the clock inverter and the reset delay chain in one NMOS and one PMOS row, both mirrored about
+  the middle.
+
+Every row is centred on its differential core, and the preamplifier row carries a dummy of the
+reset switch beside xpn so that it mirrors about the axis. The differential nets of the latch
+(fall_p and fall_n, set and reset, d and db) share one track wherever their pins lie on opposite
+sides of the axis, with two empty tracks on either side, their Metal4 columns are mirrored, and
+latch_tail climbs on the axis. set and reset swap places between channels where they cross.
+
+amp_p and amp_n are wired by hand on Metal3 and Metal4 over the preamplifier row. The other nets
+drop on Metal2 to a Metal3 track in the channel beside their row and climb Metal4 columns between
+channels. Every port and the internal nets that the benches probe (amp_p, amp_n, tail_a, tail_b,
+gate_p, gate_n, pbias, unit0 to unit3, unith, latch_tail, regen_tail) are labelled in the top cell.
+The cell is 10194 um2 (`dhalo_comparator.area_um2` in `signoff run signoff/comparator.toml`) with
+552 fF of extracted wiring, and it passes the kit's KLayout DRC with no error and LVS in signoff.
+doc/comparator_layout.png is drawn from the GDS by layout/plot.py (`make layout-plot`).
+
+signoff extracts the cell with Magic, capacitance only. Magic gives every finger its own device,
+164 devices against the schematic's 82, so layout/merge_fingers.py joins parallel fingers with the
+same nets and length into one device with ng fingers and the summed width and junction areas, and
+signoff/dhalo.toml names that netlist as the comparator's extraction. signoff matches it against
+the schematic before any deck takes it. The unjoined netlist of the first layout failed the
+modulator's operating point at tt and +250 mV at every gmin factor, where the joined one converged
+at a factor of 2. signoff/comparator.toml judges DRC, LVS, the extraction and the preamplifier lag
+on the comparator alone, and carries the planted layout fault (one finger of xb1 drained into
+amp_n), which its LVS catches.
+
+The first layout wired every net through the channels. Its wiring came out at about three times
+the floorplan estimate on the fast nets, with amp_n 4 fF heavier than amp_p, and on the extracted
+netlist the lag read 0.192 ns and the latency at 10 mV 0.837 ns at ss_cold. The second layout put
+the PMOS loads and the latch inputs into the preamplifier row and wired amp_p and amp_n by hand,
+which took those two nets to 7.5 and 7.2 fF and the clock net from 19.1 to 7.7 fF. Its latch was
+not symmetric (fall_n 1.2 fF heavier than fall_p, reset 1.8 fF heavier than set), and on its
+extracted netlist the nominal comparator decided 2.1 mV (tt) to 5.9 mV (ff_cold) away from its
+preamplifier's zero, with 32 to 51 ps between the two directions at 1 mV. The third layout, with
+the mirrored latch wiring above, brings both pairs within 3 % and the skew at 1 mV to 10 ps at tt
+and 19 ps at ff_cold. The preamplifier's zero still sits 1.7 mV off the schematic's at tt, which
+we put down to amp_p coupling 0.4 fF more than amp_n to tail_a.
+
 ## Clock (dhalo_clock)
 
-Two inverters (8/4 um and 32/16 um) buffer the external clock into the seven latch clocks, twice
-the first-cut width. The bench clock drives about 20 fF through 50 Ohm. With the new latch load the
-buffer delay at ss_cold fell from 134 to 112 ps on the reduced deck.
+Two inverters (16/8 um and 64/32 um) buffer the external clock into the seven latch clocks. They
+were 8/4 and 32/16 um until the comparator's own clock net got its wiring, first as an estimate
+(1.5 times, 14 ps at ss_cold on the latency bench) and then as drawn (twice, about 7 ps more on
+the reduced deck of the section Design failures). The bench clock drives about 40 fF through 50 Ohm.
 
 ## Trim logic (rtl/dhalo_trim.sv)
 
@@ -517,6 +658,16 @@ signoff/dhalo.toml`, schematic; the CI runs of 37bc24a and 8c99880 gave the same
 | ss_cold | 17.7 | 7.3 | 3.75 | 5 to 11 |
 | ss_hot | 18.8 | 7.7 | 3.25 | 5 to 11 |
 | ff_cold | 16.2 | 6.9 | 2.25 | 5 to 11 |
+
+On the extracted comparator (second layout, fingers joined, `signoff sim signoff/dhalo.toml offset
+--corner C` on commit 9bc30d8, 20 samples, 28 to 30 CPU seconds a sample):
+
+| Corner | Untrimmed, worst (mV) | Untrimmed sigma (mV) | Trimmed, worst (mV) | Codes |
+|---|---|---|---|---|
+| tt | 16.2 | 7.1 | 2.75 | 5 to 11 |
+| ss_cold | 15.2 | 6.8 | 3.25 | 5 to 10 |
+| ss_hot | 16.8 | 7.4 | 3.25 | 4 to 10 |
+| ff_cold | 20.3 | 7.0 | 5.25 | 5 to 12 |
 
 The sigma is the standard deviation of the 20 signed untrimmed offsets (divided by 20, not 19). On commit 10e2901, with the ladder at
 I_ref / 2, the trimmed worst cases were 3.23, 3.72, 3.22 and 2.26 mV. The offset bench makes its
@@ -756,6 +907,40 @@ with a time step too small ("trouble with node vref"), so the deck keeps T/64. T
 about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would do, 4 % less.
 
 ## Design failures
+
+### Drawn comparator
+
+- The first layout wired every net through channels of Metal3 tracks and Metal4 columns. On the
+  fast nets its wiring came out at two to nine times the floorplan estimate (amp_n 16.6 fF, clk
+  19.1 fF, d 18.6 fF), amp_n 4 fF heavier than amp_p. On its extracted netlist the lag read
+  0.192 ns and the latency at 10 mV 0.837 ns at ss_cold, with 42 ps per e-fold of slope. The
+  second layout placed the PMOS loads and the latch inputs inside the preamplifier row and wired
+  amp_p and amp_n by hand (section Layout).
+- Magic extracts every finger as a device of its own. With that netlist the modulator's operating
+  point failed at tt and +250 mV at gmin factors 3, 2 and 1.5 (dynamic and true gmin stepping and
+  source stepping all failed). With the fingers joined into devices of ng fingers it converged at
+  factor 2, and on the final layout all twelve corner and input cases converge (eleven at 3, ss_cold
+  at 0 mV at 1.5, in 0.5 ns probe decks outside the repository). The joined netlist still costs
+  about 1.5 times the schematic's CPU time in a modulator run (1177 s against 796 s at tt and
+  +250 mV), which we put down to its 470 to 590 coupling capacitors per comparator.
+- A stronger local clock inverter (xci1n 1 um or 1.5 um instead of 0.3 um) took the latency at
+  10 mV on the schematic with drawn-size loads from 0.678 to 0.586 ns at ss_cold, but the slope rose
+  from 31 to 77 ps per e-fold, because the regenerating stage then starts before the integrating
+  stage has split. It was not kept.
+- On the second layout the latch tail and pair, the SR latch and the clock buffer were enlarged
+  (latch tail 4 to 6 um, latch inputs 2 to 2.5 um, SR latch drivers 1.5 times, clock buffer twice
+  the second cut's), which gained 34 ps up and 56 ps down at ss_cold on a reduced deck (the quantizer with the bias
+  and one DAC cell into fixed 0.6 V nodes, outside the repository), and the
+  preamplifier load went to 10 kOhm for lag margin. The latency at 10 mV came to 0.649 ns at
+  ss_cold, still over 0.62.
+- The second layout's latch was not symmetric (fall_n 1.2 fF heavier than fall_p, reset 1.8 fF
+  heavier than set). On its extracted netlist the skew at 1 mV read 32 to 51 ps at every corner
+  and the slope 43 and 44 ps per e-fold at ss, against 30 and 40, and the nominal comparator
+  decided up to 5.9 mV away from its preamplifier's zero. The third layout mirrors the latch
+  wiring and meets both rows at every corner.
+- The joined extraction reads the lag 12 ps lower than Magic's own netlist at ss_cold, with
+  equal junction areas and capacitors (section Delay). Cause not found, listed in
+  signoff/pending.
 
 ### Second cut
 

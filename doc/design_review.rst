@@ -296,9 +296,9 @@ finding 22.
        notes), and the preamplifier load and the clock buffer were resized to hold the lag and
        latency rows with them before the cell was drawn.
      - preamp_step and latency, schematic and extracted, every corner
-     - open: the lag is met on the extracted comparator at every corner (0.148 ns at worst);
-       the latency at 10 mV reads 0.649 ns at ss_cold against the loop's 0.62, and slope and
-       skew miss on the drawn latch's asymmetry (signoff/pending)
+     - open: lag, slope and skew are met on the extracted comparator at every corner (lag
+       0.149 ns at worst on Magic's netlist); the latency at 10 mV reads 0.653 ns at ss_cold
+       against the loop's 0.62 (signoff/pending)
    * - 24
      - The latency bench centred its steps on the preamplifier's zero, which leaves out the latch
        offset (3 to 4 mV sigma at the input), so in most mismatch samples a 1 mV step does not
@@ -331,7 +331,8 @@ finding 22.
      - The comparator part reads node voltages only, and VDSAT of the comparator devices is taken
        from the schematic.
      - headroom_core at every corner
-     - closed: headroom_core reads node voltages only, and ran on the extracted comparator
+     - open: headroom_core reads node voltages only and ran on the extracted comparator at
+       ss_cold, but the sign-off runs neither it nor hold, because no row uses them
 
 Accepted deviations
 -------------------

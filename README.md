@@ -22,49 +22,56 @@ puts the noise-transfer zeros near the band edge. The quantizer full scale is +-
 
 ## Results
 
-Every figure below comes from the sign-off inside the clean-clone CI run of commit 8c99880
-(`.ci/run`, which runs `signoff run signoff/dhalo.toml`), from the schematic with estimated wire
-loads. The logic row is an RTL simulation in Icarus and the flow row is the kit's OpenROAD flow on
-the trim logic, both run by the same sign-off on the same RTL. Nothing is drawn or extracted yet, and the Python model is not built, so the SNDR
-row has no figure. The design notes give each run's details and the runs at the crossed corners.
+Every figure below comes from the sign-off inside one clean-clone CI run of commit 1ff4014
+(`.ci/run`, which runs `signoff run` on signoff/comparator.toml and signoff/dhalo.toml). The
+comparator is drawn: its rows, and every deck that holds a comparator, simulate its extracted
+netlist (capacitance only, parallel fingers joined). The other blocks are schematics, and the
+logic rows are an RTL simulation in Icarus and the kit's OpenROAD flow on the trim logic. The
+Python model is not built, so the SNDR row has no figure. The design notes give each run's
+details, the schematic figures before the cell was drawn and the runs at the crossed corners.
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.89 / 0.00 / 0.89 | 0.00 / 0.00 / 0.00 | 0.45 / 0.00 / 0.00 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.77 / 0.32 / 0.78 | 0.78 / 0.20 / 0.77 | 0.70 / 0.07 / 0.80 | 1.04 / 0.29 / 1.09 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.21 | 4.92 | 5.37 | 9.96 | 10 max at tt | mW | modulator |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.367 | 0.583 | 0.581 | 0.248 | 1.2 max; 0.62 max at ss | ns | latency |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 11.6 | 25.0 | 21.2 | 10.4 | 40 max | ps | latency |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 1.5 | 7.8 | 3.4 | 4.3 | 30 max | ps | latency |
-| Preamplifier lag | input step to half the output step | 0.131 | 0.152 | 0.150 | 0.114 | 0.16 max | ns | preamp_step |
-| Preamplifier gain | 40 mV step | 3.14 | 3.62 | 2.79 | 3.42 |  |  | preamp_step |
-| Comparator offset after trim | worst of 20 samples | 3.25 | 3.75 | 3.25 | 2.25 | 8 max | mV | offset |
-| Comparator offset before trim | worst of 20 samples | 17.3 | 17.7 | 18.8 | 16.2 | reported | mV | offset |
-| Trim residual, seven comparators | worst of 2 samples | 3.52 | 4.51 | 3.51 | 3.52 | 8 max | mV | trim |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.89 / 0.00 / 0.89 | 0.45 / 0.22 / 0.22 | 0.22 / 0.00 / 0.00 | 2 max | % of FS | modulator |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.75 / 0.10 / 0.77 | 0.79 / 0.20 / 0.79 | 0.81 / 0.28 / 0.81 | 1.12 / 0.29 / 1.03 | 1.5 max | FS_q | modulator |
+| Supply power | over the 128 codes, zero input | 7.57 | 5.10 | 5.54 | 10.87 | 10 max at tt | mW | modulator |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.415 | 0.653 | 0.651 | 0.305 | 1.2 max; 0.62 max at ss | ns | latency |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 33.8 | 37.3 | 36.3 | 20.8 | 40 max | ps | latency |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 10.4 | 6.2 | 12.6 | 19.4 | 30 max | ps | latency |
+| Preamplifier lag | input step to half the output step | 0.121 | 0.137 | 0.137 | 0.107 | 0.16 max | ns | preamp_step |
+| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml |
+| Comparator offset after trim | worst of 20 samples | 2.76 | 3.24 | 3.25 | 10.25 | 8 max | mV | offset |
+| Comparator offset before trim | worst of 20 samples | 22.8 | 21.2 | 23.7 | 25.3 | reported | mV | offset |
+| Trim residual, seven comparators | worst of 2 samples | 5.52 | 3.51 | 3.50 | 5.51 | 8 max | mV | trim |
 | OTA1 DC gain | in integrator 1 | 56.7 | 56.0 | 52.4 | 61.0 | 50 min | dB | ota1 |
 | OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
 | OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
 | OTA1 CM phase margin | in integrator 1 | 61.2 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
-| OTA2 loop UGF | in integrator 2 with the quantizer | 619 | 564 | 461 | 802 |  | MHz | ota2 |
-| OTA2 phase margin | in integrator 2 with the quantizer | 61.5 | 63.0 | 68.7 | 54.4 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 |
+| OTA2 loop UGF | in integrator 2 with the quantizer | 626 | 571 | 464 | 813 |  | MHz | ota2 |
+| OTA2 phase margin | in integrator 2 with the quantizer | 60.8 | 62.2 | 68.2 | 53.4 | 45 min | deg | ota2 |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.2 | 71.2 | 69.3 | 63.9 | 45 min | deg | ota2 |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
 | Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.54 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
+| Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml |
 | Trim logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic |
 | Flow violations, slack slow and fast | 5 % derate | 0, 0.185, 0.102 | | | | 0, 0 min | ns | flow |
 | SNDR for a -3 dBFS tone | | model not built | | | | 56 min | dB | model |
 
-The trim residual of the seven comparators together is at most 4.51 mV. It missed its row (up to
-12.6 mV on commit 10e2901, schematic, trim bench) until the ladder went to four times I_ref: with
-the ladder at I_ref / 2, the charge that comparators far from balance put on the taps had not
-settled by the decision. With k2 at 1.8, a modulator run at ff_cold and +250 mV with the tolerance
-tightened to reltol 3e-4 settled into a cycle of four codes and read a quantizer peak of 1.57 FS_q.
-With k2 at 1.4 the same comparison at every corner (schematic, `signoff sim`, outside CI) reads
-the same means as this CI run and a peak of at most 0.92 FS_q. In this CI run each modulator run
-took 652 to 1006 s of wall time (the first eight while three runs outside CI shared the eight
-cores for about ten minutes), and the whole of .ci/run 2536 s and 233 CPU minutes. The noise figure is an estimate from .noise, because ngspice has no periodic noise
-analysis. Rows not yet met, and the parts not yet built, are listed in signoff/pending.
+That CI run ended in SIGNOFF FAIL for signoff/dhalo.toml, because the offset row below was not
+yet on the pending list. It is listed now, and nothing else failed outside the list. The run
+took 3458 s and 364 CPU minutes, over the 300 CPU minutes budgeted.
+
+Two rows miss on the extracted comparator and stand in signoff/pending. The delay at 10 mV
+misses the loop's 0.62 ns budget at ss by about 32 ps (the specification's 1.2 ns holds at every
+corner). One offset sample of 80 (ff_cold, sample 15) reads 10.25 mV after trim, because its trim
+search ended on the starting code, and the other 79 read at most 3.25 mV. The joined extraction
+also reads the lag 12 ps lower at ss than Magic's own netlist of the comparator alone, for a
+reason not yet found. signoff labels the rows of signoff/dhalo.toml "schematic" in its
+values.csv, although their decks hold the extracted comparator (the header of each run's
+cells.spice names it). The noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis. Rows not yet met, and the parts not yet built, are listed in
+signoff/pending.
 
 ## Using it
 
@@ -120,4 +127,5 @@ doc/plots.py redraws the datasheet plots from `signoff sim` runs of the ota1 and
 benches. It needs matplotlib, which .ci/run does not install.
 
 The tools come with the design machine image: ngspice 45, Verilator, Icarus Verilog, Yosys,
-OpenROAD and `signoff`, with the IHP SG13G2 PDK under PDK_ROOT.
+OpenROAD, KLayout's Python module (PYTHON_EXE, for the layout script), Magic and Netgen (which
+`signoff` runs for extraction and LVS) and `signoff`, with the IHP SG13G2 PDK under PDK_ROOT.

@@ -3,8 +3,9 @@
 These notes keep the reasons behind each block of the second transistor cut, its headroom at the
 worst corner for headroom (ss_cold, 1.08 V, -20 C), and every design failure met on the way with
 its cause and fix. All figures come from the schematic with estimated wire loads, run by
-`signoff sim signoff/dhalo.toml BENCH --corner CORNER`, unless a line names another deck. Nothing
-here is drawn or extracted yet, and the Python model is not built.
+`signoff sim signoff/dhalo.toml BENCH --corner CORNER`, unless a line names another deck. The
+comparator is drawn, and the figures marked extracted come from its extracted netlist, which
+signoff/dhalo.toml now gives every deck that holds a comparator. The Python model is not built.
 
 We size from the device tables that `make tables` writes to build/sizing (gm/ID, ft, gm/gds and
 VGS of sg13_lv_nmos and sg13_lv_pmos over L from 0.13 to 10 um at the four corners, and a latch
@@ -669,6 +670,12 @@ On the extracted comparator (second layout, fingers joined, `signoff sim signoff
 | ss_hot | 16.8 | 7.4 | 3.25 | 4 to 10 |
 | ff_cold | 20.3 | 7.0 | 5.25 | 5 to 12 |
 
+On the third layout, in the CI run of commit 1ff4014, the trimmed worst cases are 2.76, 3.24, 3.25
+and 10.25 mV, and the untrimmed 22.8, 21.2, 23.7 and 25.3 mV. The 10.25 mV is sample 15 at
+ff_cold, whose search ended on code 8 with its untrimmed offset left as it was. Its decisions in
+cal therefore put its offset about 10 mV away from where it lies in operation. The other 19
+samples at ff_cold read at most 3.25 mV. This is listed in signoff/pending and not yet understood.
+
 The sigma is the standard deviation of the 20 signed untrimmed offsets (divided by 20, not 19). On commit 10e2901, with the ladder at
 I_ref / 2, the trimmed worst cases were 3.23, 3.72, 3.22 and 2.26 mV. The offset bench makes its
 own ladder current from the bench's R_ref (flad, now 4 I_ref).
@@ -905,6 +912,18 @@ settling codes. A maximum step of T/32 saved 15 % at ff_cold and gave 5.25 ones 
 5.2578 at T/64 there, but in a later run at ss_cold and +250 mV the transient stopped at 701.5 ns
 with a time step too small ("trouble with node vref"), so the deck keeps T/64. The search ends
 about 31.5 clocks after the start (tdone 123 ns at ff_cold), so 192 clocks would do, 4 % less.
+
+### Extracted comparator
+
+The clean-clone CI run of commit 1ff4014, with the extracted comparator in every deck, took
+3458 s of wall time and 364 CPU minutes (362.2 min user, 1.5 min system), against the budgets of
+60 minutes and 300 CPU minutes. The spec check took 2687 s and the fault check of signoff/dhalo.toml
+514 s. Single runs on the extracted comparator, measured with `/usr/bin/time` around
+`signoff sim` while other runs shared the cores: a modulator run 1177 s at tt and +250 mV (first
+layout, fingers joined; 796 s on the schematic of bcd3744), a trim run 674 to 701 s a sample, an
+offset run 28 to 30 s a sample, a latency run 342 to 384 s. The extraction's coupling capacitors
+and the latency bench's trip search account for the growth. The CPU budget is missed, and
+signoff/pending lists it.
 
 ## Design failures
 

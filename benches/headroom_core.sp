@@ -68,7 +68,7 @@ end
 
 * COMPARATOR 7
 * These figures are differences of node voltages, because the extracted comparator is flat and
-* its devices are renumbered. The layout must label every internal net read here. VDSAT of the
+* its devices are renumbered, while signoff keeps the schematic's net names. VDSAT of the
 * comparator devices comes from the schematic, since no node voltage gives it.
 * The steering switches that are on act as cascodes of the trim units, so they are kept.
 let amp_p = v(xquant.xcmp7.amp_p)

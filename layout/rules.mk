@@ -2,6 +2,7 @@
 
 LAYOUT_DIR := build/layout
 PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON ?= python3
 
 .PHONY: layout layout-plot
 
@@ -15,7 +16,7 @@ $(LAYOUT_DIR)/dhalo_comparator.gds: layout/dhalo_comparator.py
 # extraction with parallel fingers joined again. signoff matches it against the schematic.
 $(LAYOUT_DIR)/dhalo_comparator.pex.spice: $(LAYOUT_DIR)/dhalo_comparator.gds circuit/dhalo_comparator.spice layout/merge_fingers.py
 	signoff extract signoff/comparator.toml dhalo_comparator
-	python3 layout/merge_fingers.py build/extracted/dhalo_comparator.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/dhalo_comparator.spice $@
 
 # The committed picture of the cell: make layout-plot, then commit doc/comparator_layout.png.
 layout-plot: $(LAYOUT_DIR)/dhalo_comparator.gds

@@ -430,7 +430,9 @@ stepping failed on the circuits of c616934 and 37bc24a, and holding the floating
 the SR latches, as the modulator bench does, did not help. On 8c99880, whose only change to this
 deck is Rz, it converges by dynamic gmin stepping (CI run and a rerun with `signoff sim`), with the
 same delays. Nothing was mended, and the deck still finds no operating point at ss_rclow (section
-Crossed corners).
+Crossed corners). With the extracted comparator, in the CI run of 1ff4014, the search transient at
+ff_cold again took its operating point from the transient fallback after gmin and source stepping
+failed, while the measuring transient after the reset converged by dynamic gmin stepping.
 
 Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at every corner, and
 0.16 ns of lag.
@@ -960,6 +962,16 @@ signoff/pending lists it.
 - The joined extraction reads the lag 12 ps lower than Magic's own netlist at ss_cold, with
   equal junction areas and capacitors (section Delay). Cause not found, listed in
   signoff/pending.
+- With the floorplan estimates on the schematic the lag read 0.180 ns at ss_cold and 0.177 ns at
+  ss_hot, over 0.16 ns. A 15 kOhm load behind about 5 fF of extra wiring per output was too slow.
+  The load went to 11 kOhm (section Wire loads) and, after the drawn wiring, to 10 kOhm.
+- The latency bench's first trip search continued the same transient after the search. On
+  mismatch samples 2 and 4 at ss_cold the altered circuit then found no operating point. The deck
+  now reads the circuit again with the trip point as a parameter before the steps.
+- In the CI run of 1ff4014 sample 15 at ff_cold read 10.25 mV after trim against 8 mV, and
+  signoff/dhalo.toml ended in SIGNOFF FAIL, because that row was not on the pending list. The
+  search ended on its starting code (8) with the untrimmed 10.25 mV left as it was. The cause is
+  not found (section Offset bench), and the row is now listed as pending.
 
 ### Second cut
 

@@ -927,6 +927,20 @@ offset run 28 to 30 s a sample, a latency run 342 to 384 s. The extraction's cou
 and the latency bench's trip search account for the growth. The CPU budget is missed, and
 signoff/pending lists it.
 
+Tolerance check on the extracted comparator (`signoff sim signoff/dhalo.toml modulator --corner C
+--at vin=0.25 --at reltol=3e-4` on commit 8d01b1e, outside CI, 1242 to 1382 CPU seconds a run)
+against the CI run of 1ff4014 at +250 mV:
+
+| Corner | Mean ones, CI / 3e-4 | DC error, CI / 3e-4 (% of FS) | Peak, CI / 3e-4 (FS_q) | Trim codes at 3e-4 |
+|---|---|---|---|---|
+| tt | 5.2578 / 5.2500 | 0.22 / 0.00 | 0.765 / 0.769 | 7 |
+| ss_cold | 5.2812 / 5.2812 | 0.89 / 0.89 | 0.790 / 0.805 | 7 |
+| ss_hot | 5.2578 / 5.2500 | 0.22 / 0.00 | 0.808 / 0.678 | 7 |
+| ff_cold | 5.2500 / 5.2656 | 0.00 / 0.45 | 1.027 / 0.976 | 8 (7 in CI) |
+
+The mean moves by one code in 128 at tt, ss_hot and ff_cold when the tolerance is tightened, so
+the DC error figure carries about 0.45 % of FS of simulator spread, well inside the 2 % row.
+
 ## Design failures
 
 ### Drawn comparator

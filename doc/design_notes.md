@@ -938,7 +938,7 @@ against the CI run of 1ff4014 at +250 mV:
 | ss_hot | 5.2578 / 5.2500 | 0.22 / 0.00 | 0.808 / 0.678 | 7 |
 | ff_cold | 5.2500 / 5.2656 | 0.00 / 0.45 | 1.027 / 0.976 | 8 (7 in CI) |
 
-The mean moves by one code in 128 at tt, ss_hot and ff_cold when the tolerance is tightened, so
+The mean moves by one code in 128 at tt and ss_hot and by two at ff_cold when the tolerance is tightened, so
 the DC error figure carries about 0.45 % of FS of simulator spread, well inside the 2 % row.
 
 ## Design failures

@@ -34,8 +34,49 @@ xquant vdd vss inp inn clk cal ilad vbcmp vq
 + tlow thigh thigh thigh tlow thigh thigh thigh tlow thigh thigh thigh
 + d1 d2 d3 d4 d5 d6 d7 db1 db2 db3 db4 db5 db6 db7 dhalo_quantizer
 
+* REPLICAS OF COMPARATOR 7
+* The extracted comparator is flat and its devices are renumbered, so no device inside it can be
+* probed by name. Each device that must stay saturated is copied here with its schematic size, its
+* drain and source driven by ideal sources at the original's node voltages, so the copy reports
+* the VDSAT of the original. Resize these with dhalo_comparator.spice.
+erd_amp_p rd_amp_p 0 vol='v(xquant.xcmp7.amp_p)'
+erd_amp_n rd_amp_n 0 vol='v(xquant.xcmp7.amp_n)'
+ers_tail_a rs_tail_a 0 vol='v(xquant.xcmp7.tail_a)'
+ers_tail_b rs_tail_b 0 vol='v(xquant.xcmp7.tail_b)'
+erd_pbias rd_pbias 0 vol='v(xquant.xcmp7.pbias)'
+erd_unit3 rd_unit3 0 vol='v(xquant.xcmp7.unit3)'
+erd_unit2 rd_unit2 0 vol='v(xquant.xcmp7.unit2)'
+erd_unit1 rd_unit1 0 vol='v(xquant.xcmp7.unit1)'
+erd_unit0 rd_unit0 0 vol='v(xquant.xcmp7.unit0)'
+erd_unith rd_unith 0 vol='v(xquant.xcmp7.unith)'
+erg_gate_p rg_gate_p 0 vol='v(xquant.xcmp7.gate_p)'
+erg_gate_n rg_gate_n 0 vol='v(xquant.xcmp7.gate_n)'
+
+xrxta rs_tail_a vbcmp vss vss sg13_lv_nmos w=24u l=1u ng=12
+xrxtb rs_tail_b vbcmp vss vss sg13_lv_nmos w=24u l=1u ng=12
+xrxa1 rd_amp_n inp rs_tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2
+xrxa2 rd_amp_p rg_gate_p rs_tail_a vss sg13_lv_nmos w=6u l=0.35u ng=2
+xrxb1 rd_amp_p inn rs_tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2
+xrxb2 rd_amp_n rg_gate_n rs_tail_b vss sg13_lv_nmos w=6u l=0.35u ng=2
+xrxpr rd_pbias vbcmp vss vss sg13_lv_nmos w=12u l=1u ng=6
+xrxpp rd_amp_p rd_pbias vdd vdd sg13_lv_pmos w=3.9u l=0.5u ng=2
+xrxpn rd_amp_n rd_pbias vdd vdd sg13_lv_pmos w=3.9u l=0.5u ng=2
+xrxu3 rd_unit3 vbcmp vss vss sg13_lv_nmos w=14.4u l=8u ng=8
+xrxu2 rd_unit2 vbcmp vss vss sg13_lv_nmos w=7.2u l=8u ng=4
+xrxu1 rd_unit1 vbcmp vss vss sg13_lv_nmos w=3.6u l=8u ng=2
+xrxu0 rd_unit0 vbcmp vss vss sg13_lv_nmos w=1.8u l=8u ng=1
+xrxuh rd_unith vbcmp vss vss sg13_lv_nmos w=1.8u l=16u ng=1
+
+* steering switches that are on at code 7 with cal low, as cascodes of the trim units
+xrxw3n rd_amp_n thigh rd_unit3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrxw2p rd_amp_p thigh rd_unit2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrxw1p rd_amp_p thigh rd_unit1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrxw0p rd_amp_p thigh rd_unit0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrxwhp rd_amp_p thigh rd_unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 .control
 op
+shell rm -f headroom.txt
 
 * Switches, the latch and logic inverters are left out, since they carry no bias current here or
 * only need to be on or off.
@@ -54,63 +95,34 @@ foreach int xint1 xint2
     set inner = n.{$int}.xota.{$dev}.nsg13_lv_nmos
     let vds = abs(@{$inner}[vds])
     let vdsat = abs(@{$inner}[vdss])
-    echo "{$int}_{$dev}_vds = $&vds"
-    echo "{$int}_{$dev}_vdsat = $&vdsat"
+    echo "{$int}_{$dev}_vds = $&vds" >> headroom.txt
+    echo "{$int}_{$dev}_vdsat = $&vdsat" >> headroom.txt
   end
   foreach dev xmb2 xmb3 xm3 xm4 xm3c xm4c xmx1 xmx2 xm5 xm6 xme xmf
     set inner = n.{$int}.xota.{$dev}.nsg13_lv_pmos
     let vds = abs(@{$inner}[vds])
     let vdsat = abs(@{$inner}[vdss])
-    echo "{$int}_{$dev}_vds = $&vds"
-    echo "{$int}_{$dev}_vdsat = $&vdsat"
+    echo "{$int}_{$dev}_vds = $&vds" >> headroom.txt
+    echo "{$int}_{$dev}_vdsat = $&vdsat" >> headroom.txt
   end
 end
 
 * COMPARATOR 7
-* These figures are differences of node voltages, because the extracted comparator is flat and
-* its devices are renumbered, while signoff keeps the schematic's net names. VDSAT of the
-* comparator devices comes from the schematic, since no node voltage gives it.
-* The steering switches that are on act as cascodes of the trim units, so they are kept.
-let amp_p = v(xquant.xcmp7.amp_p)
-let amp_n = v(xquant.xcmp7.amp_n)
-let tail_a = v(xquant.xcmp7.tail_a)
-let tail_b = v(xquant.xcmp7.tail_b)
-let gate_p = v(xquant.xcmp7.gate_p)
-let gate_n = v(xquant.xcmp7.gate_n)
-let pbias = v(xquant.xcmp7.pbias)
-
-let xcmp7_xa1_vgs = v(inp) - tail_a
-let xcmp7_xa2_vgs = gate_p - tail_a
-let xcmp7_xb1_vgs = v(inn) - tail_b
-let xcmp7_xb2_vgs = gate_n - tail_b
-print xcmp7_xa1_vgs xcmp7_xa2_vgs xcmp7_xb1_vgs xcmp7_xb2_vgs
-
-let xcmp7_xa1_vds = amp_n - tail_a
-let xcmp7_xa2_vds = amp_p - tail_a
-let xcmp7_xb1_vds = amp_p - tail_b
-let xcmp7_xb2_vds = amp_n - tail_b
-let xcmp7_xta_vds = tail_a - v(vss)
-let xcmp7_xtb_vds = tail_b - v(vss)
-let xcmp7_xpr_vds = pbias - v(vss)
-print xcmp7_xa1_vds xcmp7_xa2_vds xcmp7_xb1_vds xcmp7_xb2_vds xcmp7_xta_vds xcmp7_xtb_vds xcmp7_xpr_vds
-
-let xcmp7_xu3_vds = v(xquant.xcmp7.unit3) - v(vss)
-let xcmp7_xu2_vds = v(xquant.xcmp7.unit2) - v(vss)
-let xcmp7_xu1_vds = v(xquant.xcmp7.unit1) - v(vss)
-let xcmp7_xu0_vds = v(xquant.xcmp7.unit0) - v(vss)
-let xcmp7_xuh_vds = v(xquant.xcmp7.unith) - v(vss)
-let xcmp7_xw3n_vds = amp_n - v(xquant.xcmp7.unit3)
-let xcmp7_xw2p_vds = amp_p - v(xquant.xcmp7.unit2)
-let xcmp7_xw1p_vds = amp_p - v(xquant.xcmp7.unit1)
-let xcmp7_xw0p_vds = amp_p - v(xquant.xcmp7.unit0)
-let xcmp7_xwhp_vds = amp_p - v(xquant.xcmp7.unith)
-print xcmp7_xu3_vds xcmp7_xu2_vds xcmp7_xu1_vds xcmp7_xu0_vds xcmp7_xuh_vds
-print xcmp7_xw3n_vds xcmp7_xw2p_vds xcmp7_xw1p_vds xcmp7_xw0p_vds xcmp7_xwhp_vds
-
-let xcmp7_xpd_vds = v(vdd) - pbias
-let xcmp7_xpp_vds = v(vdd) - amp_p
-let xcmp7_xpn_vds = v(vdd) - amp_n
-print xcmp7_xpd_vds xcmp7_xpp_vds xcmp7_xpn_vds
+* VDS and VDSAT of each replica, which sits at its original's node voltages
+foreach dev xta xtb xa1 xa2 xb1 xb2 xpr xu3 xu2 xu1 xu0 xuh xw3n xw2p xw1p xw0p xwhp
+  set inner = n.xr{$dev}.nsg13_lv_nmos
+  let vds = abs(@{$inner}[vds])
+  let vdsat = abs(@{$inner}[vdss])
+  echo "xcmp7_{$dev}_vds = $&vds" >> headroom.txt
+  echo "xcmp7_{$dev}_vdsat = $&vdsat" >> headroom.txt
+end
+foreach dev xpp xpn
+  set inner = n.xr{$dev}.nsg13_lv_pmos
+  let vds = abs(@{$inner}[vds])
+  let vdsat = abs(@{$inner}[vdss])
+  echo "xcmp7_{$dev}_vds = $&vds" >> headroom.txt
+  echo "xcmp7_{$dev}_vdsat = $&vdsat" >> headroom.txt
+end
 
 * LADDER
 * The ladder has no transistor of its own. Its current comes from xmo3 in the bias.
@@ -124,9 +136,10 @@ let ladder_t2 = v(xquant.t2)
 let ladder_t1 = v(xquant.t1)
 let ladder_t0 = v(xquant.xladder.t0)
 print ladder_ilad ladder_t7 ladder_t6 ladder_t5 ladder_t4 ladder_t3 ladder_t2 ladder_t1 ladder_t0
-let xbias_xmo3_vds = abs(@n.xbias.xmo3.nsg13_lv_pmos[vds])
-let xbias_xmo3_vdsat = abs(@n.xbias.xmo3.nsg13_lv_pmos[vdss])
-print xbias_xmo3_vds xbias_xmo3_vdsat
+let vds = abs(@n.xbias.xmo3.nsg13_lv_pmos[vds])
+let vdsat = abs(@n.xbias.xmo3.nsg13_lv_pmos[vdss])
+echo "xbias_xmo3_vds = $&vds" >> headroom.txt
+echo "xbias_xmo3_vdsat = $&vdsat" >> headroom.txt
 .endc
 
 .end

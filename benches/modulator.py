@@ -15,7 +15,7 @@ import codes  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator.sp"
 MEASURED = 128
-SETTLING = 32
+SETTLING = 16
 
 # Dynamic gmin stepping fails on a few corner and input cases for any one step factor, a different
 # few for each, so a 0.5 ns probe of the same deck finds a factor that converges before the run.

@@ -8,7 +8,7 @@ DHALO modulator, trim then a DC input
 
 .param vin=0 vref=0.5 vdd=1.2
 .param tclk=3.90625n
-.param clocks=200
+.param clocks=184
 .param start_ones=0
 
 * SUPPLY AND REFERENCE

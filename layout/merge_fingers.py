@@ -2,7 +2,8 @@ import re
 import sys
 
 MOS = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$", re.IGNORECASE)
-SUMMED = ("w", "ad", "as", "pd", "ps")
+KIT_MOS = re.compile(r"\ssg13_(lv|hv)_[np]mos(\s|$)", re.IGNORECASE)
+JUNCTIONS = ("ad", "as", "pd", "ps")
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -24,38 +25,57 @@ def parameters(text):
 
 
 def merge(lines):
-    """Join parallel fingers that Magic extracts as separate devices into one device with ng fingers."""
+    """Join parallel fingers that Magic extracts as separate devices into one finger with m copies."""
     groups = {}
     order = []
     others = []
     for line in lines:
         match = MOS.match(line.strip())
         if not match:
+            if KIT_MOS.search(line) and not line.lstrip().startswith("*"):
+                raise ValueError(f"not a device: {line.strip()}")
             others.append(line)
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         params = parameters(rest)
-        if "ng" in params and params["ng"] != "1":
-            raise ValueError(f"{name}: already has {params['ng']} fingers")
+        for key in ("w", "l"):
+            if key not in params:
+                raise ValueError(f"{name}: no {key}")
+        for key in ("ng", "m"):
+            if params.get(key, "1") != "1":
+                raise ValueError(f"{name}: already has {key}={params[key]}")
+
+        # The kit works out all four junction sizes itself when as is zero, so such a finger
+        # is kept as Magic wrote it.
+        if number(params.get("as", "0")) <= 0:
+            others.append(line)
+            continue
+
         if drain > source:
             drain, source = source, drain
             params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
-        key = (model.lower(), drain, gate, source, bulk, params["l"])
+        size = (round(number(params["w"]) * 1e12), round(number(params["l"]) * 1e12))
+        key = (model.lower(), drain, gate, source, bulk) + size
         if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append((name, params))
 
+    # JOINED DEVICES
+    # Each group becomes one finger with m copies and the mean junction sizes, never one device with
+    # ng fingers: the kit divides the outer fringe capacitance (cfrw) by ng, so ng would drop the
+    # gate fringe of all but one finger.
     merged = []
     for key in order:
-        model, drain, gate, source, bulk, length = key
+        model, drain, gate, source, bulk = key[:5]
         fingers = groups[key]
-        name = fingers[0][0]
-        totals = {field: sum(number(params.get(field, "0")) for _, params in fingers) for field in SUMMED}
-        extra = {k: v for k, v in fingers[0][1].items() if k not in SUMMED + ("l", "ng")}
-        text = (f"{name} {drain} {gate} {source} {bulk} {model} w={totals['w']:.6g} l={length} ng={len(fingers)}"
-                f" ad={totals['ad']:.6g} as={totals['as']:.6g} pd={totals['pd']:.6g} ps={totals['ps']:.6g}")
+        name, first = fingers[0]
+        count = len(fingers)
+        means = {field: sum(number(params.get(field, "0")) for _, params in fingers) / count for field in JUNCTIONS}
+        extra = {k: v for k, v in first.items() if k not in JUNCTIONS + ("w", "l", "ng", "m")}
+        text = (f"{name} {drain} {gate} {source} {bulk} {model} w={first['w']} l={first['l']} ng=1 m={count}"
+                f" ad={means['ad']:.6g} as={means['as']:.6g} pd={means['pd']:.6g} ps={means['ps']:.6g}")
         text += "".join(f" {k}={v}" for k, v in extra.items())
         merged.append(text + "\n")
 

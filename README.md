@@ -66,12 +66,14 @@ Two rows miss on the extracted comparator and stand in signoff/pending. The dela
 misses the loop's 0.62 ns budget at ss by about 32 ps (the specification's 1.2 ns holds at every
 corner). One offset sample of 80 (ff_cold, sample 15) reads 10.25 mV after trim, because its trim
 search ended on the starting code, and the other 79 read at most 3.25 mV. The joined extraction
-also reads the lag 12 ps lower at ss than Magic's own netlist of the comparator alone, for a
-reason not yet found. signoff labels the rows of signoff/dhalo.toml "schematic" in its
-values.csv, although their decks hold the extracted comparator (the header of each run's
-cells.spice names it). The noise figure is an estimate from .noise, because ngspice has no
-periodic noise analysis. Rows not yet met, and the parts not yet built, are listed in
-signoff/pending.
+of that run also read the lag 12 ps lower at ss than Magic's own netlist of the comparator
+alone, because the join wrote ng and the kit's models give a device with ng fingers the gate
+fringe of one finger. The join now writes m copies of one finger and gives Magic's lag, so the
+delays of that run read low (design notes, section Layout). signoff labels the rows of
+signoff/dhalo.toml "schematic" in its values.csv, although their decks hold the extracted
+comparator (the header of each run's cells.spice names it). The noise figure is an estimate
+from .noise, because ngspice has no periodic noise analysis. Rows not yet met, and the parts not
+yet built, are listed in signoff/pending.
 
 ## Using it
 

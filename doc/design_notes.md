@@ -418,10 +418,11 @@ Four mismatch samples at ss_cold on the extracted comparator of the second layou
 all gave the six delays, with trip points from -6.1 to -2.0 mV, delays at 10 mV of 0.652 to
 0.670 ns and skew of 17 to 68 ps.
 
-On the joined netlist the lag reads 0.137 ns at ss_cold, 12 ps under Magic's netlist with one
-device a finger, although both carry the same junction areas and capacitors. We have not found
-why. The delays above come from the joined netlist and may read low by a similar share, and
-signoff/pending says so.
+The delays above come from the first join, which wrote ng and so dropped most of the gate fringe
+of every device with several fingers (section Layout). They read low, and the lag of that netlist
+was 12 ps under Magic's at ss_cold. With the join that writes m, the same bench at ss_cold reads
+0.690 / 0.695 ns at 10 mV (up / down), 0.695 ns of delay, 40.8 ps per e-fold of slope and 10.5 ps
+of skew, so the slope now misses its 40 ps by 0.8 ps there. The other corners have not been rerun.
 
 The schematic figures below came before the drawn wiring, with the second cut's 2 fF estimates.
 The steps are measured from the fourth clock on, after every latch has decided. The operating
@@ -535,13 +536,27 @@ doc/comparator_layout.png is drawn from the GDS by layout/plot.py (`make layout-
 
 signoff extracts the cell with Magic, capacitance only. Magic gives every finger its own device,
 164 devices against the schematic's 82, so layout/merge_fingers.py joins parallel fingers with the
-same nets and length into one device with ng fingers and the summed width and junction areas, and
+same nets, width and length into one finger with m copies and the mean junction areas, and
 signoff/dhalo.toml names that netlist as the comparator's extraction. signoff matches it against
 the schematic before any deck takes it. The unjoined netlist of the first layout failed the
 modulator's operating point at tt and +250 mV at every gmin factor, where the joined one converged
-at a factor of 2. signoff/comparator.toml judges DRC, LVS, the extraction and the preamplifier lag
-on the comparator alone, and carries the planted layout fault (one finger of xb1 drained into
-amp_n), which its LVS catches.
+at a factor of 2. With the join that writes m, the modulator bench found that operating point at
+its first factor (3). signoff/comparator.toml judges DRC, LVS, the extraction and the
+preamplifier lag on the comparator alone, and carries the planted layout fault (one finger of xb1
+drained into amp_n), which its LVS catches.
+
+The join must not write ng. The kit divides the outer fringe capacitance of sg13_lv_nmos and
+sg13_lv_pmos (cfrw) by ng, so a device with ng fingers carries the gate fringe of one finger
+only. The first join wrote ng, and its netlist read the preamplifier lag 12 ps low at ss_cold
+(0.137 against 0.149 ns) and 10 ps low at tt (0.121 against 0.131 ns). With m the joined netlist
+gives Magic's figures within 3 fs. A finger with as=0 (only the shorted dummies) is kept as Magic
+wrote it, because the kit then works out all four junction sizes itself.
+
+The pairs and the trim units are drawn as one-finger PCells, so one device a finger is also the
+kit's own model of them. The other devices with several fingers are single PCells, for which the
+kit intends ng. Joining only those with ng reads the lag 3.2 ps lower at ss_cold (0.146 ns) and
+2.8 ps lower at tt (0.129 ns). We keep Magic's view of one device a finger everywhere, which
+signoff/comparator.toml also judges and which errs on the slow side.
 
 The first layout wired every net through the channels. Its wiring came out at about three times
 the floorplan estimate on the fast nets, with amp_n 4 fF heavier than amp_p, and on the extracted

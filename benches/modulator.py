@@ -19,7 +19,10 @@ SETTLING = 16
 
 # Dynamic gmin stepping fails on a few corner and input cases for any one step factor, a different
 # few for each, so a 0.5 ns probe of the same deck finds a factor that converges before the run.
+# KLU solves the run faster but found the operating point less often than Sparse, so Sparse is
+# probed after KLU has failed at every factor.
 GMIN_FACTORS = (3, 2, 1.5)
+SOLVERS = ("klu", "sparse")
 PROBE_STOP = "0.5n"
 
 
@@ -51,6 +54,18 @@ def with_gmin_factor(text, factor, stop=None):
         if count != 1:
             raise codes.CodeError("the deck has no single .tran line")
     return text
+
+
+def with_solver(text, solver):
+    """The deck on KLU as written, or on Sparse with klu taken off its .option line."""
+    options = re.findall(r"(?im)^\.option\s.*\bklu\b", text)
+    if len(options) != 1:
+        raise codes.CodeError("the deck sets klu on no single .option line")
+    if solver == "klu":
+        return text
+    if solver != "sparse":
+        raise codes.CodeError(f"unknown solver {solver}")
+    return re.sub(r"(?im)^(\.option\s.*?)\s+klu\b", r"\1", text)
 
 
 def operating_point_found(log):
@@ -88,18 +103,21 @@ def main():
     tolerance = os.environ.get("SIGNOFF_RELTOL")
     text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
 
-    for factor in GMIN_FACTORS:
-        probe = folder / f"probe_gmin_{factor}"
+    trials = [(solver, factor) for solver in SOLVERS for factor in GMIN_FACTORS]
+    for solver, factor in trials:
+        probe = folder / f"probe_{solver}_gmin_{factor}"
         probe.mkdir(exist_ok=True)
-        (probe / "modulator.sp").write_text(with_gmin_factor(text, factor, PROBE_STOP))
+        (probe / "modulator.sp").write_text(with_gmin_factor(with_solver(text, solver), factor, PROBE_STOP))
         done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=probe, capture_output=True, text=True)
         (probe / "ngspice.log").write_text(done.stdout + done.stderr)
         if operating_point_found(done.stdout + done.stderr):
             break
     else:
-        sys.exit(f"no gmin factor of {GMIN_FACTORS} found the operating point; see {folder}/probe_gmin_*")
+        sys.exit(f"no gmin factor of {GMIN_FACTORS} found the operating point with either solver; "
+                 f"see {folder}/probe_*")
     print(f"gmin_factor = {factor}")
-    text = with_gmin_factor(text, factor)
+    print(f"klu = {int(solver == 'klu')}")
+    text = with_gmin_factor(with_solver(text, solver), factor)
     (folder / "modulator.sp").write_text(text)
 
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)

@@ -63,7 +63,8 @@ xlogic vdd 0 rst_n clk d1 d2 d3 d4 d5 d6 d7 done hold cal trim1_3 trim1_2 trim1_
 * maximum step the run stopped with a time step too small while all seven latches resolved the
 * same sub-millivolt input during trim, so the step is held to T/64. T/32 saved 15 % of the CPU
 * time but stopped once with a time step too small at ss_cold and +250 mV (design notes).
-.option reltol=1e-3 xtrtol=7 method=gear gminfactor=3
+* KLU takes the same time points as Sparse in about 13 % less CPU time.
+.option reltol=1e-3 xtrtol=7 method=gear gminfactor=3 klu
 .tran {tclk/16} {clocks*tclk} 0 {tclk/64}
 .meas tran idd avg i(vdd) from={(clocks-128)*tclk} to={clocks*tclk}
 .meas tran tdone when v(done)={vdd/2} rise=1

@@ -323,16 +323,19 @@ finding 22.
      - Short block decks of the model's own, at most 3 CPU minutes per corner and sample, and a
        fault on a model row names a copy of the row at tt with one sample.
      - CPU time printed by .ci/run
-     - open
+     - open: signoff takes at least two samples on a row, so the fault's copy of a row at tt has
+       two
    * - 27
      - headroom_core read about 20 comparator device parameters by schematic name, which the flat,
        renumbered extracted netlist does not have.
      - moderate
-     - The comparator part reads node voltages only, and VDSAT of the comparator devices is taken
-       from the schematic.
-     - headroom_core at every corner
-     - open: headroom_core reads node voltages only and ran on the extracted comparator at
-       ss_cold, but the sign-off runs neither it nor hold, because no row uses them
+     - The comparator part reads node voltages only. VDSAT of each comparator device that must
+       saturate comes from a replica outside the cell, driven at the original's node voltages.
+       Rows on headroom_core and hold put both decks in the sign-off.
+     - headroom row (headroom_core) and hold_residual and hold_reset rows (hold), every corner
+     - closed: on the extracted comparator the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
+       tt / ss_cold / ss_hot / ff_cold (comparator load mirror, tail B at ss_cold); hold reads
+       0.226 mV and 0.73 clocks at tt
 
 Accepted deviations
 -------------------

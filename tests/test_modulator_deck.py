@@ -36,6 +36,27 @@ def test_deck_without_one_gmin_option_fails(change):
         modulator.with_gmin_factor(change(deck()), 2)
 
 
+def test_solver_switch():
+    klu = modulator.with_solver(deck(), "klu")
+    sparse = modulator.with_solver(deck(), "sparse")
+    assert re.search(r"(?m)^\.option\s.*\bklu$", klu)
+    assert not any(re.search(r"(?i)\bklu\b", line) for line in sparse.splitlines() if line.startswith(".option"))
+    assert re.search(r"(?m)^\.option reltol=1e-3 xtrtol=7 method=gear gminfactor=3$", sparse)
+    assert modulator.with_gmin_factor(sparse, 2).count("gminfactor=2") == 1
+
+
+@pytest.mark.parametrize("change", [lambda t: t.replace(" klu", ""),
+                                    lambda t: t + "\n.option klu\n"])
+def test_deck_without_one_klu_option_fails(change):
+    with pytest.raises(codes.CodeError):
+        modulator.with_solver(change(deck()), "sparse")
+
+
+def test_unknown_solver_fails():
+    with pytest.raises(codes.CodeError):
+        modulator.with_solver(deck(), "nosolver")
+
+
 def test_gmin_stepping_that_completes_is_taken():
     assert modulator.operating_point_found(SOLVED)
 

@@ -217,6 +217,12 @@ with the new Rz, against 1413 MHz and 0.73 dB with the old one by the same fit.
 The hold bench takes the OTA currents, vcm and vcmq from dhalo_bias and its DAC current from an
 rppd R_ref, because the switch resistance follows the common mode.
 
+Two project rows hold these figures in the sign-off, with the seven extracted comparators as the
+load: hold_residual keeps the held quantizer input within 1 mV, a quarter of a trim step, because
+every comparator is trimmed on it, and hold_reset keeps the reset within the 2 clocks of the
+overload hold pulse. At tt on the extracted comparator they read 0.226 mV and 0.73 clocks. The
+table above is from the schematic.
+
 Supply power at tt, from an operating point of both integrators on supplies of their own, is
 2.37 mW for OTA1 (plan 2.2 mW) and 1.89 mW for OTA2 (plan 1.6 mW).
 
@@ -255,6 +261,24 @@ in triode, accepted in the first cut because the cascode under it keeps the outp
 cascode keep 37 and 44 mV. The OTA1 output common mode is 0.604 V against vcm = 0.594 V, and
 OTA2's is 0.706 V against vcmq = 0.723 V. At ss_hot the ladder copy xmo3 keeps only 8 mV (VDS
 0.233 V, VDSAT 0.225 V, headroom_bias ss_hot), because its VDSAT grows when hot.
+
+The headroom row holds the smallest VDS - VDSAT over the 78 devices that headroom_core lists
+(both OTAs, the ladder copy xmo3 and comparator 7) to zero or more at every corner. The extracted
+comparator is flat and its devices are renumbered, so the deck copies each comparator device that
+must saturate (tails, pairs, load mirror, trim units and the steering switches that are on) as a
+replica outside the cell, with its drain and source driven by ideal sources at the original's
+node voltages, and reads VDSAT from the replica. At ss_cold the replicas give the schematic's
+figures (tail B 32.5 mV against 31 mV above). On the extracted comparator (commit 91489c1):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Smallest margin (mV) | 6.1 | 32.5 | 2.0 | 3.9 |
+| Device | xcmp7 xpp | xcmp7 xtb | xcmp7 xpp | xcmp7 xpp |
+
+The comparator's PMOS load mirror (xpp, xpn) sits at the edge of saturation everywhere except
+ss_cold: VDS 0.30 to 0.31 V against a VDSAT of 0.29 to 0.31 V. It carries 55 % of the preamplifier
+current beside the 10 kOhm load, and in triode it would lower the preamplifier gain, which the
+lag, latency and offset rows already measure. A mismatch sample can put it in triode.
 
 ## Ladder (dhalo_ladder)
 
@@ -955,6 +979,25 @@ against the CI run of 1ff4014 at +250 mV:
 
 The mean moves by one code in 128 at tt and ss_hot and by two at ff_cold when the tolerance is tightened, so
 the DC error figure carries about 0.45 % of FS of simulator spread, well inside the 2 % row.
+
+### Solver and settling codes
+
+The modulator deck now runs on KLU. On the same netlist (first join, tt, +250 mV, 184 clocks,
+`signoff sim` with other runs on the cores) KLU took 844 CPU seconds against 973 s on Sparse 1.3,
+with the same mean (5.25 ones), peak (0.8151 FS_q) and supply power (7.5068 mW). A 40-clock cut
+of the same deck took the same 4721 time points and 16872 iterations on both solvers, with the
+matrix factor time falling from 23 to 8 s. KLU found fewer operating points, though. Its gmin
+probe failed at a factor of 3 where Sparse had converged, and the latency deck on KLU found no
+operating point at ss_cold at all ("Transient op failed, timestep too small"). The modulator bench
+therefore probes KLU at 3, 2 and 1.5 and then Sparse at the same factors, and prints which it
+took (klu = 1 or 0). The other decks stay on Sparse. At tt on KLU they gave the same latency,
+hold, OTA, bias and start-up figures and the same two offsets, and the trim run found the same
+seven codes with one residual a servo step (1 mV) away. ngspice has no noise analysis on KLU.
+
+The modulator lets 16 codes settle after trim instead of 32, so a run is 184 clocks. We
+re-averaged the codes of the CI run of 1ff4014 over windows ending 8, 16 and 24 clocks before
+the end (24 to 8 settling codes). The means moved by at most 3 codes in 128 (ff_cold, -250 mV) and
+by one or none elsewhere, the same spread as the tolerance check above.
 
 ## Design failures
 

@@ -70,8 +70,8 @@ xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.33 um2, its
 xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ matches xl1
 xlp1 fall_p clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the low phase
 xlp2 fall_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xlp1
-xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ holds the slower node up, so one reset device stays on
-xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ matches xlc1
+xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ lifts the slower node near the rail against the latch inputs even at ff_cold, so one reset device stays on
+xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ matches xlc1
 
 * LATCH, REGENERATING STAGE
 * The PMOS tail follows clk through a weak local inverter, so this stage starts after the

@@ -1031,9 +1031,15 @@ by one or none elsewhere, the same spread as the tolerance check above.
   and the slope 43 and 44 ps per e-fold at ss, against 30 and 40, and the nominal comparator
   decided up to 5.9 mV away from its preamplifier's zero. The third layout mirrors the latch
   wiring and meets both rows at every corner.
-- The joined extraction reads the lag 12 ps lower than Magic's own netlist at ss_cold, with
-  equal junction areas and capacitors (section Delay). Cause not found, listed in
-  signoff/pending.
+- The joined extraction read the lag 12 ps lower than Magic's own netlist at ss_cold, with
+  equal junction areas and capacitors. The join wrote one device with ng fingers, and the kit
+  divides the outer gate fringe capacitance (cfrw) by ng, so each joined device kept the fringe of
+  one finger. The join now writes m copies of one finger and reads Magic's lag (section Layout).
+  Every delay figure of signoff/dhalo.toml before commit d40464c came from the old join and reads
+  low. On the new join the slope at ss_cold read 40.8 ps per e-fold against 40.
+- KLU found no operating point for the latency deck at ss_cold ("Transient op failed, timestep too
+  small"), where Sparse did, and the modulator's KLU probe needed a factor of 2 where Sparse
+  converged at 3. Only the modulator deck runs on KLU, with Sparse behind it in the probe.
 - With the floorplan estimates on the schematic the lag read 0.180 ns at ss_cold and 0.177 ns at
   ss_hot, over 0.16 ns. A 15 kOhm load behind about 5 fF of extra wiring per output was too slow.
   The load went to 11 kOhm (section Wire loads) and, after the drawn wiring, to 10 kOhm.

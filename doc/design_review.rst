@@ -297,8 +297,9 @@ finding 22.
        latency rows with them before the cell was drawn.
      - preamp_step and latency, schematic and extracted, every corner
      - open: lag, slope and skew are met on the extracted comparator at every corner (lag
-       0.149 ns at worst on Magic's netlist); the latency at 10 mV reads 0.653 ns at ss_cold
-       against the loop's 0.62 (signoff/pending)
+       0.149 ns, slope 29.0 ps per e-fold and skew 5.7 ps at worst, CI run of 48cb9bd); the
+       latency at 10 mV reads 0.688 ns at ss_cold against the loop's 0.62 after three recorded
+       attempts (signoff/pending)
    * - 24
      - The latency bench centred its steps on the preamplifier's zero, which leaves out the latch
        offset (3 to 4 mV sigma at the input), so in most mismatch samples a 1 mV step does not
@@ -333,9 +334,9 @@ finding 22.
        saturate comes from a replica outside the cell, driven at the original's node voltages.
        Rows on headroom_core and hold put both decks in the sign-off.
      - headroom row (headroom_core) and hold_residual and hold_reset rows (hold), every corner
-     - closed: on the extracted comparator the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
-       tt / ss_cold / ss_hot / ff_cold (comparator load mirror, tail B at ss_cold); hold reads
-       0.226 mV and 0.73 clocks at tt
+     - closed: in the CI run of 48cb9bd the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
+       tt / ss_cold / ss_hot / ff_cold (comparator load mirror, tail B at ss_cold), and hold reads
+       at most 0.69 mV and 1.02 clocks (ss_cold)
 
 Accepted deviations
 -------------------

@@ -22,58 +22,57 @@ puts the noise-transfer zeros near the band edge. The quantizer full scale is +-
 
 ## Results
 
-Every figure below comes from the sign-off inside one clean-clone CI run of commit 1ff4014
+Every figure below comes from the sign-off inside one clean-clone CI run of commit 48cb9bd
 (`.ci/run`, which runs `signoff run` on signoff/comparator.toml and signoff/dhalo.toml). The
 comparator is drawn: its rows, and every deck that holds a comparator, simulate its extracted
-netlist (capacitance only, parallel fingers joined). The other blocks are schematics, and the
-logic rows are an RTL simulation in Icarus and the kit's OpenROAD flow on the trim logic. The
-Python model is not built, so the SNDR row has no figure. The design notes give each run's
-details, the schematic figures before the cell was drawn and the runs at the crossed corners.
+netlist (capacitance only, parallel fingers joined as m copies of one finger). The other blocks are
+schematics, and the logic rows are an RTL simulation in Icarus and the kit's OpenROAD flow on the
+trim logic. The Python model is not built, so the SNDR row has no figure. The design notes give
+each run's details, the schematic figures before the cell was drawn and the runs at the crossed
+corners.
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.22 | 0.89 / 0.00 / 0.89 | 0.45 / 0.22 / 0.22 | 0.22 / 0.00 / 0.00 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.75 / 0.10 / 0.77 | 0.79 / 0.20 / 0.79 | 0.81 / 0.28 / 0.81 | 1.12 / 0.29 / 1.03 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.57 | 5.10 | 5.54 | 10.87 | 10 max at tt | mW | modulator |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.415 | 0.653 | 0.651 | 0.305 | 1.2 max; 0.62 max at ss | ns | latency |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 33.8 | 37.3 | 36.3 | 20.8 | 40 max | ps | latency |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 10.4 | 6.2 | 12.6 | 19.4 | 30 max | ps | latency |
-| Preamplifier lag | input step to half the output step | 0.121 | 0.137 | 0.137 | 0.107 | 0.16 max | ns | preamp_step |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.00 | 0.67 / 0.00 / 0.89 | 0.22 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 2 max | % of FS | modulator |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.83 / 0.11 / 0.76 | 0.87 / 0.17 / 0.85 | 0.71 / 0.28 / 0.80 | 1.17 / 0.34 / 1.07 | 1.5 max | FS_q | modulator |
+| Supply power | over the 128 codes, zero input | 7.63 | 5.13 | 5.58 | 10.76 | 10 max at tt | mW | modulator |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.423 | 0.688 | 0.682 | 0.280 | 1.2 max; 0.62 max at ss | ns | latency |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 6.8 | 29.0 | 21.0 | 3.5 | 40 max | ps | latency |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 3.6 | 5.7 | 5.7 | 2.7 | 30 max | ps | latency |
+| Preamplifier lag | input step to half the output step | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | preamp_step |
 | Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml |
-| Comparator offset after trim | worst of 20 samples | 2.76 | 3.24 | 3.25 | 10.25 | 8 max | mV | offset |
-| Comparator offset before trim | worst of 20 samples | 22.8 | 21.2 | 23.7 | 25.3 | reported | mV | offset |
-| Trim residual, seven comparators | worst of 2 samples | 5.52 | 3.51 | 3.50 | 5.51 | 8 max | mV | trim |
+| Comparator offset after trim | worst of 20 samples | 2.25 | 3.75 | 3.24 | 2.25 | 8 max | mV | offset |
+| Comparator offset before trim | worst of 20 samples | 18.2 | 18.8 | 20.3 | 16.8 | reported | mV | offset |
+| Trim residual, seven comparators | worst of 2 samples | 5.50 | 3.50 | 2.50 | 3.51 | 8 max | mV | trim |
+| Held quantizer input | worst of four input and DAC cases | 0.23 | 0.69 | 0.36 | 0.15 | 1 max | mV | hold |
+| Reset of both integrators | hold to within 2 mV | 0.73 | 1.02 | 0.96 | 0.67 | 2 max | clocks | hold |
+| Saturation margin, smallest | OTAs, ladder copy, comparator 7 | 6.1 | 32.5 | 2.0 | 3.9 | 0 min | mV | headroom_core |
 | OTA1 DC gain | in integrator 1 | 56.7 | 56.0 | 52.4 | 61.0 | 50 min | dB | ota1 |
 | OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
 | OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
-| OTA1 CM phase margin | in integrator 1 | 61.2 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
-| OTA2 loop UGF | in integrator 2 with the quantizer | 626 | 571 | 464 | 813 |  | MHz | ota2 |
-| OTA2 phase margin | in integrator 2 with the quantizer | 60.8 | 62.2 | 68.2 | 53.4 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.2 | 71.2 | 69.3 | 63.9 | 45 min | deg | ota2 |
+| OTA1 CM phase margin | in integrator 1 | 61.1 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
+| OTA2 loop UGF | in integrator 2 with the quantizer | 622 | 567 | 462 | 807 |  | MHz | ota2 |
+| OTA2 phase margin | in integrator 2 with the quantizer | 60.4 | 61.9 | 67.9 | 53.1 | 45 min | deg | ota2 |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
-| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.54 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
+| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.53 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
 | Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml |
 | Trim logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic |
 | Flow violations, slack slow and fast | 5 % derate | 0, 0.185, 0.102 | | | | 0, 0 min | ns | flow |
 | SNDR for a -3 dBFS tone | | model not built | | | | 56 min | dB | model |
 
-That CI run ended in SIGNOFF FAIL for signoff/dhalo.toml, because the offset row below was not
-yet on the pending list. It is listed now, and nothing else failed outside the list. The run
-took 3458 s and 364 CPU minutes, over the 300 CPU minutes budgeted.
+signoff/comparator.toml ended in SIGNOFF PASS and signoff/dhalo.toml in SIGNOFF OPEN, with every
+failure on the pending list. The run took 3607 s and 364.7 CPU minutes, over the 300 CPU minutes
+budgeted.
 
-Two rows miss on the extracted comparator and stand in signoff/pending. The delay at 10 mV
-misses the loop's 0.62 ns budget at ss by about 32 ps (the specification's 1.2 ns holds at every
-corner). One offset sample of 80 (ff_cold, sample 15) reads 10.25 mV after trim, because its trim
-search ended on the starting code, and the other 79 read at most 3.25 mV. The joined extraction
-of that run also read the lag 12 ps lower at ss than Magic's own netlist of the comparator
-alone, because the join wrote ng and the kit's models give a device with ng fingers the gate
-fringe of one finger. The join now writes m copies of one finger and gives Magic's lag, so the
-delays of that run read low (design notes, section Layout). signoff labels the rows of
-signoff/dhalo.toml "schematic" in its values.csv, although their decks hold the extracted
-comparator (the header of each run's cells.spice names it). The noise figure is an estimate
-from .noise, because ngspice has no periodic noise analysis. Rows not yet met, and the parts not
-yet built, are listed in signoff/pending.
+One row misses on the extracted comparator and stands in signoff/pending after three recorded
+attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 62 to 68 ps (the
+specification's 1.2 ns holds at every corner). signoff labels the rows of signoff/dhalo.toml
+"schematic" in its values.csv, although their decks hold the extracted comparator (the header of
+each run's cells.spice names it). The noise figure is an estimate from .noise, because ngspice has
+no periodic noise analysis. Rows not yet met, and the parts not yet built, are listed in
+signoff/pending.
 
 ## Using it
 
@@ -88,7 +87,7 @@ environment (build/venv, from requirements.txt), which every later make target p
     apt-get install -y make python3-venv rsync
     make setup
 
-Run the whole modulator at the typical corner for a DC input of 250 mV (trim, 32 settling codes,
+Run the whole modulator at the typical corner for a DC input of 250 mV (trim, 16 settling codes,
 128 measured codes). It prints the seven trim codes, the mean number of ones, the DC error, the
 peak quantizer input and the power:
 

@@ -354,8 +354,8 @@ tripped away from its preamplifier zero. With the capacitor the kick is common t
 ### Latch and SR latch
 
 The integrating stage of the double-tail latch (input pair 2.5 um / 0.13 um, 6 um NMOS tail, PMOS
-precharge) discharges fall_p and fall_n while clk is high. A cross-coupled PMOS pair holds the
-slower node up, so its reset device keeps that output low. The regenerating stage has a PMOS tail
+precharge) discharges fall_p and fall_n while clk is high. A 4 um cross-coupled PMOS pair lifts
+the slower node back towards the rail, so its reset device keeps that output low. The regenerating stage has a PMOS tail
 on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset devices. Its outputs
 (set, reset) rest low and rise on a decision.
 
@@ -366,6 +366,12 @@ on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset de
   after the integrating stage. Its outputs then rise once the first stage has split, instead of
   rising together and waiting at mid-rail. This took the slope from 54 to 24 ps per e-fold on the
   reduced deck at ss_cold, for about 38 ps of delay at 10 mV, which a larger clock buffer recovered.
+- The cross-coupled pair on fall_p and fall_n was 2 um. At ff_cold both fall nodes then fell to
+  0.3 to 0.4 V within 100 ps of the edge, before the regenerating stage started, so the first
+  stage handed on only about 0.1 V and the second stage's own mismatch and the kickback into the
+  preamplifier set the decision (section Offset bench). At 4 um the pair regenerates the first
+  stage while its tail is still on. The slope at ss_cold fell from 40.8 to 29.0 ps per e-fold and
+  the delay at 10 mV from 0.695 to 0.688 ns (extracted, m join).
 
 Each of d and db has a 4.5 um pull-up PMOS driven by the inverted latch output and a 3 um pull-down
 NMOS driven by the latch output, with a weak keeper that holds the state while both latch outputs
@@ -420,33 +426,33 @@ the same delay_ns, slope_ps, skew_ps and lag_ns):
 | ss_hot | 0.652 | 0.581 | 0.576 | 0.649 | 0.580 | 0.575 | 0.581 | 21.2 | 3.4 | 0.150 | 2.79 |
 | ff_cold | 0.278 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.4 | 4.3 | 0.114 | 3.42 |
 
-On the extracted comparator (final layout, fingers joined; `signoff sim signoff/dhalo.toml latency
---corner C` on the circuits of commit 9bc30d8 with the layout script of the following commit). The
-lag is the figure of `signoff run signoff/comparator.toml`, on Magic's netlist with one device a
-finger:
+On the extracted comparator, from the sign-off in the clean-clone CI run of commit 48cb9bd
+(fingers joined as m copies, cross-coupled fall-node pair at 4 um). The lag is the same there and
+in `signoff run signoff/comparator.toml` on Magic's netlist with one device a finger:
 
 | Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | trip point (mV) | preamplifier zero (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.520 | 0.413 | 0.398 | 0.510 | 0.415 | 0.401 | 0.415 | 33.8 | 10.4 | 0.131 | -0.28 | -2.55 |
-| ss_cold | 0.767 | 0.648 | 0.633 | 0.774 | 0.653 | 0.639 | 0.653 | 37.3 | 6.2 | 0.149 | -0.03 | -2.29 |
-| ss_hot | 0.757 | 0.645 | 0.633 | 0.769 | 0.651 | 0.638 | 0.651 | 36.3 | 12.6 | 0.148 | -0.34 | -1.83 |
-| ff_cold | 0.331 | 0.305 | 0.266 | 0.344 | 0.285 | 0.267 | 0.305 | 20.8 | 19.4 | 0.115 | -2.66 | -1.76 |
+| tt | 0.443 | 0.420 | 0.419 | 0.446 | 0.423 | 0.422 | 0.423 | 6.8 | 3.6 | 0.131 | -0.09 | -2.58 |
+| ss_cold | 0.779 | 0.682 | 0.674 | 0.783 | 0.688 | 0.680 | 0.688 | 29.0 | 5.7 | 0.149 | 0.16 | -2.00 |
+| ss_hot | 0.748 | 0.676 | 0.673 | 0.752 | 0.682 | 0.678 | 0.682 | 21.0 | 5.7 | 0.148 | -0.16 | -1.62 |
+| ff_cold | 0.289 | 0.278 | 0.277 | 0.292 | 0.280 | 0.280 | 0.280 | 3.5 | 2.7 | 0.115 | 0.34 | -1.77 |
 
 The delay at 10 mV meets the specification's 1.2 ns at every corner, but misses the loop's 0.62 ns
-budget at ss by 31 to 33 ps, which signoff/pending lists. The loop keeps its SQNR to a pure delay
+budget at ss by 62 to 68 ps, which signoff/pending lists. The loop keeps its SQNR to a pure delay
 of about 0.3 T (1.17 ns), so the miss costs margin that the model must confirm, not the SNDR row.
-Slope, skew and lag are met at every corner. On the second layout, whose latch was not symmetric,
-the same bench read 32 to 51 ps of skew and up to 44 ps per e-fold of slope (section Layout).
+Slope, skew and lag are met at every corner.
+
+The same bench on the earlier extractions, whose join wrote ng and so dropped most of the gate
+fringe of every device with several fingers (section Layout), read low. On the third layout with
+the 2 um fall-node pair it gave 0.415 / 0.653 / 0.651 / 0.305 ns at 10 mV, 33.8 / 37.3 / 36.3 /
+20.8 ps per e-fold and 10.4 / 6.2 / 12.6 / 19.4 ps of skew at tt / ss_cold / ss_hot / ff_cold (CI
+run of 1ff4014). With the m join and that pair, ss_cold read 0.695 ns and 40.8 ps per e-fold,
+over the slope row. On the second layout, whose latch was not symmetric, the bench read 32 to 51
+ps of skew and up to 44 ps per e-fold of slope (section Layout).
 
 Four mismatch samples at ss_cold on the extracted comparator of the second layout (`--samples 4`)
 all gave the six delays, with trip points from -6.1 to -2.0 mV, delays at 10 mV of 0.652 to
 0.670 ns and skew of 17 to 68 ps.
-
-The delays above come from the first join, which wrote ng and so dropped most of the gate fringe
-of every device with several fingers (section Layout). They read low, and the lag of that netlist
-was 12 ps under Magic's at ss_cold. With the join that writes m, the same bench at ss_cold reads
-0.690 / 0.695 ns at 10 mV (up / down), 0.695 ns of delay, 40.8 ps per e-fold of slope and 10.5 ps
-of skew, so the slope now misses its 40 ps by 0.8 ps there. The other corners have not been rerun.
 
 The schematic figures below came before the drawn wiring, with the second cut's 2 fF estimates.
 The steps are measured from the fourth clock on, after every latch has decided. The operating
@@ -455,9 +461,11 @@ stepping failed on the circuits of c616934 and 37bc24a, and holding the floating
 the SR latches, as the modulator bench does, did not help. On 8c99880, whose only change to this
 deck is Rz, it converges by dynamic gmin stepping (CI run and a rerun with `signoff sim`), with the
 same delays. Nothing was mended, and the deck still finds no operating point at ss_rclow (section
-Crossed corners). With the extracted comparator, in the CI run of 1ff4014, the search transient at
-ff_cold again took its operating point from the transient fallback after gmin and source stepping
-failed, while the measuring transient after the reset converged by dynamic gmin stepping.
+Crossed corners). With the extracted comparator, in the CI runs of 1ff4014 and 48cb9bd, the search
+transient at ff_cold again took its operating point from the transient fallback after gmin and
+source stepping failed, while the measuring transient after the reset converged by dynamic gmin
+stepping. The hold deck at ff_cold also took the transient fallback in the run of 48cb9bd, and
+signoff notes both.
 
 Limits: 0.62 ns at ss_cold and ss_hot at 10 mV, 40 ps per e-fold and 30 ps at every corner, and
 0.16 ns of lag.
@@ -555,7 +563,8 @@ drop on Metal2 to a Metal3 track in the channel beside their row and climb Metal
 channels. Every port and the internal nets that the benches probe (amp_p, amp_n, tail_a, tail_b,
 gate_p, gate_n, pbias, unit0 to unit3, unith, latch_tail, regen_tail) are labelled in the top cell.
 The cell is 10194 um2 (`dhalo_comparator.area_um2` in `signoff run signoff/comparator.toml`) with
-552 fF of extracted wiring, and it passes the kit's KLayout DRC with no error and LVS in signoff.
+554 fF of extracted wiring (552 fF before the fall-node pair went to 4 um), and it passes the kit's
+KLayout DRC with no error and LVS in signoff.
 doc/comparator_layout.png is drawn from the GDS by layout/plot.py (`make layout-plot`).
 
 signoff extracts the cell with Magic, capacitance only. Magic gives every finger its own device,
@@ -713,9 +722,49 @@ On the extracted comparator (second layout, fingers joined, `signoff sim signoff
 
 On the third layout, in the CI run of commit 1ff4014, the trimmed worst cases are 2.76, 3.24, 3.25
 and 10.25 mV, and the untrimmed 22.8, 21.2, 23.7 and 25.3 mV. The 10.25 mV is sample 15 at
-ff_cold, whose search ended on code 8 with its untrimmed offset left as it was. Its decisions in
-cal therefore put its offset about 10 mV away from where it lies in operation. The other 19
-samples at ff_cold read at most 3.25 mV. This is listed in signoff/pending and not yet understood.
+ff_cold, whose search ended on code 8 with its untrimmed offset left as it was. The other 19
+samples at ff_cold read at most 3.25 mV.
+
+We forced the trim code and cal on copies of that sample's deck and ran the servo alone. Trip point
+against threshold, in mV:
+
+| Code | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|
+| Sample 15, operation | -1.2 | +10.1 | +16.5 | +18.5 |
+| Sample 15, cal | +5.5 | -2.5 | +13.5 | +16.5 |
+| Sample 1, operation | +4.5 | +8.5 | +13.5 | +17.5 |
+| Sample 1, cal | +2.5 | +5.5 | +10.5 | +14.5 |
+
+Sample 1 steps by about one trim step a code in both modes. Sample 15 does not, and code 8 moves
+one way in operation and the other in cal. The latch resolved at every edge, and the result did not
+change at reltol 1e-4 or with a smaller first servo step. At the trip point the preamplifier
+difference at the edge was 0 mV (operation, code 7), +18 mV (operation, code 8), +25 mV (cal,
+code 7) and -12.5 mV (cal, code 8), so the latch's own trip moved by some 37 mV at the
+preamplifier output between cases. Both fall nodes fell to 0.3 and 0.4 V within 100 ps of the
+edge, set and reset both rose to about 0.6 V and split only after 250 ps, and the preamplifier
+outputs were kicked by 10 to 25 mV meanwhile. The first stage had handed the second only about
+0.1 V, so the second stage's mismatch and the kickback set the decision, and they move with the
+preamplifier's common mode and trim currents. With each input applied twice, once after a clock at
++60 mV and once after one at -60 mV, sample 15 decided irregularly from +1 to +10 mV and by the
+last decision from +1 to +3 mV. The comparator without mismatch did the same from +1 to +5 mV at
+ff_cold, and stepped cleanly at ss_cold. At every latch and preamplifier node the two histories
+differed by 1 mV or less at the edge, and only d and db differed, so we take the memory to come
+through the SR latch's load on set and reset (not isolated by a run of its own). The servo and
+the search land anywhere in such a band. The preamplifier's output common mode sits 0.3 V below
+the rail, which gives the latch inputs about 0.6 V of overdrive at ff_cold, twice that at
+ss_cold, and the 2 um pair could lift the slower fall node only to 0.65 V there (1.10 V at 4 um).
+The cross-coupled fall-node pair went from 2 to 4 um
+(section Latch and SR latch). On the old netlist with only those two devices rescaled, which keeps
+the same draw, sample 15 decides monotonically with no memory and reads 1.25 mV after trim (5.25 mV
+before). Over 20 samples at ff_cold on the redrawn, extracted comparator (fingers joined as m
+copies) the worst trimmed offset is 2.25 mV (`signoff sim` on commit cc10611). In the CI run of
+48cb9bd the worst trimmed offsets over 20 samples are 2.25, 3.75, 3.24 and 2.25 mV at tt, ss_cold,
+ss_hot and ff_cold, and the worst untrimmed 18.2, 18.8, 20.3 and 16.8 mV. The trim residual of
+the seven comparators is at most 5.50 mV over two samples.
+
+ngspice draws the mismatch in the order in which the devices appear, and Magic's device order
+changes when the cell is redrawn, so sample N of one layout and sample N of the next are different
+draws.
 
 The sigma is the standard deviation of the 20 signed untrimmed offsets (divided by 20, not 19). On commit 10e2901, with the ladder at
 I_ref / 2, the trimmed worst cases were 3.23, 3.72, 3.22 and 2.26 mV. The offset bench makes its
@@ -742,24 +791,25 @@ trimmed figure stays under 4.3 mV either way. A run at 1e-4 throughout takes 36 
 
 The modulator bench (benches/modulator.sp through benches/modulator.py) runs every block at
 transistor level with the trim logic co-simulated. It releases rst_n after two clocks, trims
-(about 32 clocks), lets 32 codes settle and averages the last 128, in 200 clocks. It prints the
-gmin factor that its operating-point probe chose (section Defined start), the seven trim codes, the mean number of ones, the DC error, the peak differential quantizer input
-over the measured codes in units of FS_q (0.225 V) and the supply power over the measured codes.
-Results of the clean-clone CI run of commit 8c99880 (`.ci/run`, which runs `signoff run
-signoff/dhalo.toml`), schematic, k2 = 1.4:
+(about 32 clocks), lets 16 codes settle and averages the last 128, in 184 clocks. It prints the
+gmin factor and the solver that its operating-point probe chose (section Defined start), the seven
+trim codes, the mean number of ones, the DC error, the peak differential quantizer input over the
+measured codes in units of FS_q (0.225 V) and the supply power over the measured codes. Results of
+the clean-clone CI run of commit 48cb9bd (`.ci/run`, which runs `signoff run signoff/dhalo.toml`),
+extracted comparator, k2 = 1.4:
 
 | Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power at 0 mV (mW) | Trim codes | gmin factor | Wall time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.742 / 3.500 / 5.242 | 0.22 / 0.00 / 0.22 | 0.77 / 0.32 / 0.78 | 7.21 | 7 on all seven | 3 / 3 / 3 | 944 / 895 / 851 |
-| ss_cold | 1.719 / 3.500 / 5.281 | 0.89 / 0.00 / 0.89 | 0.78 / 0.20 / 0.77 | 4.92 | 7 on all seven | 3 / 3 / 2 | 921 / 910 / 1006 |
-| ss_hot | 1.750 / 3.500 / 5.250 | 0.00 / 0.00 / 0.00 | 0.70 / 0.07 / 0.80 | 5.37 | 7 on all seven | 3 / 3 / 3 | 872 / 880 / 652 |
-| ff_cold | 1.734 / 3.500 / 5.250 | 0.45 / 0.00 / 0.00 | 1.04 / 0.29 / 1.09 | 9.96 | 7 on all seven | 3 / 3 / 3 | 723 / 725 / 734 |
+| tt | 1.742 / 3.500 / 5.250 | 0.22 / 0.00 / 0.00 | 0.83 / 0.11 / 0.76 | 7.63 | 7 on all seven | 3 / 3 / 3 | 961 / 945 / 954 |
+| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.87 / 0.17 / 0.85 | 5.13 | 7 on all seven | 3 / 3 / 3 | 947 / 910 / 939 |
+| ss_hot | 1.742 / 3.500 / 5.250 | 0.22 / 0.00 / 0.00 | 0.71 / 0.28 / 0.80 | 5.58 | 7 on all seven | 3 / 3 / 3 | 880 / 888 / 863 |
+| ff_cold | 1.750 / 3.500 / 5.250 | 0.00 / 0.00 / 0.00 | 1.17 / 0.34 / 1.07 | 10.76 | 7 on all seven | 3 / 3 / 3 | 963 / 945 / 965 |
 
-The wall times are from the run folders and include the probe of the gmin factor (10 to 43 s,
-128 s at ss_cold and +250 mV, which needed two). Eight runs shared the eight cores, and for the
-first ten minutes or so three more modulator runs outside CI shared them too, so the first runs'
-wall times overstate their CPU time. Every operating point converged by dynamic gmin stepping. With
-k2 = 1.8 (CI run of 37bc24a) the peaks were 0.73 to 1.25 FS_q, the largest at ff_cold.
+Every run found its operating point on KLU at the first gmin factor. The wall times are from the
+run folders, probe included, with eight to ten single-threaded runs sharing the eight cores. The
+schematic figures of the clean-clone CI run of 8c99880 (200 clocks, 32 settling codes) were within
+two codes of these means, with peaks of 0.70 to 1.09 FS_q and 7.21 mW at tt. With k2 = 1.8 (CI run
+of 37bc24a) the peaks were 0.73 to 1.25 FS_q, the largest at ff_cold.
 
 The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in steps of one code in
 128, 0.22 % of FS. The DC error at ss_cold includes the DAC full scale there, 1.8 % low
@@ -966,6 +1016,24 @@ offset run 28 to 30 s a sample, a latency run 342 to 384 s. The extraction's cou
 and the latency bench's trip search account for the growth. The CPU budget is missed, and
 signoff/pending lists it.
 
+The clean-clone CI run of commit 48cb9bd (KLU and 16 settling codes in the modulator, hold and
+headroom rows added) took 3607 s of wall time and 364.7 CPU minutes (363.1 min user, 1.6 min
+system). For its first 35 minutes or so two single-threaded runs outside CI shared the eight
+cores. Summed wall time of the runs in each bench, from the run folders, in minutes:
+
+| Bench | Runs | 1ff4014 | 48cb9bd |
+|---|---|---|---|
+| modulator | 12 | 214.8 | 186.1 |
+| trim | 8 | 67.9 | 85.4 |
+| offset | 80 | 32.1 | 35.1 |
+| latency | 4 | 21.8 | 21.8 |
+| hold | 4 | | 19.2 |
+| flow, ota2, startup and the rest | 26 | 5.9 | 8.0 |
+
+The trim runs took 26 % longer than in the run of 1ff4014. They hold the heavier comparator (m
+join, wider fall-node pair) and came last, beside the fault runs. The budget of 300 CPU minutes
+is still missed by about 65, and signoff/pending lists it.
+
 Tolerance check on the extracted comparator (`signoff sim signoff/dhalo.toml modulator --corner C
 --at vin=0.25 --at reltol=3e-4` on commit 8d01b1e, outside CI, 1242 to 1382 CPU seconds a run)
 against the CI run of 1ff4014 at +250 mV:
@@ -1048,8 +1116,9 @@ by one or none elsewhere, the same spread as the tolerance check above.
   now reads the circuit again with the trip point as a parameter before the steps.
 - In the CI run of 1ff4014 sample 15 at ff_cold read 10.25 mV after trim against 8 mV, and
   signoff/dhalo.toml ended in SIGNOFF FAIL, because that row was not on the pending list. The
-  search ended on its starting code (8) with the untrimmed 10.25 mV left as it was. The cause is
-  not found (section Offset bench), and the row is now listed as pending.
+  search ended on its starting code (8) with the untrimmed 10.25 mV left as it was. The latch's
+  first stage handed the second too little at ff_cold, so the latch's own trip moved with the trim
+  code and with cal (section Offset bench). The wider cross-coupled fall-node pair fixed it.
 
 ### Second cut
 

@@ -1018,7 +1018,7 @@ signoff/pending lists it.
 
 The clean-clone CI run of commit 48cb9bd (KLU and 16 settling codes in the modulator, hold and
 headroom rows added) took 3607 s of wall time and 364.7 CPU minutes (363.1 min user, 1.6 min
-system). For its first 35 minutes or so two single-threaded runs outside CI shared the eight
+system). For its first 13 minutes or so up to two single-threaded runs outside CI shared the eight
 cores. Summed wall time of the runs in each bench, from the run folders, in minutes:
 
 | Bench | Runs | 1ff4014 | 48cb9bd |

@@ -38,7 +38,7 @@ xquant vdd vss inp inn clk cal ilad vbcmp vq
 * The extracted comparator is flat and its devices are renumbered, so no device inside it can be
 * probed by name. Each device that must stay saturated is copied here with its schematic size, its
 * drain and source driven by ideal sources at the original's node voltages, so the copy reports
-* the VDSAT of the original. Resize these with dhalo_comparator.spice.
+* the VDSAT of the original. tests/test_headroom_replicas.py holds their sizes to the schematic.
 erd_amp_p rd_amp_p 0 vol='v(xquant.xcmp7.amp_p)'
 erd_amp_n rd_amp_n 0 vol='v(xquant.xcmp7.amp_n)'
 ers_tail_a rs_tail_a 0 vol='v(xquant.xcmp7.tail_a)'

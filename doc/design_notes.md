@@ -1108,6 +1108,10 @@ by one or none elsewhere, the same spread as the tolerance check above.
 - KLU found no operating point for the latency deck at ss_cold ("Transient op failed, timestep too
   small"), where Sparse did, and the modulator's KLU probe needed a factor of 2 where Sparse
   converged at 3. Only the modulator deck runs on KLU, with Sparse behind it in the probe.
+- latency_slow carried an out_of_reach list of the three attempts as words. signoff reads that key
+  as the files that record the attempts, and the CI run of 48cb9bd reported an error item for the
+  row (covered by its pending entry). The key was taken out, and the attempts stay in these notes
+  and in signoff/pending.
 - With the floorplan estimates on the schematic the lag read 0.180 ns at ss_cold and 0.177 ns at
   ss_hot, over 0.16 ns. A 15 kOhm load behind about 5 fF of extra wiring per output was too slow.
   The load went to 11 kOhm (section Wire loads) and, after the drawn wiring, to 10 kOhm.

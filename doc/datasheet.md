@@ -115,7 +115,9 @@ of commit 37bc24a, schematic.
 
 ## Layout
 
-The comparator slice is 10194 um2 (extracted wiring 554 fF), clean in the kit's KLayout DRC and
-matched in LVS (`signoff run signoff/comparator.toml`). The design notes describe its floorplan.
+The comparator slice is 10194 um2, clean in the kit's KLayout DRC and matched in LVS
+(`signoff run signoff/comparator.toml` in the CI run of 48cb9bd). Its extracted wiring sums to
+554 fF (capacitors of the extracted netlist of that commit). The design notes describe its
+floorplan. The picture is drawn from the GDS of that commit by layout/plot.py.
 
 ![Comparator layout](comparator_layout.png)

@@ -1067,6 +1067,18 @@ re-averaged the codes of the CI run of 1ff4014 over windows ending 8, 16 and 24 
 the end (24 to 8 settling codes). The means moved by at most 3 codes in 128 (ff_cold, -250 mV) and
 by one or none elsewhere, the same spread as the tolerance check above.
 
+Tolerance check of the deck as it stands (KLU, 184 clocks, extracted comparator with the m join
+and the 4 um fall-node pair; `signoff sim signoff/dhalo.toml modulator --corner C --at vin=0.25
+--at reltol=3e-4` on commit 06b35fb, outside CI, 1004 and 1070 CPU seconds) against the CI run of
+48cb9bd at +250 mV:
+
+| Corner | Mean ones, CI / 3e-4 | DC error, CI / 3e-4 (% of FS) | Peak, CI / 3e-4 (FS_q) | Trim codes at 3e-4 |
+|---|---|---|---|---|
+| tt | 5.2500 / 5.2500 | 0.00 / 0.00 | 0.759 / 0.839 | 7 |
+| ff_cold | 5.2500 / 5.2500 | 0.00 / 0.00 | 1.068 / 1.066 | 7 |
+
+The means do not move. The ss corners were not rerun at 3e-4 on this deck.
+
 ## Design failures
 
 ### Drawn comparator

@@ -64,6 +64,14 @@ def dc_error_pct(count_of_ones, vin):
     return abs(level(count_of_ones).mean() - vin) / FULL_SCALE * 100
 
 
+def agreement_pct(transistor_ones, model_ones):
+    """Difference of two mean codes, in percent of full scale."""
+    for mean in (transistor_ones, model_ones):
+        if not 0 <= mean <= LEVELS:
+            raise CodeError(f"mean code {mean} lies outside 0 to 7 ones")
+    return abs(level(transistor_ones) - level(model_ones)) / FULL_SCALE * 100
+
+
 def peak_fsq(time, difference, start, stop):
     """Largest magnitude of the quantizer input between start and stop, in units of its full scale."""
     time = numpy.asarray(time, dtype=float)

@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import codes  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator.sp"
@@ -150,6 +152,15 @@ def main():
     print(f"dc_error_pct = {codes.dc_error_pct(count, vin):.4f}")
     print(f"quantizer_peak_fsq = {codes.peak_fsq(time, waves[:, 8], instants[0] - 0.75 * period, instants[-1]):.4f}")
     print(f"power_mw = {abs(measured(log, 'idd')) * vdd * 1e3:.4f}")
+
+    # the model at the same corner and input
+    try:
+        model_ones = model_bench.dc_mean(folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                         vdd, vin)
+    except model_bench.BlockErrors as error:
+        sys.exit(f"model: {error}")
+    print(f"model_code_mean = {model_ones:.4f}")
+    print(f"agreement_pct = {codes.agreement_pct(count.mean(), model_ones):.4f}")
 
 
 if __name__ == "__main__":

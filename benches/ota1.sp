@@ -14,8 +14,8 @@ vcm vcmb vcm dc 0 ac 0
 
 * INPUT THROUGH 50 OHM AND R_IN
 ecm cm 0 vcmb 0 1
-vip sip cm dc 0 ac 0
-vin sin cm dc 0 ac 0
+vip sip svp dc 0 ac 0
+vin sin svn dc 0 ac 0
 rsp sip ip 50
 rsn sin in 50
 xrip ip sump vss rppd w=1u l=30.9u
@@ -54,9 +54,23 @@ evg vg 0 vcmb 0 1
 xr2p bp vg vss rppd w=1u l=14.32u
 xr2n bn vg vss rppd w=1u l=14.32u
 
+* DC SERVO
+* C1 and R_g give OTA1 no differential path at DC, so without the servo a mismatch sample runs open
+* loop on its own offset. The servo holds bp - bn to about a tenth of the input offset through the
+* input sources. Its loop crosses near 1 to 2 mHz and sits at least 80 dB below the loop through C1
+* at 1 kHz. The correction is bounded at +-100 mV, because an unbounded one let the ota2 operating
+* point at ss_hot settle with both outputs near vdd. The sense gain is kept at 10, because at 30 or
+* 100 dynamic gmin stepping failed on some ota2 samples and source stepping took four times as long.
+esense sd 0 bp bn 10
+rservo sd sf 1meg
+cservo sf 0 1
+bservp svp cm v = -0.05 * tanh(10 * v(sf))
+bservn svn cm v = 0.05 * tanh(10 * v(sf))
+
 .control
 set wr_singlescale
 set wr_vecnames
+option keepopinfo
 
 * differential voltage injection
 alter vxp acmag = 0.5
@@ -66,6 +80,13 @@ ac dec 40 1e3 1e11
 let va = v(ap) - v(an)
 let vb = v(bp) - v(bn)
 wrdata loop_dm_v.txt va vb
+
+* output balance at the operating point
+setplot op1
+let out_diff = 1000 * (v(ap) - v(an))
+let out_low = (v(ap) + v(an) - abs(v(ap) - v(an))) / 2
+echo "out_diff_mv = $&out_diff"
+echo "out_low_v = $&out_low"
 
 * differential current injection
 alter vxp acmag = 0

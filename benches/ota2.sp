@@ -13,8 +13,8 @@ vcmq vq vcmq dc 0 ac 0
 
 * INTEGRATOR 1 OUTPUT THROUGH 50 OHM AND R2
 ecm cm 0 vcm 0 1
-vip sip cm dc 0 ac 0
-vin sin cm dc 0 ac 0
+vip sip svp dc 0 ac 0
+vin sin svn dc 0 ac 0
 rsp sip ip 50
 rsn sin in 50
 xr2p ip sump vss rppd w=1u l=14.32u
@@ -68,9 +68,24 @@ xcmp5 vdd vss bp bn t5 t3 vq cal clk vbcmp trim1 trim0 trim0 trim0 d5 db5 dhalo_
 xcmp6 vdd vss bp bn t6 t2 vq cal clk vbcmp trim1 trim0 trim0 trim0 d6 db6 dhalo_comparator
 xcmp7 vdd vss bp bn t7 t1 vq cal clk vbcmp trim1 trim0 trim0 trim0 d7 db7 dhalo_comparator
 
+* DC SERVO
+* C2 and R_g give OTA2 no differential path at DC, so without the servo a mismatch sample runs open
+* loop on its own offset. The servo holds bp - bn to about a tenth of the input offset through the
+* input sources. Its loop crosses near 1 to 2 mHz and sits at least 80 dB below the loop through Rz
+* and C2 at 1 kHz. The correction is bounded at +-100 mV, because an unbounded one let the ota2
+* operating point at ss_hot settle with both outputs near vdd. The sense gain is kept at 10, because
+* at 30 or 100 dynamic gmin stepping failed on some ota2 samples and source stepping took four times
+* as long.
+esense sd 0 bp bn 10
+rservo sd sf 1meg
+cservo sf 0 1
+bservp svp cm v = -0.05 * tanh(10 * v(sf))
+bservn svn cm v = 0.05 * tanh(10 * v(sf))
+
 .control
 set wr_singlescale
 set wr_vecnames
+option keepopinfo
 
 * differential voltage injection
 alter vxp acmag = 0.5
@@ -80,6 +95,13 @@ ac dec 40 1e3 1e11
 let va = v(ap) - v(an)
 let vb = v(bp) - v(bn)
 wrdata loop_dm_v.txt va vb
+
+* output balance at the operating point
+setplot op1
+let out_diff = 1000 * (v(ap) - v(an))
+let out_low = (v(ap) + v(an) - abs(v(ap) - v(an))) / 2
+echo "out_diff_mv = $&out_diff"
+echo "out_low_v = $&out_low"
 
 * differential current injection
 alter vxp acmag = 0

@@ -4,15 +4,13 @@ import csv
 import sys
 from pathlib import Path
 
-import numba
 import numpy
-from scipy.linalg import expm
 
-CLOCK = 256e6
-BAND = 8e6
-LEVELS = 7
-STEP = 2 / LEVELS  # threshold and level step, in FS_q at the quantizer and FS at the DAC
-RESONATOR = 0.02
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import loop as model  # noqa: E402
+
+FULL_SCALE = model.FULL_SCALE
+FULL_SCALE_Q = 0.225  # V, the quantizer's full scale, unit of every peak below
 
 # CORNERS (RC product, pure delay in T, closed-loop bandwidths of integrators 1 and 2 in MHz)
 # Pure delay is the latency at 10 mV plus the preamplifier lag (latency and preamp_step benches, CI
@@ -31,109 +29,18 @@ CORNERS = {
 STRETCHED_DELAYS = (0.15, 0.2)
 
 
-class LoopError(Exception):
-    pass
+LoopError = model.LoopError
 
 
-def check_corner(rc, delay, bandwidth1, bandwidth2):
+def corner_loop(corner, k1, k2):
+    rc, delay, bandwidth1, bandwidth2 = corner
     if not 0.5 < rc < 2:
         raise LoopError(f"RC product {rc} is outside 0.5 to 2")
     if not 0 <= delay < 1:
         raise LoopError(f"pure delay {delay} T is outside one clock")
     if min(bandwidth1, bandwidth2) <= 0:
         raise LoopError("an integrator bandwidth is not positive")
-
-
-def transition(rc, k1, k2, resonator, bandwidth1, bandwidth2, steps):
-    """Exact one-step update of the loop filter for a held DAC level.
-
-    States: integrator 1, integrator 1 as seen through its closed-loop lag, the integral part of
-    integrator 2, and the quantizer input through integrator 2's lag.
-    """
-    scale = 1 / rc
-    pole1 = 2 * numpy.pi * bandwidth1 * 1e6 / CLOCK
-    pole2 = 2 * numpy.pi * bandwidth2 * 1e6 / CLOCK
-    system = numpy.zeros((4, 4))
-    drive = numpy.zeros(4)
-
-    # integrator 1 with the resonator feedback from the quantizer input
-    system[0, 3] = -scale * resonator
-    drive[0] = scale
-
-    # closed-loop lag of integrator 1
-    system[1, 0] = pole1
-    system[1, 1] = -pole1
-
-    # integrator 2, integral and proportional paths through its lag
-    system[2, 1] = k1 * scale
-    system[3, 1] = pole2 * k2
-    system[3, 2] = pole2
-    system[3, 3] = -pole2
-
-    augmented = numpy.zeros((5, 5))
-    augmented[:4, :4] = system / steps
-    augmented[:4, 4] = drive / steps
-    exact = expm(augmented)
-    return exact[:4, :4].copy(), exact[:4, 4].copy()
-
-
-@numba.njit(cache=True)
-def simulate(update, drive, steps, delay_steps, dac_weight, signal, start, forced):
-    clocks = signal.shape[0] // steps
-    state = start.copy()
-    level = 0.0
-    codes = numpy.zeros(clocks, numpy.int64)
-    peaks = numpy.zeros(clocks)
-    for clock in range(clocks):
-        quantizer = state[3]
-        ones = 0
-        for threshold in range(LEVELS):
-            if quantizer > (threshold - 3) * STEP:
-                ones += 1
-        if clock < forced.shape[0]:
-            ones = forced[clock]
-        codes[clock] = ones
-        new_level = (ones - 3.5) * STEP
-        peak = abs(quantizer)
-        for step in range(steps):
-            dac = level if step < delay_steps else new_level
-            state = update @ state + drive * (signal[clock * steps + step] - dac_weight * dac)
-            peak = max(peak, abs(state[3]))
-        level = new_level
-        peaks[clock] = peak
-    return codes, peaks
-
-
-def run(corner, k1, k2, signal, steps=16, resonator=RESONATOR, start=None, forced=None):
-    """Codes and per-clock peak quantizer input (FS_q) for a signal sampled steps times a clock."""
-    check_corner(*corner)
-    rc, delay, bandwidth1, bandwidth2 = corner
-    update, drive = transition(rc, k1, k2, resonator, bandwidth1, bandwidth2, steps)
-
-    # R_ref = 2 (1 + g) R_in lowers the DAC full scale so the mean code equals the input
-    dac_weight = 1 / (1 + resonator)
-    start = numpy.zeros(4) if start is None else numpy.asarray(start, float)
-    forced = numpy.zeros(0, numpy.int64) if forced is None else numpy.asarray(forced, numpy.int64)
-    return simulate(update, drive, steps, int(round(delay * steps)), dac_weight, numpy.asarray(signal, float), start,
-                    forced)
-
-
-def tone(amplitude_dbfs, cycles, clocks, steps, phase=0.3):
-    time = numpy.arange(clocks * steps) / steps
-    return 10 ** (amplitude_dbfs / 20) * numpy.sin(2 * numpy.pi * cycles / clocks * time + phase)
-
-
-def sqnr_db(levels, cycles):
-    """In-band signal to noise with a Hann window; the tone takes cycles - 3 to cycles + 3."""
-    levels = numpy.asarray(levels, float)
-    clocks = levels.size
-    band = int(clocks * BAND / CLOCK)
-    if not 4 < cycles < band - 3:
-        raise LoopError(f"tone bin {cycles} is not inside the band")
-    power = numpy.abs(numpy.fft.rfft(levels * numpy.hanning(clocks))) ** 2
-    signal = power[cycles - 3:cycles + 4].sum()
-    noise = power[2:band + 1].sum() - signal
-    return 10 * numpy.log10(signal / noise)
+    return model.ideal(rc, delay, bandwidth1 * 1e6, bandwidth2 * 1e6, k1, k2)
 
 
 def worst(values):
@@ -143,18 +50,19 @@ def worst(values):
     return max(values)
 
 
-def tone_figures(corner, k1, k2, amplitude_dbfs, clocks=2 ** 14, steps=16):
+def tone_figures(corner, k1, k2, amplitude_dbfs, clocks=2 ** 14, steps=model.STEPS):
     """Mean SQNR over four tones near 2 MHz and the largest quantizer peak among them."""
     sqnrs, peaks = [], []
     for frequency in (1.7e6, 1.9e6, 2.1e6, 2.3e6):
-        cycles = int(round(frequency / CLOCK * clocks)) | 1
-        codes, peak = run(corner, k1, k2, tone(amplitude_dbfs, cycles, clocks, steps), steps)
-        sqnrs.append(sqnr_db((codes - 3.5) * STEP, cycles))
-        peaks.append(peak[200:].max())
+        cycles = model.coherent_cycles(frequency, clocks)
+        codes, peak, _ = model.run(corner_loop(corner, k1, k2), model.tone(amplitude_dbfs, cycles, clocks, steps),
+                                   steps)
+        sqnrs.append(model.sndr_db(model.levels_of(codes), cycles))
+        peaks.append(peak[200:].max() / FULL_SCALE_Q)
     return float(numpy.mean(sqnrs)), worst(peaks)
 
 
-def dc_peak(corner, k1, k2, clocks=600, steps=64, seed=1):
+def dc_peak(corner, k1, k2, clocks=600, steps=model.STEPS, seed=1):
     """Worst peak at DC inputs from random starts and from forced fs/4 cycles at the rails."""
     generator = numpy.random.default_rng(seed)
     peaks = []
@@ -162,9 +70,11 @@ def dc_peak(corner, k1, k2, clocks=600, steps=64, seed=1):
         cycle = [7, 3, 4, 7] if dc > 0 else [0, 4, 3, 0]
         for trial in range(6):
             start = generator.uniform(-1, 1, 4) * [1, 1, 1, 1.5]
+            start = numpy.append(start, start[3]) * [FULL_SCALE, FULL_SCALE, FULL_SCALE_Q, FULL_SCALE_Q, FULL_SCALE_Q]
             forced = cycle * 25 if trial >= 4 else None
-            _, peak = run(corner, k1, k2, numpy.full(clocks * steps, dc), steps, start=start, forced=forced)
-            peaks.append(peak[clocks // 2:].max())
+            _, peak, _ = model.run(corner_loop(corner, k1, k2), numpy.full(clocks * steps, dc * FULL_SCALE), steps,
+                                   start=start, forced=forced)
+            peaks.append(peak[clocks // 2:].max() / FULL_SCALE_Q)
     return worst(peaks)
 
 

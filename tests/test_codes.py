@@ -126,3 +126,16 @@ def test_start_state_resolved_and_in_hold():
         codes.check_start(bits, vdd - bits, [0.0, vdd], vdd)
     with pytest.raises(codes.CodeError):
         codes.check_start(bits[:6], vdd - bits[:6], [vdd, vdd], vdd)
+
+
+def test_agreement_in_percent_of_full_scale_both_orders():
+    # one ones-count apart is 2/7 of 0.5 V, 28.57 % of FS
+    assert codes.agreement_pct(5.25, 4.25) == pytest.approx(28.571, abs=0.01)
+    assert codes.agreement_pct(4.25, 5.25) == pytest.approx(28.571, abs=0.01)
+    assert codes.agreement_pct(5.25, 5.285) == pytest.approx(1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("means", [(7.5, 5.0), (5.0, -0.1), (float("nan"), 5.0)])
+def test_agreement_of_impossible_means_fails(means):
+    with pytest.raises(codes.CodeError):
+        codes.agreement_pct(*means)

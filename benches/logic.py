@@ -7,10 +7,11 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "rtl/dhalo_trim.sv"
+DESIGN = [ROOT / "rtl" / name for name in
+          ("dhalo_logic.sv", "dhalo_trim.sv", "dhalo_overload.sv", "dhalo_encoder.sv")]
 TESTBENCHES = {
-    "failures": ROOT / "rtl/tb_dhalo_trim.sv",
-    "unknown_outputs": ROOT / "rtl/tb_dhalo_trim_reset.sv",
+    "failures": ROOT / "rtl/tb_dhalo_logic.sv",
+    "unknown_outputs": ROOT / "rtl/tb_dhalo_logic_reset.sv",
 }
 
 
@@ -28,17 +29,27 @@ def figure(text, name):
     return int(found[0])
 
 
+def sources(replacements):
+    """The design's sources, each given replacement taking the place of the source of its name."""
+    chosen = {path.name: path for path in DESIGN}
+    for path in replacements:
+        if path.name not in chosen:
+            raise BenchError(f"{path} replaces no design source (one of {', '.join(chosen)})")
+        chosen[path.name] = path
+    return list(chosen.values())
+
+
 def simulate(testbench, design, folder):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not on PATH")
-    for source in (design, testbench):
+    for source in (*design, testbench):
         if not source.is_file():
             raise BenchError(f"{source} is missing")
 
     top = testbench.stem
     image = folder / f"{top}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, str(design), str(testbench)],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, design), str(testbench)],
                            capture_output=True, text=True)
     if build.returncode:
         raise BenchError(f"iverilog failed on {testbench.name}:\n{build.stdout}{build.stderr}")
@@ -52,14 +63,16 @@ def simulate(testbench, design, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--design", type=Path, action="append", default=[],
+                        help="a source that takes the place of the design's source of the same name")
     options = parser.parse_args(argv)
 
     figures = {}
     try:
+        design = sources(options.design)
         with tempfile.TemporaryDirectory(prefix="logic_") as folder:
             for name, testbench in TESTBENCHES.items():
-                output = simulate(testbench, options.design, Path(folder))
+                output = simulate(testbench, design, Path(folder))
                 figures[name] = figure(output, name)
                 # Echo the log without its figure, which is printed once below.
                 for line in output.splitlines():

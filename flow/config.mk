@@ -1,13 +1,13 @@
 # DESIGN
 
-export DESIGN_NAME = dhalo_trim
+export DESIGN_NAME = dhalo_logic
 export PLATFORM = ihp-sg13g2
 export PROJECT_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/dhalo_trim.sv
-export SDC_FILE = $(PROJECT_ROOT)/flow/dhalo_trim.sdc
-export TRIM_SDC = $(SDC_FILE)
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,dhalo_logic.sv dhalo_trim.sv dhalo_overload.sv dhalo_encoder.sv)
+export SDC_FILE = $(PROJECT_ROOT)/flow/dhalo_logic.sdc
+export LOGIC_SDC = $(SDC_FILE)
 
 # FLOORPLAN AND PLACEMENT
 

@@ -1,6 +1,6 @@
 # Repair with the clock tree in place and the port constraints read again.
 set ::clock_tree_built 1
-read_sdc $::env(TRIM_SDC)
+read_sdc $::env(LOGIC_SDC)
 set_propagated_clock [all_clocks]
 repair_timing_helper
 detailed_placement

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build/flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-RESULTS = WORK / "results/ihp-sg13g2/dhalo_trim/base"
-REPORTS = WORK / "reports/ihp-sg13g2/dhalo_trim/base"
-LOGS = WORK / "logs/ihp-sg13g2/dhalo_trim/base"
+RESULTS = WORK / "results/ihp-sg13g2/dhalo_logic/base"
+REPORTS = WORK / "reports/ihp-sg13g2/dhalo_logic/base"
+LOGS = WORK / "logs/ihp-sg13g2/dhalo_logic/base"
 LIBRARIES = {
     "slow": FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": FLOW_HOME / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -63,7 +63,7 @@ def main():
     slacks, antennas = {}, []
     for corner, library in LIBRARIES.items():
         timing = dict(environment, RESULTS=str(RESULTS), CORNER_LIB=str(library),
-                      TRIM_SDC=str(ROOT / "flow/dhalo_trim.sdc"))
+                      LOGIC_SDC=str(ROOT / "flow/dhalo_logic.sdc"))
         log = run(["openroad", "-no_init", "-exit", "-threads", "1", ROOT / "flow/sta.tcl"],
                   WORK / f"sta_{corner}.log", timing)
         if re.search(r"(?m)^(\[(ERROR|WARNING) STA|Warning:)", log):

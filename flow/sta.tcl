@@ -1,7 +1,7 @@
 # One Liberty corner at a time, on the routed and extracted design.
 read_db $::env(RESULTS)/6_final.odb
 read_liberty $::env(CORNER_LIB)
-read_sdc $::env(TRIM_SDC)
+read_sdc $::env(LOGIC_SDC)
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 

@@ -5,7 +5,7 @@ module dhalo_trim #(
     parameter int WAIT_CLOCKS = 8        // preamplifier and trim current settling after each trial bit
 ) (
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        reset_n,  // synchronized to clk
     input  logic [6:0]  d,
     output logic        done,
     output logic        hold,
@@ -15,17 +15,6 @@ module dhalo_trim #(
 
   localparam int COUNT_BITS = $clog2(SETTLE_CLOCKS + 1);
   localparam int STEP_BITS = $clog2(WAIT_CLOCKS + 4);
-
-  // RESET SYNCHRONIZER
-
-  logic [1:0] reset_pipe;
-  logic       reset_n;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_pipe <= 2'b00;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
-
-  assign reset_n = reset_pipe[1];
 
   // SEQUENCE
 

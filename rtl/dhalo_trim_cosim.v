@@ -1,4 +1,4 @@
-// Trim search with flat vectors for ngspice d_cosim.
+// Quantizer logic with flat vectors for ngspice d_cosim.
 
 module dhalo_trim_cosim (
     input  logic [8:0]  in,   // {rst_n, clk, d[6:0]}
@@ -8,15 +8,17 @@ module dhalo_trim_cosim (
   logic hold;
   logic cal;
 
-  // The ngspice decks start settled, so the bias wait and the trial waits are short.
-  dhalo_trim #(.SETTLE_CLOCKS(4), .WAIT_CLOCKS(2)) search (
+  // The ngspice decks start settled, so the bias wait and the trial waits are short. The code
+  // output has no place in the vector, which every deck shares.
+  dhalo_logic #(.SETTLE_CLOCKS(4), .WAIT_CLOCKS(2)) quantizer_logic (
       .clk  (in[7]),
       .rst_n(in[8]),
       .d    (in[6:0]),
       .done (out[30]),
       .hold (hold),
       .cal  (cal),
-      .trim (out[27:0])
+      .trim (out[27:0]),
+      .code ()
   );
 
   // d_cosim holds every output low until its first event, so hold and cal leave inverted and the

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/cosim_trim.sp"
+OVERLOAD_DECK = ROOT / "tests/cases/cosim_overload.sp"
 INCLUDE = ROOT / "benches/trim_logic.inc"
 LIBRARY = ROOT / "build/cosim/dhalo_trim_cosim.so"
 
@@ -19,6 +20,8 @@ RESET_CLOCKS = 2          # reset synchronizer
 TRIAL_CLOCKS = 6          # two waiting clocks, three samples and the decision
 SEARCH_CLOCKS = 4 * TRIAL_CLOCKS
 EXPECTED_CODES = [3, 12, 1, 8, 15, 13, 10]
+RUN_LENGTH = 24           # the wrapper keeps the default of dhalo_logic
+PULSE_CLOCKS = 2
 
 
 # HELPERS
@@ -54,19 +57,17 @@ def read_waves(path):
 
 # RUN
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+def simulate(deck_path, folder):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert LIBRARY.is_file(), f"{LIBRARY} is missing: run 'make cosim' first"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     assert spiceinit.is_file(), f"{spiceinit} is missing"
 
-    folder = tmp_path_factory.mktemp("cosim")
     shutil.copy(spiceinit, folder / ".spiceinit")
     include = folder / "trim_logic.inc"
     include.write_text(INCLUDE.read_text().replace("$ROOT", str(ROOT)))
-    deck = DECK.read_text().replace("$ROOT/benches/trim_logic.inc", str(include))
+    deck = deck_path.read_text().replace("$ROOT/benches/trim_logic.inc", str(include))
     (folder / "deck.sp").write_text(deck.replace("$ROOT", str(ROOT)))
 
     environment = dict(os.environ, PDK="ihp-sg13g2")
@@ -77,7 +78,7 @@ def run(tmp_path_factory):
     assert done.returncode == 0, log[-2000:]
     assert not re.search(r"(?im)^.*(error|cannot open|failed to load).*$", log), log[-2000:]
 
-    names, values = read_waves(folder / "cosim_trim.dat")
+    names, values = read_waves(folder / f"{deck_path.stem}.dat")
     time = values[:, 0]
     edges = rising_edges(time, values[:, 1])
     release = rising_edges(time, values[:, 2])
@@ -86,6 +87,16 @@ def run(tmp_path_factory):
     levels = levels_after(time, values[:, 3:], after)
     return {"edges": edges, "after": after, "levels": levels, "names": names[3:],
             "time": time, "values": values}
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return simulate(DECK, tmp_path_factory.mktemp("cosim"))
+
+
+@pytest.fixture(scope="module")
+def overload(tmp_path_factory):
+    return simulate(OVERLOAD_DECK, tmp_path_factory.mktemp("cosim_overload"))
 
 
 # CHECKS
@@ -136,6 +147,28 @@ def test_trials_follow_the_search(run):
     assert trials[1] == [4, 12, 4, 12, 12, 12, 12]
     assert trials[2] == [2, 14, 2, 10, 14, 14, 10]
     assert trials[3] == [3, 13, 1, 9, 15, 13, 11]
+
+
+# OVERLOAD
+# Every comparator reads 1, so the search keeps every bit and the codes after it are all high.
+# Codes seen during a pulse are not counted, so a pulse follows every RUN_LENGTH + 2 clocks.
+
+def test_overload_keeps_the_trim(overload):
+    levels = overload["levels"]
+    last = RESET_CLOCKS + SETTLE_CLOCKS + SEARCH_CLOCKS - 1
+    codes = codes_of(levels[:, 3:])
+    assert np.all(codes[last:] == 15)
+    assert np.all(levels[last:, 0] == 1) and np.all(levels[last:, 2] == 0)
+
+
+def test_overload_pulses_hold(overload):
+    levels = overload["levels"]
+    last = RESET_CLOCKS + SETTLE_CLOCKS + SEARCH_CLOCKS - 1
+    hold = levels[last:, 1]
+    assert len(hold) >= 2 * (RUN_LENGTH + PULSE_CLOCKS) + 1
+    cycle = [0] * RUN_LENGTH + [1] * PULSE_CLOCKS
+    expected = (cycle * (len(hold) // len(cycle) + 1))[:len(hold)]
+    assert list(hold) == expected
 
 
 # HELPER CHECKS

@@ -12,6 +12,8 @@ import logic  # noqa: E402
 
 BENCH = ROOT / "benches/logic.py"
 MAJORITY = "assign keep = (first_sample & second_sample) | (first_sample & d_sync) | (second_sample & d_sync);"
+PULSE_LOAD = "if (trigger) pulse_left <= 2'b11;"
+ONES_COUNT = "for (int k = 0; k < 7; k++) ones += 3'(d[k]);"
 
 
 def run_bench(*arguments):
@@ -44,18 +46,39 @@ def test_design_passes():
     assert figures(done.stdout) == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_single_sample_vote_is_caught(tmp_path):
-    source = (ROOT / "rtl/dhalo_trim.sv").read_text()
-    assert source.count(MAJORITY) == 1
-    mutant = tmp_path / "dhalo_trim.sv"
-    mutant.write_text(source.replace(MAJORITY, "assign keep = d_sync;"))
+def mutant_failures(tmp_path, name, original, replacement):
+    source = (ROOT / "rtl" / name).read_text()
+    assert source.count(original) == 1
+    mutant = tmp_path / name
+    mutant.write_text(source.replace(original, replacement))
     done = run_bench("--design", str(mutant))
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["failures"] > 0
+    return figures(done.stdout)["failures"]
+
+
+def test_single_sample_vote_is_caught(tmp_path):
+    assert mutant_failures(tmp_path, "dhalo_trim.sv", MAJORITY, "assign keep = d_sync;") > 0
+
+
+def test_one_clock_pulse_is_caught(tmp_path):
+    assert mutant_failures(tmp_path, "dhalo_overload.sv", PULSE_LOAD, "if (trigger) pulse_left <= 2'b01;") > 0
+
+
+def test_encoder_without_bubble_correction_is_caught(tmp_path):
+    highest_one = "for (int k = 0; k < 7; k++) if (d[k]) ones = 3'(k + 1);"
+    assert mutant_failures(tmp_path, "dhalo_encoder.sv", ONES_COUNT, highest_one) > 0
+
+
+def test_unknown_source_name_fails(tmp_path):
+    stray = tmp_path / "absent.sv"
+    stray.write_text("module absent;\nendmodule\n")
+    done = run_bench("--design", str(stray))
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
 
 
 def test_missing_design_fails(tmp_path):
-    done = run_bench("--design", str(tmp_path / "absent.sv"))
+    done = run_bench("--design", str(tmp_path / "dhalo_overload.sv"))
     assert done.returncode != 0
     assert "failures =" not in done.stdout
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -139,6 +140,12 @@ def test_minus_one_dbfs_never_trips_the_detector(corner):
             codes, _, held = loop.run(model, loop.tone(-1, cycles, 2 ** 13, phase=phase), run_length=OVERLOAD_RUN)
             assert held.sum() == 0
             assert longest_extreme_run(codes) < OVERLOAD_RUN
+
+
+def test_logic_takes_the_run_length_of_these_tests():
+    text = (ROOT / "rtl" / "dhalo_logic.sv").read_text()
+    found = re.findall(r"parameter int RUN_LENGTH = (\d+)", text)
+    assert found == [str(OVERLOAD_RUN)]
 
 
 def test_detector_fires_after_exactly_its_run_and_holds_two_clocks():

@@ -1,4 +1,4 @@
-current_design dhalo_trim
+current_design dhalo_logic
 
 # CLOCK
 

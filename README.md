@@ -14,7 +14,7 @@ differential. Clock and reference (vref = 0.5 V) come from outside.
                  |                                       |    (trim DAC, SR)      |
                  +------<-- DAC: 7 cascoded unit cells <-+------------------------+
  vref --> bias: I_ref = vref/R_ref, R_ref = 2(1+g)R_in --> DAC, ladder, OTAs, comparators, vcm
- clk --> clock buffer --> latches      dhalo_trim: SAR trim search <-- d --> trim, cal, hold
+ clk --> clock buffer --> latches      dhalo_logic: trim search, overload, encoder <-- d --> trim, cal, hold, code
 ```
 
 The loop filter is k1/(sT)^2 + k2/(sT) with k1 = 0.65, k2 = 1.4 and a resonator g = 0.02, which

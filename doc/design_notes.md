@@ -176,6 +176,38 @@ The design target of an OTA1 loop near 750 MHz at ss is met at ss_cold and misse
 (635 MHz, against the locked floor of 350 MHz). Reaching it would take about 15 % more gm at
 ss_hot, more current than the 1.2 times already spent. The model will take the measured loop.
 
+### OTA benches at balance
+
+C1 and C2 are open at DC and R_g carries only common mode, so the ota1 and ota2 benches gave OTA1
+and OTA2 no differential path at DC. A mismatch sample then ran open loop on its own offset, and
+its gain and common-mode margin were read at a railed operating point: over 20 samples at ff_cold
+ota1 read 35.0 dB of gain and 2.0 deg of common-mode margin at worst, with 0.70 V across the
+outputs. Each bench now has a DC servo of its own: a VCVS of gain 10 senses the output difference,
+passes through a 1 MOhm, 1 F low-pass and moves the input sources through a tanh bound of
++-100 mV. Its loop crosses near 1 to 2 mHz, at least 80 dB below the integrator loop at the
+sweep's 1 kHz start. An unbounded servo let the ota2 operating point at ss_hot settle with both
+outputs near vdd, and a sense gain of 30 or 100 made dynamic gmin stepping fail on some ota2
+samples. At a gain of 10 every run converged by dynamic gmin stepping.
+
+The nominal figures did not move in any printed digit (ota1 and ota2 at tt and ss_hot, before and
+after). Four samples at every corner (`signoff sim signoff/dhalo.toml ota1|ota2 --corner C
+--samples 4` on the benches of commit 1ba1223, outside CI), worst of the four:
+
+| Worst of 4 samples | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| OTA1 gain (dB) | 56.31 | 55.54 | 51.99 | 60.44 |
+| OTA1 loop UGF (MHz) | 901.7 | 955.2 | 617.8 | 1195 |
+| OTA1 PM (deg) | 69.19 | 62.00 | 81.76 | 59.75 |
+| OTA1 CM PM (deg) | 61.06 | 64.55 | 61.96 | 59.58 |
+| OTA2 loop UGF (MHz) | 603.0 | 545.8 | 448.5 | 782.7 |
+| OTA2 PM (deg) | 60.69 | 62.17 | 68.08 | 53.36 |
+| OTA2 CM PM (deg) | 66.87 | 70.99 | 69.27 | 63.50 |
+| Output imbalance, OTA1 / OTA2 (mV) | 0.12 / 0.40 | 0.13 / 0.45 | 0.12 / 0.42 | 0.12 / 0.38 |
+
+The OTA1 rows over four samples are in the sign-off. OTA2 is shown here and not gated over
+samples, because its bench costs 25 to 45 CPU seconds a run and the model does not take its
+phase margin. The closest margin is OTA1's gain at ss_hot, 2.0 dB over 50 dB.
+
 ## OTA2 and integrator 2 (dhalo_ota2, dhalo_integrator2)
 
 OTA2 has the topology of OTA1 with a shorter input pair (L = 0.35 um) and a shorter second stage
@@ -610,20 +642,54 @@ were 8/4 and 32/16 um until the comparator's own clock net got its wiring, first
 (1.5 times, 14 ps at ss_cold on the latency bench) and then as drawn (twice, about 7 ps more on
 the reduced deck of the section Design failures). The bench clock drives about 40 fF through 50 Ohm.
 
-## Trim logic (rtl/dhalo_trim.sv)
+## Quantizer logic (rtl/dhalo_logic.sv)
 
-After reset the logic waits SETTLE_CLOCKS (2560, 10 us at 256 MHz) for the bias and its mirror
+dhalo_logic holds the trim search (dhalo_trim), the overload detector (dhalo_overload) and the
+output encoder (dhalo_encoder) behind one reset synchronizer. hold is the search's hold OR the
+overload pulse, and cal stays with the search alone. The pulse can only rise once the search's hold
+has fallen, so the OR cannot glitch.
+
+After reset the search waits SETTLE_CLOCKS (2560, 10 us at 256 MHz) for the bias and its mirror
 filters, then runs the seven 4-bit searches in parallel, one bit every WAIT_CLOCKS + 4 clocks (12)
 with hold and cal asserted, deciding each bit by a majority of three samples. rst_n may only be
 released once the supply is valid.
 
-The co-simulation wrapper sets SETTLE_CLOCKS = 4 and WAIT_CLOCKS = 2, because ngspice starts from
-a settled operating point and the trim current settles within a period, so a search ends about
-30 clocks after reset is released. d_cosim holds every output low until its first event, so the
-wrapper sends hold and cal inverted and kit inverters (sg13g2_inv_1) restore them. The operating
-point of every deck with the logic is then taken with hold and cal asserted, as in reset. The
-logic bench (Icarus, self-checking against a model of the search), the reset test and the
-OpenROAD flow run on every commit with the product's values.
+After done the detector registers two flags, all seven comparators high and all seven low. When
+RUN_LENGTH equal extreme codes arrive in a row it pulses hold for exactly 2 clocks, from a single
+flop, and the trim is kept. Codes sampled during a pulse are not counted, so a continuous overload
+pulses every RUN_LENGTH + 2 clocks, and a code that is not extreme, or the opposite extreme,
+restarts the run. RUN_LENGTH is 24. On the model's loop with the coefficient scan's corner
+figures, a -1 dBFS tone from 0.25 to 7.5 MHz at three phases gives at most 15 equal extreme codes
+in a row (13 to 15 at tt, ss_cold and ss_hot, 12 at ff_cold). tests/test_model_loop.py holds the
+detector quiet at -1 dBFS at tt and ss_cold and checks that the RTL carries the same value.
+
+The encoder registers the ones count of d[6:0]. A clean thermometer code gives exactly its count
+and a single bubble moves the code by one LSB. The code reads 0 until done, because d carries no
+signal while hold is asserted for the search.
+
+The co-simulation wrapper wraps dhalo_logic with SETTLE_CLOCKS = 4 and WAIT_CLOCKS = 2, because
+ngspice starts from a settled operating point and the trim current settles within a period, so a
+search ends about 30 clocks after reset is released. Its vectors are unchanged (9 in, 31 out) and
+the code output is left unconnected, so no deck changed. In the modulator deck hold now also
+carries the overload pulse. The offset and trim decks leave hold unconnected, and at tt on samples
+1 and 2 both gave the same figures with the library before and after the detector (offset.txt
+byte for byte); no hold pulse appeared after done in hand runs of either deck with v(hold) saved.
+d_cosim holds every output low until its first event, so the wrapper sends hold and cal inverted
+and kit inverters (sg13g2_inv_1) restore them. tests/cases/cosim_overload.sp holds all seven
+comparators high and shows the pulse every 26 clocks with the trim kept.
+
+The logic bench (Icarus, self-checking against a model of the search, the detector and the
+encoder), the reset test and the OpenROAD flow run on every commit with the product's values.
+Mutants run by hand (a 1-clock pulse, mixed extremes counted, an off-by-one run, a detector acting
+before done, counting during a pulse, hold without the OR, a priority encoder, a search restarted
+by the pulse, the encoder without reset) were all caught by the bench, and three of them stay in
+tests/test_logic.py. The planted fault logic_run_not_cleared keeps the run count on a code that is
+not extreme.
+
+At 256 MHz the whole logic routes with no violation (`signoff sim signoff/dhalo.toml flow` on
+the logic as committed, outside CI), with 0.169 ns of worst slack at the slow corner and 0.115 ns
+at the fast one. With RUN_LENGTH at 8 the slack had read 0.31 and 0.13 ns, both hold, with 0.81 ns
+of setup slack at the slow corner on the path from d to code.
 
 ## Trim bench
 
@@ -952,6 +1018,86 @@ What failed there:
   SNDR at the crossed corners needs the model and, below 56 dB, RC tuning.
 
 The trim and offset benches were not run at the crossed corners.
+
+## Model (model/)
+
+The model is the loop's state equations in SI units (model/loop.py) with five states: integrator
+1, integrator 1 through its closed-loop lag, the integral part of integrator 2, the quantizer input
+v2 through integrator 2's lag, and v2 through the preamplifier pole. The one input is the
+half-differential current into integrator 1's summing nodes, from the input through R_in and the
+50 Ohm source, from the seven DAC cells and from R_g. Each integrator leaks through its OTA's
+finite gain. The update over each of 32 steps a clock is exact for a held current (matrix
+exponential). At each edge every comparator decides on the preamplifier's output against its
+ladder threshold plus its residual offset, and its DAC cell switches a - slope ln(overdrive) after
+the edge, part way through a step where it falls. Input-referred noise at the .noise density is a
+seeded white sequence, held over each step. Integrator outputs clip at vdd - 0.3 V differential,
+an estimate from the OTA output stages that only matters in overload. The coefficient scan
+(sizing/loop.py) builds its corners on the same equations, so the project holds one loop
+simulation.
+
+Each run takes its figures from short decks of its own at the run's corner and sample
+(model/blocks.py, model/ota.py):
+
+| Deck | Figures |
+|---|---|
+| passives | R_in, C1, R_g, R2, C2, Rz, each the kit device at its circuit-file size |
+| dac | the seven unit steps with the real bias, summing nodes held at vcm; I_ref and vref / R_ref |
+| quantizer | ladder thresholds, and each comparator's trip point at codes 0, 7, 8, 15 with cal low and 7, 8 with cal high (preamplifier balance, clock low, one nested DC sweep); then comparator 7 into one DAC cell, stepped by 10 and 43 mV both ways |
+| preamp | the preamplifier pole, lag to half / ln 2 |
+| noise | input-referred density at 1 MHz, .noise of integrator 1 |
+| ota1 | OTA1's gain, loop UGF and phase margin, the ota1 bench's netlist at 20 points a decade |
+| int2 | integrator 2 with its loads and bias against (Rz + 1/(s C2)) / R2, with copies of those elements in the same run; OTA2's gain |
+
+- The residual offset of each comparator is the trip point nearest zero over the 16 trim codes,
+  which is where the search leaves it once cal falls and the half-LSB unit is on. The preamplifier
+  balance leaves out the latch offset, which the search removes with the rest.
+- Integrator 2's response against its ideal peaks before it rolls off, so its -3 dB point (1288,
+  1179, 961 and 1619 MHz at tt, ss_cold, ss_hot and ff_cold) overstates how fast it follows. The
+  loop sees it as a delay, so the model takes the frequency where it lags its ideal by 45 deg
+  (457, 417, 348 and 585 MHz), the pole of a single lag with that phase.
+- The latency deck carries the modulator's 8 fF d and db wire loads, which the latency bench
+  leaves out, and reads about 10 ps later than the bench at tt (0.433 against 0.423 ns at 10 mV,
+  worse direction); without them it read within 0.5 ps of it. Between 10 and 43 mV the delay is
+  nearly flat (0.7 ps per e-fold at tt, 5.5 ps at ss_cold). The bench's larger slope comes from its
+  1 mV points, which the model's deck leaves out because a 1 mV step does not toggle every sample.
+- A first latency transient at ss_cold read 0.622 ns up and 0.680 ns down, with a negative slope,
+  because the operating point left every SR latch metastable with both DAC switches half on. An
+  .ic now puts every latch in the state its first edge gives.
+- The OTA1 deck is the ota1 bench's netlist, so each sample draws the same mismatch as the bench
+  (gain and UGF within 0.2 % of the bench at ff_cold on samples 1 and 2). The integrator 2 deck is
+  built from the cells, so OTA2 draws differently from the ota2 bench (60.67 against 59.76 dB at
+  ff_cold sample 1).
+
+The block decks take 55 to 70 CPU seconds (the quantizer deck about 50 of them) and the OTA decks
+7 to 9. A whole model run, with 2^16 clocks of the loop, took 81 to 90 CPU seconds.
+
+The model bench prints sndr_db for a coherent -3 dBFS tone near 2 MHz (513 cycles in 2^16 clocks)
+over 8 MHz with a Hann window. The agreement run inside the modulator bench takes the passives,
+the DAC, the quantizer's DC sweep and the OTA decks at the modulator's corner, and the delay, the
+preamplifier pole and no noise at typical values. The transistors' transient has no device noise,
+and over the delay and pole spread of the corners the 2^14-code mean moves by less than 0.0035
+ones, 0.1 % of FS (tests/test_model_loop.py). It took 31 CPU seconds per input at tt and ss_cold.
+
+### Model tests
+
+tests/test_model_loop.py holds the equations to known answers:
+
+- An ideal loop (k1 = 1, k2 = 1.5, no delay, no resonator) gives the textbook SQNR of a
+  second-order loop with 8 levels at OSR 16, 63.0 dB at -3 dBFS, within 1 dB.
+- The coefficients from before the OTA lags were in the search (k1 = 0.95, k2 = 1.7), at RC 0.81,
+  lose more than 5 dB when OTA1 falls from 1 GHz to 350 MHz. The present coefficients lose less
+  than 1 dB there and more than 10 dB at 100 MHz.
+- A DAC 2 % low moves the mean code at 250 mV by 2 %, and the full scale with it.
+- 2 uV per root Hz of input noise gives 32.9 dB, the tone against the noise's in-band power.
+- A 1.2 FS burst for 300 clocks followed by -6 dBFS is below 1.5 FS_q within 20 clocks and holds
+  no pulse after that, at tt and ss_cold, once the detector has pulsed during the burst.
+- A reversed DAC runs away, and a missing, non-finite or wrong-length figure fails.
+
+In this model the loop also leaves a 300-clock burst of a 4 MHz tone at 1.1 to 1.3 FS within 9 clocks without the
+detector (18 bursts per corner, tt to ff_cold), so the long clipped limit cycle that the plan's
+behavioural model showed after overload does not appear with the clipping estimate used here. The
+detector stays, because the clipping of the real OTAs is not simulated at transistor level in
+overload.
 
 ## Run time
 

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VIN ?= 0.25
 
-.PHONY: all setup build tables loop unit signoff test modulator crossed clean
+.PHONY: all setup build tables loop unit signoff test modulator model crossed clean
 
 all: build
 
@@ -60,6 +60,9 @@ test: unit signoff
 
 modulator: build
 	signoff sim signoff/dhalo.toml modulator --corner $(CORNER) --at vin=$(VIN) --out build/signoff/modulator-$(CORNER)
+
+model: build
+	signoff sim signoff/dhalo.toml model --corner $(CORNER) --out build/signoff/model-$(CORNER)
 
 # Crossed corners, outside CI: each block's shortest bench and the modulator at -250 and +250 mV.
 # Every run writes its own log under build/crossed.

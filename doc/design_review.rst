@@ -27,8 +27,8 @@ First review
      - serious
      - Both integrator lags are in the coefficient search (k1 = 0.85, k2 = 1.4). OTA1 is designed
        for a loop UGF near 1 GHz at tt, integrator 2 for a closed-loop bandwidth near 1 GHz.
-     - ota1 and ota2 benches; model_sndr once the model exists
-     - open: every ota row met on the schematic at every corner with the real bias (OTA1 loop 930 MHz at tt, 635 MHz at ss_hot; integrator 2 closed-loop bandwidth 1022 MHz at tt). The loop moved to k1 = 0.65, k2 = 1.8 with a resonator after the second review, and to k2 = 1.4 once the ff_cold loop showed a four-code cycle (design notes, Proportional gain). model_sndr not built
+     - ota1 and ota2 benches; model_sndr; model test of a 350 MHz OTA1
+     - closed: every ota row met at every corner, also over four mismatch samples for OTA1 (loop 618 MHz at worst, ss_hot). The loop moved to k1 = 0.65, k2 = 1.4 with a resonator. The model takes both lags from its block decks and gives at least 57.6 dB at every corner and sample (CI run of 77b0ad0). Its test shows the old coefficients losing over 5 dB with OTA1 at 350 MHz and the present ones under 1 dB
    * - 2
      - With FS_q = +-0.3 V the outer comparators decide with their input pairs steered fully, so
        gm at the threshold is a few percent, the trim LSB grows to volts, and comparators 6 and 7
@@ -51,10 +51,13 @@ First review
      - An overload burst leaves the quantizer in a clipped limit cycle for thousands of clocks,
        which only a new trim clears.
      - serious
-     - Planned: the logic detects a run of extreme codes and pulses hold for 2 clocks, keeping the
-       trim. Not built in this cut.
-     - model test and logic bench, both to come
-     - open
+     - The logic detects 24 equal extreme codes in a row and pulses hold for 2 clocks, keeping
+       the trim. A -1 dBFS tone gives at most 15 in the model.
+     - model test (1.2 FS burst, -1 dBFS tone); logic bench; co-simulated in the modulator deck
+     - closed: the model recovers within 20 clocks after a 1.2 FS burst and never trips at -1 dBFS;
+       the logic bench checks the detector against its model (CI run of 77b0ad0). In the model the
+       loop also recovers without the detector, because the clipped limit cycle does not appear
+       with its estimated output swing (design notes, Model tests)
    * - 5
      - A PMOS input pair at vcm = 0.45 V has no headroom at ss_cold, and a rail-to-rail switch
        drive sets the node under the DAC switch.
@@ -69,8 +72,9 @@ First review
        sets fail 56 dB at ss.
      - serious
      - Unit sources are sized by area for 0.15 % (450 um2 NMOS, 800 um2 PMOS per cell).
-     - model_sndr with four samples, to come
-     - open
+     - model_sndr with four samples
+     - closed: the model takes the seven unit steps of each sample, and model_sndr holds at 57.6 dB
+       at worst over four samples at every corner (CI run of 77b0ad0)
    * - 7
      - CI time did not close: offset runs of 560 clocks and repeated modulator runs made about
        290 CPU minutes.
@@ -84,7 +88,7 @@ First review
      - moderate
      - The benches drive the input through 50 Ohm per side and the budget carries 1.7 mV for it.
      - dc_code, model_agreement
-     - open: every bench drives through 50 Ohm, and the dac_gain bench gives a full scale of 498.7 mV through it at tt (491.2 mV at ss_cold); the model is not built
+     - closed: every bench drives through 50 Ohm, and the model takes the source with R_in and the unit currents; model_agreement is at most 0.22 % of FS at every corner (CI run of 77b0ad0)
    * - 9
      - Resetting integrator 2 with a switch across Rz and C2 shorts its common-mode level shift.
      - moderate
@@ -133,7 +137,7 @@ Second reading
      - Held. The first cut fell by 34 ps per e-fold of overdrive at tt. The second cut has a
        double-tail latch after a preamplifier with a gain near 3, and project rows hold the slope
        to 40 ps and the rise-fall difference to 30 ps at every corner (finding 13 below). The
-       model will take the delay curve of each corner.
+       model takes the delay law of each corner and sample from its own latency deck.
      - latency bench at 1, 10 and 43 mV both ways; rows latency_slope and latency_skew
      - closed on the schematic: at most 24.3 ps per e-fold and 5.7 ps of rise-fall difference over the four corners
    * - 3
@@ -183,7 +187,7 @@ ss.
      - A resonator (R_g from integrator 2's outputs to integrator 1's summing nodes, g = 0.02),
        k1 = 0.65, k2 = 1.8, and a pure delay of at most 0.2 T at ss.
      - model_sndr at every corner; dc_code and quantizer_peak on transistors at every corner
-     - open: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.09 FS_q (CI run of 8c99880, k2 = 1.4); model_sndr not built
+     - closed: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.17 FS_q, and model_sndr reads 57.6 dB at worst, at ss_cold (CI run of 77b0ad0, k2 = 1.4)
    * - 13
      - The DAC delay fell by about 118 ps per e-fold of comparator overdrive at ss_cold, so the
        DAC edges spread by about 3 % of T with the toggling comparator's overdrive.
@@ -197,9 +201,9 @@ ss.
        settled and its lag (0.24 ns at tt) never shows in the delay figure.
      - moderate
      - The delay budget counts the preamplifier lag, held to 0.16 ns at ss by a project row on
-       the preamp_step bench. The model will take the pole from that bench.
+       the preamp_step bench. The model takes the pole from a deck of its own.
      - preamp_step bench, row preamp_lag; model
-     - closed on the schematic: lag 0.152 ns at ss_cold and 0.150 ns at ss_hot (sign-off run on c616934); the model is not built
+     - closed: lag 0.149 ns at ss_cold and 0.148 ns at ss_hot on the extracted comparator, and the model takes the pole from its own preamplifier deck at each corner and sample (CI run of 77b0ad0)
    * - 15
      - The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV, the same 128 codes under
        every simulator setting, while a run whose latches started resolved read 0.45 %.
@@ -285,7 +289,10 @@ finding 22.
      - The OTA benches hold their outputs at balance with a DC-only servo, and project rows hold
        the OTA1 figures over the model's samples at every corner.
      - ota1 and ota2 with samples; model inputs
-     - open
+     - closed: each OTA bench holds its outputs at balance with a bounded DC servo, the nominal
+       figures did not move, and OTA1's four rows hold over four samples at every corner (gain
+       52.0 dB at worst, ss_hot, CI run of 77b0ad0). OTA2 over four samples is in the design notes
+       (53.4 deg at worst, ff_cold). The model's OTA1 deck is the bench's netlist
    * - 23
      - amp_p and amp_n each join ten devices beside the trim array. About 35 um of Metal1 and the
        coupling between them give about 5 fF a node against the 2 fF estimated, which takes the
@@ -316,7 +323,10 @@ finding 22.
      - The model takes the absolute full scale of each corner and sample from its block
        simulations.
      - model_agreement; model unit test
-     - open
+     - closed: the model takes the unit steps, R_in and the source at each corner and sample; at
+       ss_cold and +250 mV it reads 5.2813 ones against the transistors' 5.2812, and
+       model_agreement is at most 0.22 % of FS (CI run of 77b0ad0); a DAC 2 % low moves the mean
+       by 2 % in the unit test
    * - 26
      - Sixteen model runs that each repeat the block decks would take about 112 CPU minutes and
        break the sign-off budget.
@@ -324,8 +334,9 @@ finding 22.
      - Short block decks of the model's own, at most 3 CPU minutes per corner and sample, and a
        fault on a model row names a copy of the row at tt with one sample.
      - CPU time printed by .ci/run
-     - open: signoff takes at least two samples on a row, so the fault's copy of a row at tt has
-       two
+     - open: a model run takes 1.4 CPU minutes and the agreement about 30 s, and the resonator
+       fault's copy of model_sndr runs the nominal sample alone, but the whole CI run of 77b0ad0
+       took 439 CPU minutes and 4208 s, mostly in the twelve modulator runs (signoff/pending)
    * - 27
      - headroom_core read about 20 comparator device parameters by schematic name, which the flat,
        renumbered extracted netlist does not have.

@@ -22,57 +22,68 @@ puts the noise-transfer zeros near the band edge. The quantizer full scale is +-
 
 ## Results
 
-Every figure below comes from the sign-off inside one clean-clone CI run of commit 48cb9bd
+Every figure below comes from the sign-off inside one clean-clone CI run of commit 77b0ad0
 (`.ci/run`, which runs `signoff run` on signoff/comparator.toml and signoff/dhalo.toml). The
 comparator is drawn: its rows, and every deck that holds a comparator, simulate its extracted
 netlist (capacitance only, parallel fingers joined as m copies of one finger). The other blocks are
-schematics, and the logic rows are an RTL simulation in Icarus and the kit's OpenROAD flow on the
-trim logic. The Python model is not built, so the SNDR row has no figure. The design notes give
-each run's details, the schematic figures before the cell was drawn and the runs at the crossed
-corners.
+schematics. The SNDR rows come from the Python model, which takes its figures from short block
+decks at the same corner and mismatch sample, and the agreement row compares the model's mean code
+with the transistors' at the same corner and input. The logic rows are an RTL simulation in Icarus
+and the kit's OpenROAD flow. The design notes give each run's details, the schematic figures
+before the cell was drawn and the runs at the crossed corners.
 
-| Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench |
-|---|---|---|---|---|---|---|---|---|
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.00 | 0.67 / 0.00 / 0.89 | 0.22 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 2 max | % of FS | modulator |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.83 / 0.11 / 0.76 | 0.87 / 0.17 / 0.85 | 0.71 / 0.28 / 0.80 | 1.17 / 0.34 / 1.07 | 1.5 max | FS_q | modulator |
-| Supply power | over the 128 codes, zero input | 7.63 | 5.13 | 5.58 | 10.76 | 10 max at tt | mW | modulator |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.423 | 0.688 | 0.682 | 0.280 | 1.2 max; 0.62 max at ss | ns | latency |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 6.8 | 29.0 | 21.0 | 3.5 | 40 max | ps | latency |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 3.6 | 5.7 | 5.7 | 2.7 | 30 max | ps | latency |
-| Preamplifier lag | input step to half the output step | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | preamp_step |
-| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml |
-| Comparator offset after trim | worst of 20 samples | 2.25 | 3.75 | 3.24 | 2.25 | 8 max | mV | offset |
-| Comparator offset before trim | worst of 20 samples | 18.2 | 18.8 | 20.3 | 16.8 | reported | mV | offset |
-| Trim residual, seven comparators | worst of 2 samples | 5.50 | 3.50 | 2.50 | 3.51 | 8 max | mV | trim |
-| Held quantizer input | worst of four input and DAC cases | 0.23 | 0.69 | 0.36 | 0.15 | 1 max | mV | hold |
-| Reset of both integrators | hold to within 2 mV | 0.73 | 1.02 | 0.96 | 0.67 | 2 max | clocks | hold |
-| Saturation margin, smallest | OTAs, ladder copy, comparator 7 | 6.1 | 32.5 | 2.0 | 3.9 | 0 min | mV | headroom_core |
-| OTA1 DC gain | in integrator 1 | 56.7 | 56.0 | 52.4 | 61.0 | 50 min | dB | ota1 |
-| OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 |
-| OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 |
-| OTA1 CM phase margin | in integrator 1 | 61.1 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 |
-| OTA2 loop UGF | in integrator 2 with the quantizer | 622 | 567 | 462 | 807 |  | MHz | ota2 |
-| OTA2 phase margin | in integrator 2 with the quantizer | 60.4 | 61.9 | 67.9 | 53.1 | 45 min | deg | ota2 |
-| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 |
-| Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise |
-| Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias |
-| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.53 | 2.19 | 1.95 | 1.22 | 10 max | us | startup |
-| Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml |
-| Trim logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic |
-| Flow violations, slack slow and fast | 5 % derate | 0, 0.185, 0.102 | | | | 0, 0 min | ns | flow |
-| SNDR for a -3 dBFS tone | | model not built | | | | 56 min | dB | model |
+The Source column tags each figure: model, schematic, or extracted where the deck holds the
+extracted comparator beside the other blocks' schematics.
+
+| Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 60.8 | 57.6 | 57.8 | 62.9 | 56 min; 60 stretch at tt | dB | model | model |
+| SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.5 |  |  |  | 56 min | dB | model | model |
+| Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.00 / 0.15 | 0.20 / 0.00 / 0.00 | 0.22 / 0.00 / 0.13 | 0.17 / 0.00 / 0.17 | 1 max | % of FS | modulator | model and extracted |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.00 | 0.67 / 0.00 / 0.89 | 0.22 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 2 max | % of FS | modulator | extracted |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.83 / 0.11 / 0.76 | 0.87 / 0.17 / 0.85 | 0.71 / 0.28 / 0.80 | 1.17 / 0.34 / 1.07 | 1.5 max | FS_q | modulator | extracted |
+| Supply power | over the 128 codes, zero input | 7.63 | 5.13 | 5.58 | 10.76 | 10 max at tt | mW | modulator | extracted |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.423 | 0.688 | 0.682 | 0.280 | 1.2 max; 0.62 max at ss | ns | latency | extracted |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 6.8 | 29.0 | 21.0 | 3.5 | 40 max | ps | latency | extracted |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 3.6 | 5.7 | 5.7 | 2.7 | 30 max | ps | latency | extracted |
+| Preamplifier lag | input step to half the output step | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | preamp_step | extracted |
+| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml | extracted |
+| Comparator offset after trim | worst of 20 samples | 2.25 | 3.75 | 3.24 | 2.25 | 8 max | mV | offset | extracted |
+| Comparator offset before trim | worst of 20 samples | 18.2 | 18.8 | 20.3 | 16.8 | reported | mV | offset | extracted |
+| Trim residual, seven comparators | worst of 2 samples | 5.50 | 3.50 | 2.50 | 3.51 | 8 max | mV | trim | extracted |
+| Held quantizer input | worst of four input and DAC cases | 0.23 | 0.69 | 0.36 | 0.15 | 1 max | mV | hold | extracted |
+| Reset of both integrators | hold to within 2 mV | 0.73 | 1.02 | 0.96 | 0.67 | 2 max | clocks | hold | extracted |
+| Saturation margin, smallest | OTAs, ladder copy, comparator 7 | 6.1 | 32.5 | 2.0 | 3.9 | 0 min | mV | headroom_core | extracted |
+| OTA1 DC gain | in integrator 1 | 56.7 | 56.0 | 52.4 | 61.0 | 50 min | dB | ota1 | schematic |
+| OTA1 loop UGF | in integrator 1 | 930 | 996 | 635 | 1232 | 350 min | MHz | ota1 | schematic |
+| OTA1 phase margin | in integrator 1 | 71.0 | 64.2 | 82.9 | 61.6 | 55 min | deg | ota1 | schematic |
+| OTA1 CM phase margin | in integrator 1 | 61.1 | 64.6 | 62.0 | 59.7 | 45 min | deg | ota1 | schematic |
+| OTA1 DC gain, worst of 4 samples | in integrator 1, outputs servoed to balance | 56.3 | 55.5 | 52.0 | 60.4 | 50 min | dB | ota1 | schematic |
+| OTA1 loop UGF, worst of 4 samples | in integrator 1 | 902 | 955 | 618 | 1195 | 350 min | MHz | ota1 | schematic |
+| OTA1 phase margin, worst of 4 samples | in integrator 1 | 69.2 | 62.0 | 81.8 | 59.8 | 55 min | deg | ota1 | schematic |
+| OTA1 CM phase margin, worst of 4 samples | in integrator 1 | 61.1 | 64.5 | 62.0 | 59.6 | 45 min | deg | ota1 | schematic |
+| OTA2 loop UGF | in integrator 2 with the quantizer | 622 | 567 | 462 | 807 |  | MHz | ota2 | schematic |
+| OTA2 phase margin | in integrator 2 with the quantizer | 60.4 | 61.9 | 67.9 | 53.1 | 45 min | deg | ota2 | schematic |
+| OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 | schematic |
+| Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise | schematic |
+| Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias | schematic |
+| Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.53 | 2.19 | 1.95 | 1.22 | 10 max | us | startup | schematic |
+| Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml | layout |
+| Logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic | RTL |
+| Flow violations, slack slow and fast | 5 % derate | 0, 0.169, 0.115 | | | | 0, 0 min | ns | flow | routed |
 
 signoff/comparator.toml ended in SIGNOFF PASS and signoff/dhalo.toml in SIGNOFF OPEN, with every
-failure on the pending list. The run took 3607 s and 364.7 CPU minutes, over the 300 CPU minutes
-budgeted.
+failure on the pending list. The four planted faults of signoff/dhalo.toml were caught. The run
+took 4208 s and 439 CPU minutes, over the 60 minutes and 300 CPU minutes budgeted, and
+signoff/pending lists the miss.
 
 One row misses on the extracted comparator and stands in signoff/pending after three recorded
 attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 62 to 68 ps (the
-specification's 1.2 ns holds at every corner). signoff labels the rows of signoff/dhalo.toml
+specification's 1.2 ns holds at every corner, and the model's SNDR at ss takes the measured delay).
+The stretch SNDR row (60 dB at tt) is met at 60.8 dB. signoff labels the rows of signoff/dhalo.toml
 "schematic" in its values.csv, although their decks hold the extracted comparator (the header of
 each run's cells.spice names it). The noise figure is an estimate from .noise, because ngspice has
-no periodic noise analysis. Rows not yet met, and the parts not yet built, are listed in
-signoff/pending.
+no periodic noise analysis. Rows not yet met are listed in signoff/pending.
 
 ## Using it
 
@@ -88,10 +99,17 @@ environment (build/venv, from requirements.txt), which every later make target p
     make setup
 
 Run the whole modulator at the typical corner for a DC input of 250 mV (trim, 16 settling codes,
-128 measured codes). It prints the seven trim codes, the mean number of ones, the DC error, the
-peak quantizer input and the power:
+128 measured codes, then the model at the same corner and input). It prints the seven trim codes,
+the mean number of ones, the DC error, the peak quantizer input, the power and the model's mean
+with its agreement:
 
     make modulator CORNER=tt VIN=0.25
+
+Run the model at the typical corner and its four mismatch samples. Each run simulates its block
+decks at the corner and sample (about 90 CPU seconds), then 2^16 clocks of the loop, and prints
+the block figures, the residual offsets, the DAC full scale and sndr_db:
+
+    make model CORNER=tt
 
 Draw the comparator (build/layout/dhalo_comparator.gds) and extract it, which `make test` does
 before the sign-off:
@@ -116,16 +134,18 @@ build/crossed:
 |---|---|
 | circuit/ | one SPICE subcircuit a block |
 | benches/ | ngspice testbenches and the scripts that read their results |
-| rtl/ | trim logic (SystemVerilog), its co-simulation wrapper and testbench |
+| rtl/ | quantizer logic (SystemVerilog: trim search, overload detector, encoder), its co-simulation wrapper and testbenches |
+| model/ | the error-and-noise model: the loop's state equations, its block decks and the model bench |
 | layout/ | the comparator's layout script, its picture and the finger merge of its extraction |
-| sizing/ | gm/ID and delay tables built from ngspice sweeps, and the behavioural scan of the loop coefficients (`make loop`), all written to build/sizing |
+| sizing/ | gm/ID and delay tables built from ngspice sweeps, and the scan of the loop coefficients on the model's equations (`make loop`), all written to build/sizing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossed/ | configuration of the crossed corners, run by `make crossed` |
 | doc/ | datasheet, design notes and the plan review |
 | tests/ | unit tests of the project's own measurements, and planted faults |
 
 doc/plots.py redraws the datasheet plots from `signoff sim` runs of the ota1 and startup
-benches. It needs matplotlib, which .ci/run does not install.
+benches, and doc/model_plots.py the spectrum, SNDR and DC transfer plots from a whole sign-off run
+(build/signoff/dhalo). Both need matplotlib, which .ci/run does not install.
 
 The tools come with the design machine image: ngspice 45, Verilator, Icarus Verilog, Yosys,
 OpenROAD, KLayout's Python module (PYTHON_EXE, for the layout script), Magic and Netgen (which

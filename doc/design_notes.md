@@ -5,7 +5,8 @@ worst corner for headroom (ss_cold, 1.08 V, -20 C), and every design failure met
 its cause and fix. All figures come from the schematic with estimated wire loads, run by
 `signoff sim signoff/dhalo.toml BENCH --corner CORNER`, unless a line names another deck. The
 comparator is drawn, and the figures marked extracted come from its extracted netlist, which
-signoff/dhalo.toml now gives every deck that holds a comparator. The Python model is not built.
+signoff/dhalo.toml now gives every deck that holds a comparator. Figures marked model come from
+the Python model (section Model), whose block decks run the same circuits at its corner and sample.
 
 We size from the device tables that `make tables` writes to build/sizing (gm/ID, ft, gm/gds and
 VGS of sg13_lv_nmos and sg13_lv_pmos over L from 0.13 to 10 um at the four corners, and a latch
@@ -174,7 +175,8 @@ switches, the DAC cells' drains and R2 into integrator 2's virtual ground.
 
 The design target of an OTA1 loop near 750 MHz at ss is met at ss_cold and missed at ss_hot
 (635 MHz, against the locked floor of 350 MHz). Reaching it would take about 15 % more gm at
-ss_hot, more current than the 1.2 times already spent. The model will take the measured loop.
+ss_hot, more current than the 1.2 times already spent. The model takes the measured loop, and its
+SNDR at ss_hot is 57.8 dB at worst over four samples (CI run of 77b0ad0).
 
 ### OTA benches at balance
 
@@ -1078,6 +1080,41 @@ preamplifier pole and no noise at typical values. The transistors' transient has
 and over the delay and pole spread of the corners the 2^14-code mean moves by less than 0.0035
 ones, 0.1 % of FS (tests/test_model_loop.py). It took 31 CPU seconds per input at tt and ss_cold.
 
+### Model results
+
+The clean-clone CI run of 77b0ad0 ran the model at every corner on four mismatch samples, and at
+the typical corner on the nominal sample. SNDR for -3 dBFS at 2 MHz over 8 MHz:
+
+| Corner | Samples 1 to 4 (dB) | DAC full scale, samples 1 to 4 (mV) |
+|---|---|---|
+| tt | 61.32, 60.81, 61.11, 61.07 (nominal 61.48) | 487.5, 490.5, 488.7, 488.9 (nominal 488.5) |
+| ss_cold | 58.42, 57.62, 58.24, 57.94 | 480.1, 483.1, 481.5, 481.3 |
+| ss_hot | 58.29, 57.99, 57.97, 57.78 | 487.9, 491.1, 489.2, 489.6 |
+| ff_cold | 63.23, 62.86, 62.86, 63.18 | 487.1, 490.0, 488.3, 488.2 |
+
+The worst is 57.62 dB at ss_cold, 1.6 dB over the 56 dB row. On the loop of the coefficient scan
+(quantization and ideal RC, delay and bandwidths from the corner table) the same tone read 58.7 dB
+at ss_cold, so the measured offsets, DAC steps, gains, integrator 2's phase lag and the noise take
+about 1 dB there. The typical corner meets the 60 dB stretch row on every sample.
+
+The DAC full scale above is (R_in + 50 Ohm) times the sum of the seven unit steps. The modulator's
+full scale through the resonator is higher by R_in / R_g times the quantizer's mean input, about
+10 mV (498.8 mV at tt and 491.2 mV at ss_cold in the dac_gain bench).
+
+Mean number of ones over the same runs, transistors over 128 codes and the model over 2^14:
+
+| Corner | -250 mV | 0 | +250 mV | Worst agreement (% of FS) |
+|---|---|---|---|---|
+| tt | 1.7422 / 1.7457 | 3.5 / 3.5 | 5.2500 / 5.2554 | 0.15 |
+| ss_cold | 1.7266 / 1.7195 | 3.5 / 3.5 | 5.2812 / 5.2813 | 0.20 |
+| ss_hot | 1.7422 / 1.7500 | 3.5 / 3.5 | 5.2500 / 5.2547 | 0.22 |
+| ff_cold | 1.7500 / 1.7441 | 3.5 / 3.5 | 5.2500 / 5.2558 | 0.17 |
+
+At ss_cold, where the transistors' full scale is 491.2 mV, the model reads 5.2813 ones at +250 mV
+against the transistors' 5.2812, 0.002 % of FS apart. A model with relative DAC weights would have
+read about 5.25 there. The transistors' mean moves in steps of one code in 128 (0.22 % of FS), the
+size of every difference in the table.
+
 ### Model tests
 
 tests/test_model_loop.py holds the equations to known answers:
@@ -1093,11 +1130,11 @@ tests/test_model_loop.py holds the equations to known answers:
   no pulse after that, at tt and ss_cold, once the detector has pulsed during the burst.
 - A reversed DAC runs away, and a missing, non-finite or wrong-length figure fails.
 
-In this model the loop also leaves a 300-clock burst of a 4 MHz tone at 1.1 to 1.3 FS within 9 clocks without the
-detector (18 bursts per corner, tt to ff_cold), so the long clipped limit cycle that the plan's
-behavioural model showed after overload does not appear with the clipping estimate used here. The
-detector stays, because the clipping of the real OTAs is not simulated at transistor level in
-overload.
+In this model the loop also leaves a 300-clock burst of a 4 MHz tone at 1.1 to 1.3 FS within
+9 clocks without the detector (18 bursts per corner, tt to ff_cold), so the long clipped limit
+cycle that the plan's behavioural model showed after overload does not appear with the clipping
+estimate used here. The detector stays, because the clipping of the real OTAs is not simulated at
+transistor level in overload.
 
 ## Run time
 
@@ -1176,6 +1213,29 @@ cores. Summed wall time of the runs in each bench, from the run folders, in minu
 | hold | 4 | | 19.2 |
 | flow, ota2, startup and the rest | 26 | 5.9 | 8.0 |
 
+The clean-clone CI run of 77b0ad0 (model, agreement, OTA1 rows over samples, overload logic)
+took 4208 s of wall time and 439 CPU minutes (436.8 min user, 2.2 min system), with nothing else
+on the machine. The spec check took 3204 s and the fault check 561 s. Summed wall time of the runs
+in each bench, from the first to the last file written in each run folder, in minutes:
+
+| Bench | Runs | 77b0ad0 |
+|---|---|---|
+| modulator, with the agreement | 12 | 214.6 |
+| trim | 8 | 83.1 |
+| offset | 80 | 36.8 |
+| latency | 4 | 26.8 |
+| model | 17 | 24.5 |
+| hold | 4 | 16.3 |
+| flow, ota1, ota2, startup and the rest | 46 | 8.4 |
+
+A model run took 1.4 minutes on average, under its 3 CPU minutes, and the agreement in a
+modulator run about 30 CPU seconds (three inputs at tt and ss_cold in 93 s, outside CI). The
+modulator runs took 15 % longer than in the run of 48cb9bd for the same codes; eight of them ran
+at once on eight cores from the start. The benches were put in the order of their run times,
+longest first, but signoff starts runs in the order of the rows, so the trim runs were again the
+last to start. The budget of 300 CPU minutes is missed by about
+140 minutes, most of it in the twelve modulator runs, and signoff/pending lists it.
+
 The trim runs took 26 % longer than in the run of 1ff4014. They hold the heavier comparator (m
 join, wider fall-node pair) and came last, beside the fault runs. The budget of 300 CPU minutes
 is still missed by about 65, and signoff/pending lists it.
@@ -1226,6 +1286,21 @@ and the 4 um fall-node pair; `signoff sim signoff/dhalo.toml modulator --corner 
 The means do not move. The ss corners were not rerun at 3e-4 on this deck.
 
 ## Design failures
+
+### Model and OTA benches
+
+- The ota1 and ota2 benches read mismatch samples at a railed operating point, because C1 and C2
+  left the OTAs no differential path at DC (35.0 dB of gain at ff_cold). A DC servo of the bench
+  now holds the outputs at balance (section OTA benches at balance).
+- The first servo was unbounded and let the ota2 operating point at ss_hot settle with both
+  outputs near vdd. Its correction is now bounded at +-100 mV, and its sense gain is 10 because
+  30 or 100 made gmin stepping fail on some ota2 samples.
+- The model's first latency transient at ss_cold read a negative slope, because the operating
+  point left the SR latches metastable with both DAC switches half on and the DAC current was
+  still moving at the first step. An .ic now starts every latch in the state of its first edge.
+- Integrator 2's -3 dB point against its ideal read 2.8 times the frequency of its 45 deg lag,
+  because its response peaks before it rolls off. A single pole at the -3 dB point would have
+  understated the loop's excess delay, so the model takes the 45 deg point.
 
 ### Drawn comparator
 

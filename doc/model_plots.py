@@ -52,6 +52,15 @@ def model_runs(runs):
     return found
 
 
+def shown_runs(runs):
+    """The typical corner's first sample and the worst run of the sign-off."""
+    found = model_runs(runs)
+    typical = [run for run in found if run[0] == "tt"]
+    if not typical:
+        raise PlotError("no model run at tt")
+    return min(typical, key=lambda run: run[1]), min(found, key=lambda run: run[3])
+
+
 def model_of(folder):
     path = folder / "figures.json"
     if not path.is_file():
@@ -72,9 +81,7 @@ def read_codes(path):
 # FIGURES
 
 def spectrum(runs, out):
-    found = model_runs(runs)
-    typical = min((run for run in found if run[0] == "tt"), key=lambda run: run[1])
-    worst = min(found, key=lambda run: run[3])
+    typical, worst = shown_runs(runs)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, sample, folder, sndr in (typical, worst):
         levels = loop.levels_of(read_codes(folder / "codes.txt"))
@@ -97,9 +104,7 @@ def spectrum(runs, out):
 
 
 def sndr_sweep(runs, out):
-    found = model_runs(runs)
-    typical = min((run for run in found if run[0] == "tt"), key=lambda run: run[1])
-    worst = min(found, key=lambda run: run[3])
+    typical, worst = shown_runs(runs)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, sample, folder, _ in (typical, worst):
         model, seed = model_of(folder)

@@ -1,6 +1,6 @@
 import math
 
-from model.loop import LEVELS, Loop, LoopError
+from model.loop import LEVELS, SOURCE_OHM, Loop, LoopError
 
 TRIM_CODES = 16
 TRIM_MIDDLE = 7.5  # raw_offset_mv is the mean of codes 7 and 8, with the half-LSB unit on
@@ -66,5 +66,4 @@ def loop_from(figures, vdd):
 
 def full_scale(loop):
     """Differential input that all-ones balances, from the DAC's unit currents, R_in and the source."""
-    from model.loop import SOURCE_OHM
     return -(loop.r_in + SOURCE_OHM) * sum(loop.dac_steps)

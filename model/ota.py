@@ -1,6 +1,4 @@
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +7,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_post  # noqa: E402
+from model.spice import BlockError, check_log, printed  # noqa: E402,F401
+from model import spice  # noqa: E402
 
 CIRCUIT = ROOT / "circuit"
 OTA1_BENCH = ROOT / "benches" / "ota1.sp"
@@ -25,10 +25,6 @@ START_HZ = 1e3
 STOP_HZ = 1e11
 REFERENCE_HZ = 10e6  # integrator 2 must follow its ideal here, well above the finite-gain droop
 BALANCE_MV = 2  # outputs further apart than this mean the servo lost the operating point
-
-
-class BlockError(Exception):
-    pass
 
 
 # CIRCUIT FILES
@@ -231,33 +227,8 @@ wrdata int2.txt vout vin vsum yr2 yrz yc2
 
 # RUNS
 
-def check_log(log, name):
-    trouble = [line for line in log.splitlines() if re.search(r"(?i)\berror\b", line)]
-    if trouble:
-        raise BlockError(f"{name}: {trouble[0].strip()}")
-
-
-def printed(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-    if not match:
-        raise BlockError(f"ngspice printed no {name}")
-    try:
-        value = float(match[1])
-    except ValueError:
-        raise BlockError(f"{name} = {match[1]} is not a number") from None
-    if not math.isfinite(value):
-        raise BlockError(f"{name} = {match[1]} is not finite")
-    return value
-
-
 def run_deck(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode:
-        raise BlockError(f"ngspice exited with {done.returncode} on {name}.sp; see {folder / name}.log")
-    check_log(log, name)
+    log, _ = spice.run_deck(folder, name, text)
     balance = printed(log, "out_diff_mv")
     if abs(balance) > BALANCE_MV:
         raise BlockError(f"{name}: the outputs sit {balance:.3g} mV apart, the servo lost them")

@@ -1070,6 +1070,11 @@ Each run takes its figures from short decks of its own at the run's corner and s
   built from the cells, so OTA2 draws differently from the ota2 bench (60.67 against 59.76 dB at
   ff_cold sample 1).
 
+The latency transient starts with every SR latch set by .ic and the summing nodes held. At tt on
+the nominal sample (the quantizer deck of a `signoff sim signoff/dhalo.toml model --corner tt`
+run on 77b0ad0, rerun by hand with reltol 1e-5 against the header's 1e-4) the delay at 10 mV moved
+from 0.4311 to 0.4305 ns, and the raw offsets and trim step by under 0.01 %.
+
 The block decks take 55 to 70 CPU seconds (the quantizer deck about 50 of them) and the OTA decks
 7 to 9. A whole model run, with 2^16 clocks of the loop, took 81 to 90 CPU seconds.
 

@@ -11,8 +11,8 @@ rrefs vrefsrc vref 1k
 
 * BIAS AND ITS NEXT STAGES
 xbias vdd 0 vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
-xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ any diode load keeps the unused OTA1 bias output in saturation
+xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ as xota1, for OTA2
 xladder 0 ilad t1 t2 t3 t4 t5 t6 t7 dhalo_ladder
 
 * CELL INPUTS, ALL LOW AT FIRST
@@ -40,9 +40,9 @@ eholdn holdn 0 vcm 0 1
 
 * R_REF ALONE, AT VREF
 vrref rref_a 0 {vref}
-xrref1 rref_a rref_b 0 rppd @xrref1@
-xrref2 rref_b rref_c 0 rppd @xrref2@
-xrref3 rref_c 0 0 rppd @xrref3@
+xrref1 rref_a rref_b 0 rppd @xrref1@ $ size of xrref1 in its circuit file
+xrref2 rref_b rref_c 0 rppd @xrref2@ $ size of xrref2 in its circuit file
+xrref3 rref_c 0 0 rppd @xrref3@ $ size of xrref3 in its circuit file
 
 .control
 op

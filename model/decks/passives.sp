@@ -7,22 +7,22 @@ DHALO integrator resistors and capacitors at the corner
 * vss as in the integrators.
 vrin rin_a 0 0.65
 vrin_b rin_b 0 0.55
-xrin rin_a rin_b 0 rppd @xrinp@
+xrin rin_a rin_b 0 rppd @xrinp@ $ size of xrinp in its circuit file
 vrg rg_a 0 0.725
 vrg_b rg_b 0 0.625
-xrg rg_a rg_b 0 rppd @xrgp@
+xrg rg_a rg_b 0 rppd @xrgp@ $ size of xrgp in its circuit file
 vr2 r2_a 0 0.65
 vr2_b r2_b 0 0.55
-xr2 r2_a r2_b 0 rppd @xr2p@
+xr2 r2_a r2_b 0 rppd @xr2p@ $ size of xr2p in its circuit file
 vrz rz_a 0 0.8
 vrz_b rz_b 0 0.7
-xrz rz_a rz_b 0 rppd @xrzp@
+xrz rz_a rz_b 0 rppd @xrzp@ $ size of xrzp in its circuit file
 
 * CAPACITORS
 vc1 c1_a 0 dc 0.6 ac 1
-xc1 c1_a 0 cap_cmim @xc1p@
+xc1 c1_a 0 cap_cmim @xc1p@ $ size of xc1p in its circuit file
 vc2 c2_a 0 dc 0.6 ac 1
-xc2 c2_a 0 cap_cmim @xc2p@
+xc2 c2_a 0 cap_cmim @xc2p@ $ size of xc2p in its circuit file
 
 .control
 op

@@ -8,8 +8,8 @@ vrefs vrefsrc 0 {vref}
 rrefs vrefsrc vref 1k
 xbias vdd 0 vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
 xladder 0 ilad t1 t2 t3 vcmq t5 t6 t7 dhalo_ladder
-xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ any diode load keeps the unused OTA1 bias output in saturation
+xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ as xota1, for OTA2
 
 * CLOCK LOW THROUGH 50 OHM, CAL LOW, CODE 7
 vclk clksrc 0 0

@@ -13,8 +13,8 @@ rrefs vrefsrc vref 1k
 
 * BIAS AND ITS NEXT STAGES
 xbias vdd 0 vref vcm ibota1 ibota2 ilad vbcmp vbp vbpc vbn vbnc dhalo_bias
-xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xota1 ibota1 ibota1 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ any diode load keeps the unused OTA1 bias output in saturation
+xota2 ibota2 ibota2 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ as xota1, for OTA2
 
 * CLOCK THROUGH 50 OHM, LOW AT DC, RISING AT (K + 0.5) TCLK
 vclk clksrc 0 pulse(0 {vdd} {tclk/2-25p} 50p 50p {tclk/2-50p} {tclk})

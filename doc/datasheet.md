@@ -77,9 +77,10 @@ runs of 48cb9bd and 77b0ad0: at most 0.69 mV, at ss_cold).
 
 After done, 24 equal extreme codes in a row (all seven comparators high, or all low) pulse hold for
 2 clocks, which resets both integrators and keeps the trim. A continuous overload pulses hold every
-26 clocks. In the model's loop a -1 dBFS tone gives at most 15 such codes in a row, so it never trips the
-detector, and after a 300-clock burst at 1.2 FS the quantizer input is back under 1.5 FS_q within
-20 clocks at tt and ss_cold.
+26 clocks. In the model's unit tests (tests/test_model_loop.py, on the loop with the corner figures
+of the coefficient scan) a -1 dBFS tone at 0.5, 2 and 7.5 MHz never trips the detector at tt and
+ss_cold, and after a 300-clock burst at 1.2 FS the quantizer input is back under 1.5 FS_q within
+20 clocks. Those tests run in every CI run.
 
 ## Characteristics
 

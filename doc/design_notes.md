@@ -661,8 +661,9 @@ RUN_LENGTH equal extreme codes arrive in a row it pulses hold for exactly 2 cloc
 flop, and the trim is kept. Codes sampled during a pulse are not counted, so a continuous overload
 pulses every RUN_LENGTH + 2 clocks, and a code that is not extreme, or the opposite extreme,
 restarts the run. RUN_LENGTH is 24. On the model's loop with the coefficient scan's corner
-figures, a -1 dBFS tone from 0.25 to 7.5 MHz at three phases gives at most 15 equal extreme codes
-in a row (13 to 15 at tt, ss_cold and ss_hot, 12 at ff_cold). tests/test_model_loop.py holds the
+figures, a -1 dBFS tone from 0.25 to 7.5 MHz at three phases gave at most 15 equal extreme codes
+in a row (13 to 15 at tt, ss_cold and ss_hot, 12 at ff_cold), in a scan by a short script outside
+the repository. tests/test_model_loop.py holds the
 detector quiet at -1 dBFS at tt and ss_cold and checks that the RTL carries the same value.
 
 The encoder registers the ones count of d[6:0]. A clean thermometer code gives exactly its count
@@ -1136,7 +1137,8 @@ tests/test_model_loop.py holds the equations to known answers:
 - A reversed DAC runs away, and a missing, non-finite or wrong-length figure fails.
 
 In this model the loop also leaves a 300-clock burst of a 4 MHz tone at 1.1 to 1.3 FS within
-9 clocks without the detector (18 bursts per corner, tt to ff_cold), so the long clipped limit
+9 clocks without the detector (18 bursts per corner, tt to ff_cold, in a short script outside the
+repository on the loop of the coefficient scan), so the long clipped limit
 cycle that the plan's behavioural model showed after overload does not appear with the clipping
 estimate used here. The detector stays, because the clipping of the real OTAs is not simulated at
 transistor level in overload.

@@ -1,7 +1,7 @@
 // Quantizer logic with the trim search, the overload detector and the output encoder.
 
 module dhalo_logic #(
-    parameter int SETTLE_CLOCKS = 2560,  // 10 us at 256 MHz for the bias and its mirror filters
+    parameter int SETTLE_CLOCKS = 2560,  // 10 us at 256 MHz in hold and cal, for the bias and the DAC gate filters
     parameter int WAIT_CLOCKS = 8,       // preamplifier and trim current settling after each trial bit
     parameter int RUN_LENGTH = 24        // equal extreme codes in a row that pulse hold; a -1 dBFS tone gives at most 15 in the model
 ) (

@@ -1,7 +1,7 @@
 // Start-up offset trim search for the seven quantizer comparators.
 
 module dhalo_trim #(
-    parameter int SETTLE_CLOCKS = 2560,  // 10 us at 256 MHz for the bias and its mirror filters
+    parameter int SETTLE_CLOCKS = 2560,  // 10 us at 256 MHz in hold and cal, for the bias and the DAC gate filters
     parameter int WAIT_CLOCKS = 8        // preamplifier and trim current settling after each trial bit
 ) (
     input  logic        clk,

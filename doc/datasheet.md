@@ -65,10 +65,10 @@ holds the trim search, the overload detector and the output encoder.
 
 ## Start-up and trim
 
-After rst_n is released the trim logic waits 2560 clocks (10 us) for the bias and the mirror
-filters to settle. It then holds both integrators in reset, moves every comparator's reference
-pair to the centre tap (cal), and searches the seven 4-bit trim codes in parallel, one bit every
-12 clocks. done rises when the search ends, and hold and cal fall. The codes are kept until the
+From reset, the logic holds both integrators in reset and moves every comparator's reference
+pair to the centre tap (cal). It waits 2560 clocks (10 us) in that state, so the bias and the DAC
+gate filters settle after hold and cal have risen, and then searches the seven 4-bit trim codes in
+parallel, one bit every 12 clocks. done rises when the search ends, and hold and cal fall. The codes are kept until the
 next reset. The input need not be zero during trim, because the held quantizer input stays below
 1 mV for any input and DAC state at every corner (hold bench with the extracted comparators, CI
 runs of 48cb9bd and 77b0ad0: at most 0.69 mV, at ss_cold).

@@ -651,9 +651,11 @@ output encoder (dhalo_encoder) behind one reset synchronizer. hold is the search
 overload pulse, and cal stays with the search alone. The pulse can only rise once the search's hold
 has fallen, so the OR cannot glitch.
 
-After reset the search waits SETTLE_CLOCKS (2560, 10 us at 256 MHz) for the bias and its mirror
-filters, then runs the seven 4-bit searches in parallel, one bit every WAIT_CLOCKS + 4 clocks (12)
-with hold and cal asserted, deciding each bit by a majority of three samples. rst_n may only be
+From reset, the logic holds both integrators in reset and moves every comparator's reference
+pair to the centre tap (cal). It waits SETTLE_CLOCKS (2560, 10 us at 256 MHz) in that state, so
+the bias and the DAC gate filters settle after hold and cal have risen, and then runs the seven
+4-bit searches in parallel, one bit every WAIT_CLOCKS + 4 clocks (12), deciding each bit by a
+majority of three samples. rst_n may only be
 released once the supply is valid.
 
 After done the detector registers two flags, all seven comparators high and all seven low. When

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VIN ?= 0.25
 
-.PHONY: all setup build tables loop unit signoff test modulator model crossed clean
+.PHONY: all setup build tables loop unit signoff test modulator model crossed tone clean
 
 all: build
 
@@ -81,5 +81,20 @@ crossed: build
 	grep -h "^row\|: " build/crossed/*.log | grep -v "^Not a sign-off" > build/crossed/summary.txt
 	cat build/crossed/summary.txt
 
+# A -3 dBFS tone through the modulator on transistors, outside CI: two slow corners, three tones.
+# Every run writes its own folder and log under build/tone.
+TONE_CORNERS := ss_cold ss_hot
+TONE_MHZ := 2.5 3.5 4.5
+
+tone: build
+	mkdir -p build/tone
+	printf '%s\n' $(foreach corner,$(TONE_CORNERS),$(foreach mhz,$(TONE_MHZ),$(corner),$(mhz))) | \
+	  xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo {} | tr , " "); \
+	    run=build/tone/$$1-$$2; \
+	    signoff sim tone/dhalo_tone.toml tone -j 1 --corner $$1 --at tone_mhz=$$2 --out $$run > $$run.log 2>&1; \
+	    ! grep -q "exited with\|gave no value\|not measured" $$run.log || echo "$$run: a run failed, see $$run.log"'
+	@status=0; $(PYTHON) tone/summary.py build/tone $(TONE_CORNERS) --tones $(TONE_MHZ) > build/tone/summary.txt 2>&1 || status=1; \
+	  cat build/tone/summary.txt; exit $$status
+
 clean:
-	rm -rf build/cosim build/sizing build/signoff build/flow build/crossed
+	rm -rf build/cosim build/sizing build/signoff build/flow build/crossed build/tone

@@ -8,6 +8,8 @@ FULL_SCALE = 0.5  # differential, volts
 QUANTIZER_FULL_SCALE = 0.225  # differential, volts at the quantizer input
 LEVELS = 7
 TRIM_BITS = 4
+CLOCK = 256e6  # Hz
+BAND = 8e6  # Hz
 
 
 class CodeError(ValueError):
@@ -101,3 +103,35 @@ def check_start(bits, inverted, controls, vdd):
         raise CodeError("a latch starts unresolved: d and db lie within 0.8 vdd of each other")
     if numpy.any(controls < 0.9 * vdd):
         raise CodeError("a control line starts low, so the operating point was not taken in hold")
+
+
+def coherent_bin(frequency, count):
+    """Bin of a tone that makes a whole number of periods in count codes; any other frequency fails."""
+    cycles = frequency * count / CLOCK
+    if not math.isfinite(cycles) or abs(cycles - round(cycles)) > 1e-6:
+        raise CodeError(f"{frequency / 1e6:g} MHz makes {cycles:.4f} periods in {count} codes, not a whole number")
+    return round(cycles)
+
+
+def sndr_db(levels, cycles, half_width=1):
+    """Signal to noise and distortion over the band with a Hann window. The tone takes the bins from
+    cycles - half_width to cycles + half_width, and noise and distortion the rest of bins 2 to the
+    band edge."""
+    levels = numpy.asarray(levels, dtype=float)
+    count = levels.size
+    band = int(count * BAND / CLOCK)
+    if levels.ndim != 1 or not numpy.all(numpy.isfinite(levels)):
+        raise CodeError("the levels are not one row of numbers")
+    if not float(cycles).is_integer() or cycles - half_width < 2 or cycles + half_width > band:
+        raise CodeError(f"tone bins {cycles} +- {half_width} do not lie inside the band, bins 2 to {band}")
+    cycles = int(cycles)
+
+    # numpy.hanning is the symmetric window, which spreads a coherent tone beyond its three bins
+    # (62 dB over 512 codes), so the periodic window is built here.
+    window = 0.5 - 0.5 * numpy.cos(2 * numpy.pi * numpy.arange(count) / count)
+    power = numpy.abs(numpy.fft.rfft(levels * window)) ** 2
+    signal = power[cycles - half_width:cycles + half_width + 1].sum()
+    noise = power[2:band + 1].sum() - signal
+    if not (signal > 0 and noise > 0):
+        raise CodeError("no tone or no noise in band")
+    return 10 * math.log10(signal / noise)

@@ -47,6 +47,12 @@ def input_steps(time, step, period):
     return sorted(found)
 
 
+def overdrive_key(millivolts):
+    """Overdrive in mV to 0.1 mV, whole millivolts as ints, so that 10 mV still keys and prints as 10."""
+    key = round(millivolts, 1)
+    return int(key) if key == int(key) else key
+
+
 def step_delays(time, clock, current, step):
     """Clock edge after each input step to the last midpoint crossing of the DAC current, by direction and overdrive."""
     edges = crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=True)
@@ -57,7 +63,7 @@ def step_delays(time, clock, current, step):
 
     delays = {}
     for moment, direction, overdrive in input_steps(time, step, period):
-        key = (direction, int(round(overdrive)))
+        key = (direction, overdrive_key(overdrive))
         if key in delays:
             raise ValueError(f"two steps {direction} at {overdrive:.3g} mV")
         later = edges[edges > moment]
@@ -95,7 +101,7 @@ def summary(delays):
         values = [delays[(direction, od)] for od in overdrives]
         slopes.append(abs(np.polyfit(log_overdrive, values, 1)[0]))
         for od, value in zip(overdrives, values):
-            figures[f"{direction}{od}_ns"] = value * 1e9
+            figures[f"{direction}{str(od).replace('.', 'p')}_ns"] = value * 1e9
     figures["delay_ns"] = max(delays[("up", REFERENCE_MV)], delays[("down", REFERENCE_MV)]) * 1e9
     figures["slope_ps"] = max(slopes) * 1e12
     figures["skew_ps"] = max(abs(delays[("up", od)] - delays[("down", od)]) for od in overdrives) * 1e12

@@ -93,18 +93,9 @@ def measured(log, name):
     return float(match[1])
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vin = float(os.environ.get("SIGNOFF_VIN", "0"))
-    params = {"vdd": vdd, "vin": vin, "vref": float(os.environ.get("SIGNOFF_VREF", "0.5"))}
-
-    # Comparison runs only: another latch state at the start, or a tighter tolerance
-    if "SIGNOFF_START_ONES" in os.environ:
-        params["start_ones"] = int(float(os.environ["SIGNOFF_START_ONES"]))
-    tolerance = os.environ.get("SIGNOFF_RELTOL")
-    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
-
+def simulate(folder, text):
+    """Runs the deck in folder on the first solver and gmin factor whose probe finds the operating
+    point, and prints both; returns the log of the run."""
     trials = [(solver, factor) for solver in SOLVERS for factor in GMIN_FACTORS]
     for solver, factor in trials:
         probe = folder / f"probe_{solver}_gmin_{factor}"
@@ -128,9 +119,15 @@ def main():
     trouble = re.findall(r"(?im)^.*(error|timestep too small|aborted|failed to load|source stepping).*$", log)
     if done.returncode or trouble:
         sys.exit(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {folder}/ngspice.log")
+    return log
 
-    period = parameter(DECK.read_text(), "tclk")
-    clocks = parameter(DECK.read_text(), "clocks")
+
+def trimmed_run(folder, text, log, vdd, count):
+    """Time, waveforms (d1 to d7, done, quantizer input), the count sampling instants of the measured
+    codes and the last row of trim bits of a finished run. A run that starts outside hold or whose
+    trim leaves fewer than SETTLING codes before the measured ones is refused."""
+    period = parameter(text, "tclk")
+    clocks = parameter(text, "clocks")
     time, waves = codes.read_waveforms(folder / "codes.txt", 9)
     _, start = codes.read_waveforms(folder / "start.txt", 9)
     _, trims = codes.read_waveforms(folder / "trims.txt", 28)
@@ -139,14 +136,32 @@ def main():
     codes.check_start(waves[0, :7], start[0, :7], start[0, 7:], vdd)
 
     end = clocks * period
-    instants = codes.sampling_instants(period / 2, period, MEASURED, end)
+    instants = codes.sampling_instants(period / 2, period, count, end)
     trimmed_at = measured(log, "tdone")
     if trimmed_at > instants[0] - SETTLING * period:
         sys.exit(f"trim ended at {trimmed_at * 1e9:.1f} ns, too late for {SETTLING} settling codes")
+    return time, waves, instants, trims[-1]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+    params = {"vdd": vdd, "vin": vin, "vref": float(os.environ.get("SIGNOFF_VREF", "0.5"))}
+
+    # Comparison runs only: another latch state at the start, or a tighter tolerance
+    if "SIGNOFF_START_ONES" in os.environ:
+        params["start_ones"] = int(float(os.environ["SIGNOFF_START_ONES"]))
+    tolerance = os.environ.get("SIGNOFF_RELTOL")
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params, tolerance)
+
+    log = simulate(folder, text)
+    time, waves, instants, trims = trimmed_run(folder, text, log, vdd, MEASURED)
+    period = parameter(text, "tclk")
     count = codes.ones(codes.sample(time, waves[:, :7], instants), vdd)
     numpy.savetxt(folder / "ones.txt", count, fmt="%d")
 
-    for number, code in enumerate(codes.trim_codes(trims[-1], vdd), start=1):
+    for number, code in enumerate(codes.trim_codes(trims, vdd), start=1):
         print(f"trim{number} = {code}")
     print(f"code_mean = {count.mean():.4f}")
     print(f"dc_error_pct = {codes.dc_error_pct(count, vin):.4f}")

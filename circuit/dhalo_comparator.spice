@@ -65,11 +65,11 @@ xwhp amp_p calb unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB up while c
 xwhn amp_n cal unith vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half LSB down while cal is high
 
 * LATCH, INTEGRATING STAGE
-xlt latch_tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3 $ over twice the pair width, so the pair sets the current
-xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.33 um2, its offset is divided by the preamplifier gain
-xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ matches xl1
-xlp1 fall_p clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the low phase
-xlp2 fall_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ matches xlp1
+xlt latch_tail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ three times the pair width, so the fall nodes reach the cross pair's threshold early
+xl1 fall_p amp_p latch_tail vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ gain of the integrating stage at small overdrive, within the preamplifier's lag
+xl2 fall_n amp_n latch_tail vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ matches xl1
+xlp1 fall_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge within the low phase, small to keep the fall node light
+xlp2 fall_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matches xlp1
 xlc1 fall_p fall_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ lifts the slower node near the rail against the latch inputs even at ff_cold, so one reset device stays on
 xlc2 fall_n fall_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ matches xlc1
 
@@ -84,8 +84,8 @@ xl5 set reset regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ PMOS pair sets the
 xl6 reset set regen_tail vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xl5
 xl3 set reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ completes the swing, small to keep the outputs light
 xl4 reset set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xl3
-xlr1 set fall_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ holds set low until fall_p drops
-xlr2 reset fall_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ matches xlr1
+xlr1 set fall_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds set low until fall_p drops, one finger to keep fall_p light
+xlr2 reset fall_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xlr1
 
 * SR LATCH
 * Each output has a driven pull-up and pull-down, and a weak keeper holds the state while both

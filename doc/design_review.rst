@@ -348,6 +348,12 @@ finding 22.
      - closed: in the CI run of 48cb9bd the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
        tt / ss_cold / ss_hot / ff_cold (comparator load mirror, tail B at ss_cold), and hold reads
        at most 0.69 mV and 1.02 clocks (ss_cold)
+   * - 28
+     - Delay law fitted at 10 and 43 mV hid 40 ps per e-fold below 10 mV at ss.
+     - serious
+     - Compact, resized integrating latch stage; model measures 0.3 to 43 mV.
+     - model_sndr; latency; make tone
+     - open: ss_cold tone 55.6 dB (pending)
 
 Accepted deviations
 -------------------

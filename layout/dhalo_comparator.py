@@ -62,11 +62,11 @@ DEVICES = [
     ("xw0n", "nmos", 0.3, 0.13, 1, "amp_n", "trim0b", "unit0"),
     ("xwhp", "nmos", 0.3, 0.13, 1, "amp_p", "calb", "unith"),
     ("xwhn", "nmos", 0.3, 0.13, 1, "amp_n", "cal", "unith"),
-    ("xlt", "nmos", 6, 0.13, 3, "latch_tail", "clk", "vss"),
-    ("xl1", "nmos", 2.5, 0.13, 2, "fall_p", "amp_p", "latch_tail"),
-    ("xl2", "nmos", 2.5, 0.13, 2, "fall_n", "amp_n", "latch_tail"),
-    ("xlp1", "pmos", 1, 0.13, 1, "fall_p", "clk", "vdd"),
-    ("xlp2", "pmos", 1, 0.13, 1, "fall_n", "clk", "vdd"),
+    ("xlt", "nmos", 10, 0.13, 5, "latch_tail", "clk", "vss"),
+    ("xl1", "nmos", 3.5, 0.13, 2, "fall_p", "amp_p", "latch_tail"),
+    ("xl2", "nmos", 3.5, 0.13, 2, "fall_n", "amp_n", "latch_tail"),
+    ("xlp1", "pmos", 0.5, 0.13, 1, "fall_p", "clk", "vdd"),
+    ("xlp2", "pmos", 0.5, 0.13, 1, "fall_n", "clk", "vdd"),
     ("xlc1", "pmos", 4, 0.13, 4, "fall_p", "fall_n", "vdd"),
     ("xlc2", "pmos", 4, 0.13, 4, "fall_n", "fall_p", "vdd"),
     ("xci1p", "pmos", 1, 0.13, 1, "clk_b", "clk", "vdd"),
@@ -76,8 +76,8 @@ DEVICES = [
     ("xl6", "pmos", 4, 0.13, 2, "reset", "set", "regen_tail"),
     ("xl3", "nmos", 1, 0.13, 1, "set", "reset", "vss"),
     ("xl4", "nmos", 1, 0.13, 1, "reset", "set", "vss"),
-    ("xlr1", "nmos", 2, 0.13, 2, "set", "fall_p", "vss"),
-    ("xlr2", "nmos", 2, 0.13, 2, "reset", "fall_n", "vss"),
+    ("xlr1", "nmos", 1, 0.13, 1, "set", "fall_p", "vss"),
+    ("xlr2", "nmos", 1, 0.13, 1, "reset", "fall_n", "vss"),
     ("xis1p", "pmos", 3, 0.13, 2, "set_b", "set", "vdd"),
     ("xis1n", "nmos", 1.5, 0.13, 1, "set_b", "set", "vss"),
     ("xir1p", "pmos", 3, 0.13, 2, "reset_b", "reset", "vdd"),
@@ -104,7 +104,8 @@ INNER_LABELS = "amp_p amp_n latch_tail regen_tail fall_p fall_n set reset gate_p
 # (name, k) for k of its fingers as one PCell ("!" after the name swaps source and drain, or puts a
 # resistor's end 1 on its left), "D" a dummy of the row's kind with every terminal on its rail ("DU"
 # one of the trim rows, "DP" a PMOS one the size of xrst, which balances xrst across the pairs),
-# "T" a substrate or well tie, ("@", x) a row that starts at x, uncentred.
+# "T" a substrate or well tie, ("@", x) the next device at x from the row's start (first in a row:
+# a row that starts at x, uncentred).
 # PMOS devices and "TN" (an NWell tie) in an NMOS row share a well of their own.
 TRIM_DUMMY = (1.8, 8, 1)  # w, l, ng of a trim-row dummy
 ROWS = [
@@ -117,27 +118,39 @@ ROWS = [
     ("nmos", [("T", "xsn1", "xsn2", "T", "xicaln", "xit3n", "xit2n", "xit1n", "xit0n", "T", "xta", "T", "xtb", "T",
                "xsn3", "xsn4", "T", "xpr", "T")]),
     # preamplifier, flipped (sources and drains up): load resistors at the ends (their
-    # preamplifier ends inward), the steering switches of each output, the latch inputs, the PMOS
-    # loads in wells of their own, and the pairs in common centroid with dummies, drains facing
-    ("nmos~", [("T", "xrp", "xw3p", "xw2p!", "xw1p", "xw0p!", "xwhp", "xl1", "TN", "xpp", "xrst", "D",
+    # preamplifier ends inward), the steering switches of each output, the PMOS loads in wells of
+    # their own, and the pairs in common centroid with dummies, drains facing
+    ("nmos~", [("T", "xrp", "xw3p", "xw2p!", "xw1p", "xw0p!", "xwhp", "TN", "xpp", "xrst", "D",
                 ("xa1", 1), ("xb2!", 1), ("xb1", 1), ("xa2!", 1), ("xa2", 1), ("xb1!", 1), ("xb2", 1), ("xa1!", 1),
-                "D", "DP", "xpn", "TN", "xl2", "xwhn!", "xw0n", "xw1n!", "xw2n", "xw3n!", "xrn!", "T")]),
-    # latch precharge and cross PMOS, over the latch inputs
+                "D", "DP", "xpn", "TN", "xwhn!", "xw0n", "xw1n!", "xw2n", "xw3n!", "xrn!", "T")]),
+    # latch inputs and tail, flipped, facing the precharge row across a channel of the latch nodes
+    # alone, each input's drain under a drain of the cross PMOS
+    ("nmos~", [("T", "xl1", ("@", 3.41), "xlt", ("@", 5.88), "xl2", "T")]),
+    # latch precharge and cross PMOS
     ("pmos", [("T", "xlp1", "xlc1", "xlc2", "xlp2!", "T")]),
-    # regenerating stage and SR latch, with the clock inverter and the reset delay at the end,
-    # both rows flipped so that their gates meet the latch precharge row's
-    ("nmos~", [("T", "xis1n", "xq1n", "xk1n", "xlr1", "xl3", "xlt", "xl4!", "xlr2", "xk2n!", "xqb1n!", "xir1n!",
+    # reset devices of the regenerating stage, flipped so that their gates meet the cross pair's,
+    # each gate clear of the cross gate beside it
+    ("nmos~", [("xlr1", ("@", 3.51), "xlr2")]),
+    # regenerating stage and SR latch, with the clock inverter and the reset delay at the end
+    ("nmos~", [("T", "xis1n", "xq1n", "xk1n", "xl3", "xl4!", "xk2n!", "xqb1n!", "xir1n!",
                 "xci1n", "xdl1n", "xdl2n", "xdl3n", "T")]),
     ("pmos~", [("T", "xis1p", "xq1p", "xk1p", "xl5", "xlt2", "xl6", "xk2p!", "xqb1p!", "xir1p!", "xci1p",
                "xdl1p", "xdl2p", "xdl3p", "T")]),
 ]
 # Rows with a differential core centre that core on the preamplifier pairs, the others their outline.
-AXES = {5: ("xa1", "xa2", "xb1", "xb2"), 6: ("xlc1", "xlc2"), 7: ("xlt",), 8: ("xlt2",)}
+AXES = {5: ("xa1", "xa2", "xb1", "xb2"), 6: ("xlt",), 7: ("xlc1", "xlc2"), 8: ("xlr1", "xlr2"), 9: ("xl3", "xl4"),
+        10: ("xlt2",)}
 CAP_ROW = 5        # the preamplifier row: rows centre on it, and the MIM capacitors sit at its height
+LATCH_ROW = 6      # the latch inputs
 GAP = 0.45         # um between the bounding boxes of neighbouring devices of a row
 WELL_GAP = 1.65    # um from a PMOS island's devices to the NMOS devices beside it
 PITCH = 0.5        # Metal3 track pitch in a channel, and the step of Metal4 column places
-MARGIN = 0.1       # row edge to the nearest track, beyond the 0.6 um that every track keeps
+PAD_Y = 0.145      # source and drain pads, above the active's lower edge
+# Nets that run in Metal3 along the line of most of their pins in a row, so those pins need no drop
+# and the drops of other nets have no neighbour of theirs: the latch tail on the inputs' pads, and vdd
+# on the pads and the precharge clock on the gates of the precharge row.
+PIN_LINES = {LATCH_ROW: ("latch_tail",), LATCH_ROW + 1: ("vdd", "clk")}
+EDGE = 0.4         # row edge to the nearest track, where a via's Metal2 landing clears the pin pads
 COLUMN_SPACE = 1.19  # least distance between Metal4 columns of different nets that run side by side
 
 L_ACT, L_POLY, L_CONT, L_M1, L_V1, L_M2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
@@ -216,8 +229,8 @@ def draw_row(c, r):
     kind = kind.rstrip("~")
     cell = c.ly.create_cell(f"row{r}")
     c.cur = cell
-    pins, counts, xs_mos, spans = [], {}, [], {}
-    x, top, bottom = 0.0, 1.0, -0.6
+    pins, counts, xs_mos, spans, straps = [], {}, [], {}, []
+    x, top, bottom = 0.0, 1.0, -0.1
     wells, last = [], ""   # PMOS islands of an NMOS row: NWell left, right, gate top
     for e in [e for g in groups for e in g] + [None]:
         name = e if isinstance(e, str) else (e[0] if e else "")
@@ -290,17 +303,31 @@ def draw_row(c, r):
         gates = [g for i, g in enumerate(gates) if i == 0 or g.left != gates[i - 1].left]
         strips = sorted({(b.left, b.right) for b in c.shapes_of(pc, L_M1, tr) if b.bottom / 1000 < ya}, key=lambda s: s[0])
         assert len(strips) == nf + 1 and len(gates) == nf, (e, strips, gates)
-        # source/drain strips: Metal1 down below the device, Via1 there
+        # source/drain strips: a Via1 on each, at the active's lower edge
         for i, (s0, s1) in enumerate(strips):
             sx = (s0 + s1) / 2000
-            c.rect(L_M1, s0 / 1000, -0.55, s1 / 1000, 0.1)
-            c.rect(L_M1, sx - 0.145, -0.55, sx + 0.145, -0.26)
-            c.square(L_V1, sx, -0.405, 0.095)
-            c.square(L_M2, sx, -0.405, 0.145)
+            c.rect(L_M1, sx - 0.145, -0.06, sx + 0.145, 0.29)   # long enough for the minimum area
+            c.square(L_V1, sx, PAD_Y, 0.095)
+            c.square(L_M2, sx, PAD_Y, 0.145)
             net = nets[0] if i % 2 == 0 else nets[2]
-            pins.append(("sd", sx, -0.405, net))
-        # gate strap in poly above the active, one contact, Metal1 up to a Via1
-        g = gates[(nf - 1) // 2]
+            pins.append(("sd", sx, PAD_Y, net))
+        straps.append((gates, ya, nets[1]))
+        bb = inst.bbox()
+        xs_mos.append((bb.left / 1000, bb.right / 1000))
+        spans.setdefault(name, []).append(xs_mos[-1])
+        top = max(top, ya + 0.69)
+        if in_well:
+            wells[-1][2] = max(wells[-1][2], ya + 0.69)
+        x = bb.right / 1000 + GAP
+    # gate straps in poly above the active, one contact, Metal1 up to a Via1. The contact sits on
+    # the finger nearest the row's axis, so that mirrored devices have mirrored gate pins, or on the
+    # middle finger in a row with no axis.
+    middle = axis(r, None, spans) if r in AXES else None
+    for gates, ya, net in straps:
+        if middle is None:
+            g = gates[(len(gates) - 1) // 2]
+        else:
+            g = min(gates, key=lambda gate: abs(gate.left + gate.right - 2000 * middle))
         gc = (g.left + g.right) / 2000
         x0 = min(gates[0].left / 1000, gc - 0.15)
         x1 = max(gates[-1].right / 1000, gc + 0.15)
@@ -312,14 +339,7 @@ def draw_row(c, r):
         c.rect(L_M1, gc - 0.145, ya + 0.40, gc + 0.145, ya + 0.69)
         c.square(L_V1, gc, ya + 0.545, 0.095)
         c.square(L_M2, gc, ya + 0.545, 0.145)
-        pins.append(("g", gc, ya + 0.545, nets[1]))
-        bb = inst.bbox()
-        xs_mos.append((bb.left / 1000, bb.right / 1000))
-        spans.setdefault(name, []).append(xs_mos[-1])
-        top = max(top, ya + 0.69)
-        if in_well:
-            wells[-1][2] = max(wells[-1][2], ya + 0.69)
-        x = bb.right / 1000 + GAP
+        pins.append(("g", gc, ya + 0.545, net))
     if kind == "pmos":
         # the deck grows a buried layer 1 um inside any NWell over 3 um wide (NBL.a): the well
         # reaches 1.3 um past every tie, so that grown layer swallows the ties' own nBuLay
@@ -361,57 +381,69 @@ def build(out):
         for p in pins_of[r]:
             if p[0] == way and p[3] in nets:
                 xs.setdefault(p[3], []).append(p[1] + offset[r] - centre)
-        if k == CAP_ROW + 2 and way == "up":   # the latch inputs' gates join the shared track
-            for p in pins_of[k]:
-                if p[0] == "down" and p[3] in SHARED:
-                    xs.setdefault(p[3], []).append(p[1] + offset[k] - centre)
+        other = k if way == "up" else k - 1
+        for p in pins_of[other] if 0 <= other < n else ():   # the other row's pins on the same tracks
+            if p[0] != way and JOINED.get(k, {}).get(p[3]) == {"up": "lo", "down": "hi"}[way]:
+                xs.setdefault(p[3], []).append(p[1] + offset[other] - centre)
         return xs
 
     chans = []
     for k in range(n + 1):
         below = {p[3] for p in pins_of[k - 1] if p[0] == "up"} if k > 0 else set()
         above = {p[3] for p in pins_of[k] if p[0] == "down"} if k < n else set()
+        for net, half in JOINED.get(k, {}).items():
+            if net in below | above:
+                below, above = (below | {net}, above - {net}) if half == "lo" else (below - {net}, above | {net})
+        below -= set(PIN_LINES.get(k - 1, ()))
+        above -= set(PIN_LINES.get(k, ()))
+        if k == LATCH_ROW:   # the latch input row's gates take columns of their own
+            above = set()
         lower = track_order(below - set(AMP), sides(k, "up", below), k % 2 == 1)
-        if k == CAP_ROW:
-            above -= set(AMP)
+        upper = track_order(above - set(AMP), sides(k, "down", above), k % 2 == 1)
         if k == CAP_ROW + 1:
-            # amp_n runs on the row's pad line, amp_p's outer track keeps two free tracks from the tails
+            # amp_n runs on the row's pad line, amp_p's outer track keeps two free tracks from the
+            # tails, and one free track parts the tails from the trim units
             lower = [None, ("amp_p",), None, None] + lower
-        if k == CAP_ROW + 2:
-            # the precharge clock below the crossing fall nodes: each latch input gate drops past
-            # the precharge gate just beside it
-            above -= below & SHARED
-            lower = [("clk",), None] + [slot for slot in lower if slot != ("clk",)]
-        chans.append((lower, track_order(above, sides(k, "down", above), k % 2 == 1)))
-    gpins, rows, tracks, amp_gates = [], [], {}, []
+            lower.insert(lower.index(("tail_b",)) + 1, None)
+        if k == LATCH_ROW + 1:
+            # the fall nodes nearest the PMOS, clear of the pad lines
+            lower, upper = [("vss",), None], [("fall_p", "fall_n")]
+        if k == LATCH_ROW + 2:   # a free track over the clock line
+            lower = [None] + lower
+        chans.append((lower, upper))
+    gpins, rows, tracks, latch_gates = [], [], {}, []
     cursor = 0.0
     for r, (cell, pins, lo, hi, *_) in enumerate(made):
         flip = ROWS[r][0].endswith("~")
         low, up = chans[r]
         if r > 0:
-            cursor += 2 * (MARGIN + 0.6) + PITCH * max(len(low) + len(up) - 1, 0)
+            cursor += 2 * EDGE + PITCH * max(len(low) + len(up) - 1, 0)
         for i, slot in enumerate(up):
             for net in slot or ():
-                tracks[(r, "hi", net)] = cursor - MARGIN - 0.6 - PITCH * i
+                tracks[(r, "hi", net)] = cursor - EDGE - PITCH * i
         y0 = cursor + hi if flip else cursor - lo
         dx = offset[r]
         trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, um(dx), um(y0))
         c.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        start = len(gpins)
         for way, x, y, net in pins_of[r]:
-            key = (r, "hi", net) if way == "down" else (r + 1, "lo", net)
-            if way == "down" and net in SHARED and r == CAP_ROW + 2:
-                key = (r, "lo", net)
-            if net in AMP and way == "down" and r == CAP_ROW:
-                amp_gates.append((x + dx, y0 - y if flip else y0 + y, net))
+            k, half = (r, "hi") if way == "down" else (r + 1, "lo")
+            half = JOINED.get(k, {}).get(net, half)
+            key = (k, half, net)
+            if way == "down" and r == LATCH_ROW:
+                latch_gates.append((x + dx, y0 - y if flip else y0 + y, net))
                 continue
             gpins.append((key, x + dx, y0 - y if flip else y0 + y, net))
+        for net in PIN_LINES.get(r, ()):
+            own = [p for p in gpins[start:] if p[3] == net]
+            tracks[own[0][0]] = Counter(round(p[2], 3) for p in own).most_common(1)[0][0]
         rows.append((r, cursor, cursor + hi - lo))
         cursor += hi - lo
         for i, slot in enumerate(chans[r + 1][0]):
             for net in slot or ():
-                tracks[(r + 1, "lo", net)] = cursor + MARGIN + 0.6 + PITCH * i
+                tracks[(r + 1, "lo", net)] = cursor + EDGE + PITCH * i
     check_drops(gpins, tracks)
-    wire(c, gpins, rows, tracks, amp_gates, centre)
+    wire(c, gpins, rows, tracks, latch_gates, centre)
     c.top.flatten(True)
     c.ly.write(out)
     return c
@@ -426,10 +458,11 @@ PAIRS = [("amp_p", "amp_n"), ("fall_p", "fall_n"), ("set", "reset"), ("d", "db")
          ("set_b", "reset_b"), ("tail_a", "tail_b")]
 AMP = ("amp_p", "amp_n")   # wired on their own, in wire_amp
 SPLIT = PAIRS[1:4]   # the first net of each left of the axis, the second right
-SHARED = {"fall_p", "fall_n"}   # one track for both halves of the channel over the precharge row
+# Latch nodes whose pins in both rows of a channel share one track there, in the half named
+JOINED = {LATCH_ROW + 1: {"fall_p": "hi", "fall_n": "hi"}, LATCH_ROW + 2: {"fall_p": "lo", "fall_n": "lo"}}
 # Columns are laid in this order, each as near the middle of its net's pins as the ones before allow.
 FIRST_COLUMNS = ["fall_p", "fall_n", "set", "reset", "clk", "clk_b", "d", "db",
-                 "gate_p", "gate_n", "latch_tail", "regen_tail"]
+                 "gate_p", "gate_n", "regen_tail"]
 
 
 def track_order(nets, xs, turn=False):
@@ -472,10 +505,7 @@ def wire_amp(c, pins, gates, tracks, segments):
     vias = {}
     for x, y, net in sorted(pins):
         ty = track_y(x, net)
-        if abs(y - ty) > 0.01:
-            c.rect(L_M2, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
-        else:   # no drop: the pad grows onto its strip, for the minimum Metal2 area
-            c.rect(L_M2, x - 0.145, y - 0.38, x + 0.145, y + 0.145)
+        drop(c, x, y, ty, False)
         row = vias.setdefault((net, ty), [])
         if row and x - row[-1] < 0.6:
             c.rect(L_M2, row[-1] - 0.145, ty - 0.145, x + 0.145, ty + 0.145)
@@ -484,15 +514,9 @@ def wire_amp(c, pins, gates, tracks, segments):
         row.append(x)
 
     # LATCH INPUT GATES
-    # Each gate rises in Metal4 straight across the preamplifier row to its output's track.
     for x, y, net in gates:
         ty = track_y(x, net)
-        via_stack(c, x, y, 2, 4)
-        for layer in (L_M2, L_M3):   # landing pads long enough for the minimum area
-            c.rect(layer, x - 0.145, y - 0.145, x + 0.145, y + 0.355)
-        via_stack(c, x, ty, 3, 4)
-        c.rect(L_M4, x - 0.1, y - 0.1, x + 0.1, ty + 0.1)
-        segments.append((net, x, y, ty))
+        gate_column(c, x, y, ty, net, segments)
         vias.setdefault((net, ty), []).append(x)
 
     # TRACKS
@@ -513,6 +537,28 @@ def wire_amp(c, pins, gates, tracks, segments):
         c.text((30, 25), x, track_y(x, net), net)
 
 
+def gate_column(c, x, y, ty, net, segments):
+    """A latch input row's gate straight to its track in Metal4, down across the channel below or up
+    across the rows above."""
+    via_stack(c, x, y, 2, 4)
+    for layer in (L_M2, L_M3):   # landing pads long enough for the minimum area
+        c.rect(layer, x - 0.145, y - 0.145, x + 0.145, y + 0.355)
+    via_stack(c, x, ty, 3, 4)
+    c.rect(L_M4, x - 0.1, min(y, ty) - 0.1, x + 0.1, max(y, ty) + 0.1)
+    segments.append((net, x, min(y, ty), max(y, ty)))
+
+
+def drop(c, x, y, ty, up):
+    """A pin's Metal2 drop to its track. Where it is short, the pad grows over its strip instead (up
+    for a row above the channel), for the minimum Metal2 area."""
+    if abs(y - ty) > 0.4:
+        c.rect(L_M2, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
+        return
+    length = max(0.49, abs(y - ty) + 0.29)
+    y0 = min(y, ty) - 0.145 if up else max(y, ty) + 0.145 - length
+    c.rect(L_M2, x - 0.15, y0, x + 0.15, y0 + length)
+
+
 def check_drops(pins, tracks):
     """No two Metal2 drops of different nets may come closer than the Metal2 spacing."""
     drops = sorted((x, min(y, tracks.get(k, y)), max(y, tracks.get(k, y)), net) for k, x, y, net in pins)
@@ -524,12 +570,12 @@ def check_drops(pins, tracks):
                 raise SystemExit(f"Metal2 drops of {net} ({y0:.2f} to {y1:.2f}) and {net2} ({z0:.2f} to {z1:.2f}) meet at x = {x:.2f}")
 
 
-def wire(c, pins, rows, tracks, amp_gates, centre):
+def wire(c, pins, rows, tracks, latch_gates, centre):
     by_track = {}
     amp_pins = [(x, y, net) for (k, x, y, net) in pins if net in AMP]
     for (k, x, y, net) in sorted(p for p in pins if p[3] not in AMP):
         ty = tracks[k]
-        c.rect(L_M2, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
+        drop(c, x, y, ty, k[1] == "hi")
         near = [v for v in by_track.get(k, []) if abs(v - x) < 0.6]
         if near:   # a drop of the same net just beside: share its via
             c.rect(L_M2, min(x, near[0]) - 0.145, ty - 0.145, max(x, near[0]) + 0.145, ty + 0.145)
@@ -545,15 +591,22 @@ def wire(c, pins, rows, tracks, amp_gates, centre):
     caps = []
     for i, name in enumerate(("xcg1", "xcg2")):
         _, _, w, l, _, tn, _, bn = DEV[name]
-        caps.append([name, None, ycap, w, l, tn, bn, ycap - 3.0 - 1.5 * i, ycap + l / 2])
+        iy = ycap - 3.0 - 1.5 * i
+        closest = min((tracks[k] for k in keys_of[tn]), key=lambda t: abs(t - iy))
+        iy = closest + PITCH * round((iy - closest) / PITCH)   # on its column's via pitch, with no notch
+        caps.append([name, None, ycap, w, l, tn, bn, iy, ycap + l / 2])
     extra = {cap[5]: [cap[7]] for cap in caps}
     # Metal4 columns for nets that reach more than one channel
     need = [n for n in keys_of if len(keys_of[n]) > 1 or n in extra]
-    # latch_tail first, on the axis
-    order = ["latch_tail"] * ("latch_tail" in need) + [n for n in FIRST_COLUMNS if n in need]
+    order = [n for n in FIRST_COLUMNS if n in need]
     order += sorted(n for n in need if n not in FIRST_COLUMNS)
     col, span, segments = {}, {}, []
-    wire_amp(c, amp_pins, amp_gates, tracks, segments)
+    wire_amp(c, amp_pins, [g for g in latch_gates if g[2] in AMP], tracks, segments)
+    for x, y, net in latch_gates:
+        if net not in AMP:   # the latch tail's clock, up to the precharge row's clock line
+            key = (LATCH_ROW + 2, "lo", net)
+            gate_column(c, x, y, tracks[key], net, segments)
+            by_track[key].append(x)
     partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
     def free(net, x, lo, hi):
@@ -577,8 +630,6 @@ def wire(c, pins, rows, tracks, amp_gates, centre):
 
     def wanted(net):
         """Where the column lengthens its tracks least (ties: the middle of its pins)."""
-        if net == "latch_tail":
-            return centre
         spans = [(min(by_track[k]), max(by_track[k])) for k in keys_of[net]]
         xs = sorted(x for k in keys_of[net] for x in by_track[k])
         grid = [round(x / PITCH) * PITCH + PITCH / 2 for x in xs]

@@ -21,7 +21,8 @@ BlockErrors = (blocks.BlockError, ota.BlockError, loop.LoopError)
 # The DC mean takes no latency, preamplifier or noise deck, to stay within a minute of CPU time. The
 # delay and the pole move a DC mean by under 0.1 % of FS over their corner spread (tests), so they
 # take their typical values. The transistors' transient has no device noise, so neither has the model.
-DC_DYNAMICS = {"latency_a_ns": 0.43, "latency_slope_ns": 0.001, "preamp_tau_ns": 0.19, "noise_nv": 0.0}
+DC_DYNAMICS = {"latency_overdrive_mv": [1, 43], "latency_up_ns": [0.43, 0.43], "latency_down_ns": [0.43, 0.43],
+               "preamp_tau_ns": 0.19, "noise_nv": 0.0}
 
 
 def measure(folder, header, netlist, dc_only=False):

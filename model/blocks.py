@@ -26,7 +26,8 @@ SIZES = (
 
 PASSIVES = ("r_in_ohm", "c1_f", "r_g_ohm", "r2_ohm", "c2_f", "r_z_ohm")
 FIGURES = PASSIVES + ("dac_step_ua", "i_ref_ua", "vref_over_r_ref_ua", "thresholds_mv", "raw_offset_mv", "trim_step_mv",
-                      "half_lsb_mv", "latency_a_ns", "latency_slope_ns", "latency_10mv_ns", "preamp_tau_ns", "noise_nv")
+                      "half_lsb_mv", "latency_overdrive_mv", "latency_up_ns", "latency_down_ns", "preamp_tau_ns",
+                      "noise_nv")
 DC_FIGURES = FIGURES[:13]
 DECK_NAMES = ("passives", "dac", "preamp", "noise", "quantizer")
 DC_DECK_NAMES = ("passives", "dac", "quantizer")
@@ -37,9 +38,7 @@ COMPARATORS = 7
 SETTINGS = {0: (False, 0), 1: (False, 15), 2: (False, 8), 3: (True, 7), 4: (True, 8), 5: (False, 7)}
 TRIP_COLUMNS = ["v-sweep", "v(setting)", "input"] + [f"amp{k}" for k in range(1, 8)] + [f"tap{k}" for k in range(1, 8)]
 LATENCY_COLUMNS = ["time", "v(clk)", "idac", "step"]
-OVERDRIVES_MV = (10, 43)
-REFERENCE_MV = 10
-
+OVERDRIVES_MV = (0.3, 1, 10, 43)
 
 
 # CIRCUIT FILES
@@ -207,20 +206,6 @@ def step_delays(path):
     return delays
 
 
-def delay_law(delays):
-    """Fit t = a - slope ln(overdrive / 1 V) to the mean of both directions; a and slope in s."""
-    overdrives = sorted({od for _, od in delays})
-    if len(overdrives) < 2:
-        raise BlockError(f"delays at {overdrives} mV only; the law needs two overdrives")
-    for od in overdrives:
-        if ("up", od) not in delays or ("down", od) not in delays:
-            raise BlockError(f"no step in both directions at {od} mV")
-    means = [(delays[("up", od)] + delays[("down", od)]) / 2 for od in overdrives]
-    log_overdrive = numpy.log(numpy.array(overdrives) * 1e-3)
-    gradient, intercept = numpy.polyfit(log_overdrive, means, 1)
-    return float(intercept), float(-gradient)
-
-
 # FIGURES
 
 def passive_figures(log):
@@ -253,11 +238,12 @@ def quantizer_figures(path):
 
 
 def latency_figures(path):
-    a, slope = delay_law(step_delays(path))
+    """The delay table, up where the decision of comparator 7 rises, in ns at each overdrive."""
+    delays = step_delays(path)
     return {
-        "latency_a_ns": a * 1e9,
-        "latency_slope_ns": slope * 1e9,
-        "latency_10mv_ns": (a - slope * math.log(REFERENCE_MV * 1e-3)) * 1e9,
+        "latency_overdrive_mv": list(OVERDRIVES_MV),
+        "latency_up_ns": [delays[("up", od)] * 1e9 for od in OVERDRIVES_MV],
+        "latency_down_ns": [delays[("down", od)] * 1e9 for od in OVERDRIVES_MV],
     }
 
 
@@ -312,7 +298,7 @@ def measure(folder, header, netlist, dc_only=False):
 def without_latency(text):
     """The quantizer deck with its latency transient cut, ending after the trip-point sweep."""
     start = text.find("* LATENCY")
-    stop = text.find("quit", start)
-    if start < 0 or stop < 0:
+    stop = text.rfind("quit")
+    if start < 0 or stop < start:
         raise BlockError("the quantizer deck has no latency block to leave out")
     return text[:start] + text[stop:]

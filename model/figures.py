@@ -10,7 +10,7 @@ TRIM_MIDDLE = 7.5  # raw_offset_mv is the mean of codes 7 and 8, with the half-L
 RAIL_MARGIN = 0.15
 
 SCALARS = ("r_in_ohm", "c1_f", "r_g_ohm", "r2_ohm", "c2_f", "r_z_ohm", "ota1_gain_db", "ota2_gain_db", "ota1_ugf_mhz",
-           "int2_pole_mhz", "latency_a_ns", "latency_slope_ns", "preamp_tau_ns", "noise_nv")
+           "int2_pole_mhz", "preamp_tau_ns", "noise_nv")
 LISTS = ("dac_step_ua", "thresholds_mv", "raw_offset_mv", "trim_step_mv")
 
 
@@ -23,13 +23,28 @@ def number(figures, name):
     return float(value)
 
 
-def seven(figures, name):
+def series(figures, name, count):
     if name not in figures:
         raise LoopError(f"block figure {name} is missing")
     values = figures[name]
-    if not isinstance(values, (list, tuple)) or len(values) != LEVELS:
-        raise LoopError(f"block figure {name} does not hold {LEVELS} values: {values!r}")
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise LoopError(f"block figure {name} does not hold {count} values: {values!r}")
     return tuple(number({name: value}, name) for value in values)
+
+
+def seven(figures, name):
+    return series(figures, name, LEVELS)
+
+
+def delay_table(figures):
+    """The loop's delay fields from the overdrives (mV) and the delays up and down (ns) at each."""
+    found = figures.get("latency_overdrive_mv")
+    if not isinstance(found, (list, tuple)):
+        raise LoopError(f"block figure latency_overdrive_mv is missing or not a list: {found!r}")
+    count = len(found)
+    return dict(delay_overdrives=tuple(1e-3 * od for od in series(figures, "latency_overdrive_mv", count)),
+                delays_up=tuple(1e-9 * delay for delay in series(figures, "latency_up_ns", count)),
+                delays_down=tuple(1e-9 * delay for delay in series(figures, "latency_down_ns", count)))
 
 
 def residual(raw, step):
@@ -59,9 +74,8 @@ def loop_from(figures, vdd):
         gain1=10 ** (values["ota1_gain_db"] / 20), gain2=10 ** (values["ota2_gain_db"] / 20),
         bandwidth1=values["ota1_ugf_mhz"] * 1e6, bandwidth2=values["int2_pole_mhz"] * 1e6,
         dac_steps=tuple(step * 1e-6 for step in steps), thresholds=tuple(t * 1e-3 for t in thresholds),
-        offsets=offsets, delay_a=values["latency_a_ns"] * 1e-9, delay_slope=values["latency_slope_ns"] * 1e-9,
-        preamp_tau=values["preamp_tau_ns"] * 1e-9, noise=values["noise_nv"] * 1e-9,
-        swing=2 * (vdd / 2 - RAIL_MARGIN)).check()
+        offsets=offsets, **delay_table(figures), preamp_tau=values["preamp_tau_ns"] * 1e-9,
+        noise=values["noise_nv"] * 1e-9, swing=2 * (vdd / 2 - RAIL_MARGIN)).check()
 
 
 def full_scale(loop):

@@ -11,7 +11,8 @@ LEVELS = 7
 FULL_SCALE = 0.5  # V, differential input that all-ones balances
 SOURCE_OHM = 50  # per side, the driver's output resistance
 STEPS = 32  # time steps a clock
-NO_DELAY = (0.0, 0.0)
+SMALLEST_OVERDRIVE = 1e-6  # V, where the delay stops growing
+FLAT_OVERDRIVES = (1e-3, 0.1)  # V, the two points of a delay that no overdrive moves
 
 
 class LoopError(Exception):
@@ -35,8 +36,9 @@ class Loop:
     dac_steps: tuple  # A, seven cells, (i_p - i_n) / 2 change for d low to high; negative opposes the input
     thresholds: tuple  # V, seven ladder thresholds, lowest first
     offsets: tuple  # V, seven residual comparator offsets after trim
-    delay_a: float  # s, decision plus DAC delay at 1 V of overdrive
-    delay_slope: float  # s per e-fold of overdrive
+    delay_overdrives: tuple  # V, rising, where the decision plus DAC delay was measured
+    delays_up: tuple  # s, at each overdrive, decision rising
+    delays_down: tuple  # s, at each overdrive, decision falling
     preamp_tau: float  # s
     noise: float  # V per root Hz, input-referred
     swing: float  # V, differential output limit of each integrator
@@ -53,12 +55,30 @@ class Loop:
         for name in ("r_in", "c1", "r_g", "r2", "c2", "gain1", "gain2", "bandwidth1", "bandwidth2", "swing"):
             if getattr(self, name) <= 0:
                 raise LoopError(f"{name} is not positive: {getattr(self, name)}")
-        for name in ("r_z", "delay_a", "delay_slope", "preamp_tau", "noise"):
+        for name in ("r_z", "preamp_tau", "noise"):
             if getattr(self, name) < 0:
                 raise LoopError(f"{name} is negative: {getattr(self, name)}")
         if any(b <= a for a, b in zip(self.thresholds, self.thresholds[1:])):
             raise LoopError(f"thresholds do not rise: {self.thresholds}")
+
+        # delay table
+        points = len(self.delay_overdrives)
+        if points < 2:
+            raise LoopError(f"the delay table holds {points} overdrives, not two or more")
+        for name in ("delays_up", "delays_down"):
+            if len(getattr(self, name)) != points:
+                raise LoopError(f"{name} holds {len(getattr(self, name))} values for {points} overdrives")
+            if min(getattr(self, name)) < 0:
+                raise LoopError(f"{name} holds a negative delay: {getattr(self, name)}")
+        overdrives = self.delay_overdrives
+        if overdrives[0] <= 0 or any(b <= a for a, b in zip(overdrives, overdrives[1:])):
+            raise LoopError(f"delay overdrives are not positive and rising: {overdrives}")
         return self
+
+
+def flat_delays(delay):
+    """Delay-table fields of a pure delay (s), the same at every overdrive and in both directions."""
+    return dict(delay_overdrives=FLAT_OVERDRIVES, delays_up=(delay,) * 2, delays_down=(delay,) * 2)
 
 
 def ideal(rc=1.0, delay=0.0, bandwidth1=1e12, bandwidth2=1e12, k1=0.65, k2=1.4, resonator=0.02):
@@ -80,7 +100,7 @@ def ideal(rc=1.0, delay=0.0, bandwidth1=1e12, bandwidth2=1e12, k1=0.65, k2=1.4, 
         r2=r2, c2=c2, r_z=k2 * r2 * full_scale_q / FULL_SCALE, gain1=1e9, gain2=1e9,
         bandwidth1=bandwidth1, bandwidth2=bandwidth2, dac_steps=(-unit,) * LEVELS,
         thresholds=tuple((k - 3) * step for k in range(LEVELS)), offsets=(0.0,) * LEVELS,
-        delay_a=delay / CLOCK, delay_slope=0.0, preamp_tau=0.0, noise=0.0, swing=1e3).check()
+        **flat_delays(delay / CLOCK), preamp_tau=0.0, noise=0.0, swing=1e3).check()
 
 
 # STATE EQUATIONS
@@ -134,9 +154,34 @@ def transition(loop, steps=STEPS):
     return update, gain
 
 
+# DECISION DELAY
+# The delay is linear in ln(overdrive) between the measured points. Below the smallest it keeps the
+# slope of the lowest segment, which regeneration sets, down to SMALLEST_OVERDRIVE, and above the
+# largest it holds the last value.
+
 @numba.njit(cache=True)
-def simulate(update, gain, steps, current, dac_steps, levels, delay_a, delay_slope, swing, run_length,
-             hold_clocks, start, forced):
+def delay_at(overdrive, log_overdrives, delays):
+    log_overdrive = math.log(max(abs(overdrive), SMALLEST_OVERDRIVE))
+    last = log_overdrives.shape[0] - 1
+    if log_overdrive >= log_overdrives[last]:
+        return delays[last]
+    k = 0
+    while k < last - 1 and log_overdrive > log_overdrives[k + 1]:
+        k += 1
+    slope = (delays[k + 1] - delays[k]) / (log_overdrives[k + 1] - log_overdrives[k])
+    return delays[k] + slope * (log_overdrive - log_overdrives[k])
+
+
+@numba.njit(cache=True)
+def switch_delay(overdrive, rising, log_overdrives, delays_up, delays_down):
+    if rising:
+        return delay_at(overdrive, log_overdrives, delays_up)
+    return delay_at(overdrive, log_overdrives, delays_down)
+
+
+@numba.njit(cache=True)
+def simulate(update, gain, steps, current, dac_steps, levels, log_overdrives, delays_up, delays_down, swing,
+             run_length, hold_clocks, start, forced):
     """Codes, per-clock peak quantizer input (V) and the clocks in hold, for an input current given at
     every time step. levels are the thresholds plus offsets; a run of run_length equal extreme codes
     holds the integrators at zero for hold_clocks (run_length 0 turns the detector off). The first
@@ -154,7 +199,7 @@ def simulate(update, gain, steps, current, dac_steps, levels, delay_a, delay_slo
     last = -1
     hold_left = 0
     for clock in range(clocks):
-        # decisions at the clock edge, each cell switching after its own delay
+        # decisions at the clock edge, each toggling cell switching after its own delay
         ones = 0
         for k in range(count):
             overdrive = state[4] - levels[k]
@@ -163,8 +208,10 @@ def simulate(update, gain, steps, current, dac_steps, levels, delay_a, delay_slo
             decisions[k] = 1.0 if high else -1.0
             if high:
                 ones += 1
-            delay = delay_a - delay_slope * math.log(max(abs(overdrive), 1e-6))
-            switch_at[k] = min(max(delay * CLOCK * steps, 0.0), steps - 1e-9)
+            switch_at[k] = 0.0
+            if decisions[k] != previous[k]:
+                delay = switch_delay(overdrive, high, log_overdrives, delays_up, delays_down)
+                switch_at[k] = min(max(delay * CLOCK * steps, 0.0), steps - 1e-9)
         codes[clock] = ones
 
         # overload detector: a run of equal extreme codes, then a hold pulse from the next clock
@@ -216,8 +263,9 @@ def run(loop, vin, steps=STEPS, seed=1, run_length=0, hold_clocks=2, start=None,
     levels = numpy.asarray(loop.thresholds) + numpy.asarray(loop.offsets)
     start = numpy.zeros(5) if start is None else numpy.asarray(start, float)
     forced = numpy.zeros(0, numpy.int64) if forced is None else numpy.asarray(forced, numpy.int64)
-    return simulate(update, gain, steps, current, numpy.asarray(loop.dac_steps, float), levels, loop.delay_a,
-                    loop.delay_slope, loop.swing, run_length, hold_clocks, start, forced)
+    return simulate(update, gain, steps, current, numpy.asarray(loop.dac_steps, float), levels,
+                    numpy.log(loop.delay_overdrives), numpy.asarray(loop.delays_up, float),
+                    numpy.asarray(loop.delays_down, float), loop.swing, run_length, hold_clocks, start, forced)
 
 
 # SIGNALS AND FIGURES

@@ -10,7 +10,9 @@ from post_scripts import run as run_post
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(CASES))
 import latency_post  # noqa: E402
+from latency_cases import slow_up, trace  # noqa: E402
 
 TOLERANCE = 0.001
 PERIOD = 3.90625e-9
@@ -84,3 +86,15 @@ def test_steps_missing_an_overdrive_fail(tmp_path):
     np.savetxt(tmp_path / "short.txt", short)
     assert run_post("latency_post.py", tmp_path / "short.txt").returncode != 0
 
+
+def test_sub_millivolt_steps_keep_their_tenths(tmp_path):
+    data = trace([-0.3, -0.3, -0.3, 0.3, -0.3, -10, 10, -10, -10], slow_up)
+    delays = latency_post.step_delays(data[:, 0], data[:, 1], data[:, 3], data[:, 5])
+    assert sorted(delays, key=str) == [("down", 0.3), ("down", 10), ("up", 0.3), ("up", 10)]
+    for (direction, od), value in delays.items():
+        assert value == pytest.approx(slow_up(direction, od), abs=1e-12), (direction, od)
+
+    np.savetxt(tmp_path / "small.txt", data)
+    found = printed(tmp_path / "small.txt")
+    assert found["up0p3_ns"] == pytest.approx(1e9 * slow_up("up", 0.3), abs=TOLERANCE)
+    assert found["down10_ns"] == pytest.approx(1e9 * slow_up("down", 10), abs=TOLERANCE)

@@ -131,41 +131,34 @@ def test_broken_sweeps_fail(name):
 
 # LATENCY
 
-def test_delay_law_on_known_points():
-    a, slope = 0.45e-9, 20e-12
-    delays = {}
-    for od in (1, 10, 43):
-        law = a - slope * math.log(od * 1e-3)
-        delays[("up", od)] = law + 7e-12
-        delays[("down", od)] = law - 7e-12
-    fitted = blocks.delay_law(delays)
-    assert fitted[0] == pytest.approx(a, abs=1e-15)
-    assert fitted[1] == pytest.approx(slope, abs=1e-15)
-
-
-def test_delay_law_needs_both_directions_at_two_overdrives():
-    with pytest.raises(BlockError):
-        blocks.delay_law({("up", 10): 0.4e-9, ("down", 10): 0.4e-9})
-    with pytest.raises(BlockError):
-        blocks.delay_law({("up", 10): 0.4e-9, ("down", 10): 0.4e-9, ("up", 43): 0.39e-9})
-
-
-def test_known_latency_from_the_waveform():
+def test_known_delay_table_from_the_waveform():
     delays = blocks.step_delays(CASES / "latency.txt")
+    assert set(delays) == {(direction, od) for direction in ("up", "down") for od in (0.3, 1, 10, 43)}
     for (direction, od), value in delays.items():
         assert value == pytest.approx(cases.delay(direction, od), abs=0.5e-12), (direction, od)
+
     found = blocks.latency_figures(CASES / "latency.txt")
-    assert found["latency_a_ns"] == pytest.approx(1e9 * (cases.UP[0] + cases.DOWN[0]) / 2, abs=1e-3)
-    assert found["latency_slope_ns"] == pytest.approx(1e9 * (cases.UP[1] + cases.DOWN[1]) / 2, abs=2e-4)
-    assert found["latency_10mv_ns"] == pytest.approx(1e9 * (cases.delay("up", 10) + cases.delay("down", 10)) / 2,
-                                                      abs=1e-3)
+    assert found["latency_overdrive_mv"] == [0.3, 1, 10, 43]
+    assert found["latency_up_ns"] == pytest.approx([cases.UP_NS[od] for od in (0.3, 1, 10, 43)], abs=1e-3)
+    assert found["latency_down_ns"] == pytest.approx([cases.DOWN_NS[od] for od in (0.3, 1, 10, 43)], abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["latency_swapped_sign.txt", "latency_one_overdrive.txt", "latency_garbled.txt",
+@pytest.mark.parametrize("name", ["latency_swapped_sign.txt", "latency_one_overdrive.txt", "latency_no_small_step.txt",
+                                  "latency_no_step_down.txt", "latency_garbled.txt", "latency_garbled_row.txt",
                                   "trips.txt", "absent.txt"])
 def test_broken_latency_runs_fail(name):
     with pytest.raises(BlockError):
         blocks.latency_figures(CASES / name)
+
+
+def test_dc_deck_ends_after_the_sweep():
+    fields = {"HEADER": "header.spice", "NETLIST": "cells.spice", "CIRCUIT": blocks.CIRCUIT, **blocks.sizes()}
+    text = blocks.without_latency(blocks.deck_text("quantizer", fields))
+    assert "wrdata trips.txt" in text
+    assert "tran" not in text.split(".control")[1]
+    assert text.rstrip().endswith("quit\n.endc\n.end")
+    with pytest.raises(BlockError):
+        blocks.without_latency(text)
 
 
 # WHOLE MEASUREMENT

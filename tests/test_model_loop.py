@@ -110,10 +110,80 @@ def test_noise_lowers_sndr_by_its_in_band_power():
     assert loop.tone_sndr(noisy, -3, 2e6, CLOCKS)[0] == pytest.approx(32.9, abs=1.5)
 
 
-def test_delay_grows_as_the_overdrive_falls():
-    model = loop.with_changes(design(**TT), delay_a=0.1e-9, delay_slope=0.3e-9)
-    slow = loop.with_changes(model, delay_a=1.0e-9)
-    assert mean_sndr(slow) < mean_sndr(model) - 1
+# DECISION DELAY
+
+OVERDRIVES = (0.3e-3, 1e-3, 10e-3, 43e-3)
+
+
+def table(overdrives, up, down):
+    return [numpy.log(overdrives), numpy.array(up), numpy.array(down)]
+
+
+def up_law(overdrive):
+    # 40 ps per e-fold up to 10 mV, flat above
+    return 0.9e-9 - 40e-12 * math.log(min(abs(overdrive), 10e-3) / 0.3e-3)
+
+
+def down_law(overdrive):
+    # 10 ps per e-fold up to the largest point, 43 mV
+    return 0.5e-9 - 10e-12 * math.log(min(abs(overdrive), 43e-3) / 0.3e-3)
+
+
+def test_delay_between_beside_and_below_the_points_follows_the_table():
+    laws = table(OVERDRIVES, [up_law(od) for od in OVERDRIVES], [down_law(od) for od in OVERDRIVES])
+    for overdrive in (20e-3, 3e-3, 0.5e-3, 0.1e-3, 2e-6, -3e-3, 0.2):
+        assert loop.switch_delay(overdrive, True, *laws) == pytest.approx(up_law(overdrive), abs=1e-15), overdrive
+        assert loop.switch_delay(overdrive, False, *laws) == pytest.approx(down_law(overdrive), abs=1e-15), overdrive
+
+    # no longer below 1 uV
+    assert loop.switch_delay(0.0, True, *laws) == pytest.approx(up_law(1e-6), abs=1e-15)
+    assert loop.switch_delay(1e-9, False, *laws) == pytest.approx(down_law(1e-6), abs=1e-15)
+
+
+def bare_integrator():
+    """A loop whose quantizer input is integrator 1 itself: no resonator, R_z = R2 and a C2 too large to
+    integrate."""
+    model = loop.ideal(resonator=0)
+    return loop.with_changes(model, r_z=model.r2, c2=1.0)
+
+
+def peak_after_toggle(model, codes):
+    """Peak of integrator 1 in the clock where the forced code changes, above its level at that edge."""
+    _, peaks, _ = loop.run(model, numpy.zeros(3 * loop.STEPS), forced=codes)
+    return peaks[1] - peaks[0]
+
+
+@pytest.mark.parametrize("codes, rising", [((0, 7, 7), True), ((7, 0, 0), False)])
+def test_toggling_cells_carry_the_old_charge_for_the_delay_of_their_direction(codes, rising):
+    # seven cells at 3.5 units hold integrator 1's slope until they switch, so the peak grows by that slope
+    # times the delay
+    base = bare_integrator()
+    unit = -base.dac_steps[0]
+    slope = 7 * unit / base.c1
+    steps = 1 / (loop.CLOCK * loop.STEPS)
+    short = loop.with_changes(base, delays_up=(4 * steps,) * 2, delays_down=(2 * steps,) * 2)
+    long = loop.with_changes(base, delays_up=(10 * steps,) * 2, delays_down=(5 * steps,) * 2)
+    wanted = slope * (6 * steps if rising else 3 * steps)
+    assert peak_after_toggle(long, codes) - peak_after_toggle(short, codes) == pytest.approx(wanted, rel=0.01)
+
+
+def test_cells_that_keep_their_decision_ignore_the_delay():
+    base = bare_integrator()
+    steps = 1 / (loop.CLOCK * loop.STEPS)
+    peaks = [loop.run(loop.with_changes(base, **loop.flat_delays(delay)), numpy.zeros(3 * loop.STEPS),
+                      forced=(0, 0, 0))[1] for delay in (0.0, 10 * steps)]
+    assert numpy.array_equal(peaks[0], peaks[1])
+
+
+def test_slow_small_overdrive_decisions_lower_sndr():
+    flat = loop.with_changes(design(**TT), **loop.flat_delays(0.7e-9))
+    found = [mean_sndr(flat)]
+    for slope in (40e-12, 80e-12):
+        delays = tuple(0.7e-9 + slope * math.log(43e-3 / od) for od in OVERDRIVES)
+        found.append(mean_sndr(loop.with_changes(flat, delay_overdrives=OVERDRIVES, delays_up=delays,
+                                                 delays_down=delays)))
+    assert found[0] - found[1] > 2
+    assert found[1] - found[2] > 2
 
 
 # OVERLOAD
@@ -166,7 +236,10 @@ def test_tone_outside_the_band_fails():
 
 
 @pytest.mark.parametrize("change", [dict(c1=0.0), dict(r_g=-1.0), dict(noise=float("nan")), dict(offsets=(0.0,) * 6),
-                                    dict(thresholds=(0.0,) * 7), dict(bandwidth2=0.0)])
+                                    dict(thresholds=(0.0,) * 7), dict(bandwidth2=0.0),
+                                    dict(delay_overdrives=(1e-3,), delays_up=(1e-9,), delays_down=(1e-9,)),
+                                    dict(delays_up=(1e-9,) * 3), dict(delay_overdrives=(0.1, 1e-3)),
+                                    dict(delays_down=(1e-9, -1e-9)), dict(delays_up=(1e-9, float("inf")))])
 def test_garbled_loop_fails(change):
     with pytest.raises(loop.LoopError):
         loop.with_changes(design(**TT), **change)
@@ -180,9 +253,15 @@ def test_input_of_part_of_a_clock_fails():
 # DC MEAN OF THE AGREEMENT RUN
 
 def test_dc_mean_ignores_the_delay_and_preamplifier_spread():
-    # latency and pole from ff_cold to ss_cold move the 2^14-code mean by under 0.1 % of FS (0.0035 ones)
+    # delay tables (ns at 0.3, 1, 10 and 43 mV) and pole from ff_cold to ss_cold, nominal samples, move the
+    # 2^14-code mean by under 0.1 % of FS (0.0035 ones)
+    corners = (([0.310, 0.295, 0.284, 0.283], [0.315, 0.298, 0.286, 0.286], 0.167e-9),
+               ([0.473, 0.448, 0.430, 0.428], [0.482, 0.454, 0.433, 0.432], 0.190e-9),
+               ([0.841, 0.790, 0.702, 0.695], [0.853, 0.797, 0.709, 0.700], 0.215e-9))
     base = design(**TT)
-    means = [loop.mean_ones(loop.with_changes(base, delay_a=delay, delay_slope=slope, preamp_tau=tau), 0.25)
-             for delay, slope, tau in ((0.28e-9, 0.4e-12, 0.167e-9), (0.43e-9, 1e-12, 0.19e-9),
-                                       (0.68e-9, 5.5e-12, 0.215e-9))]
+    means = [loop.mean_ones(loop.with_changes(base, delay_overdrives=OVERDRIVES, delays_up=tuple(1e-9 * d for d in up),
+                                              delays_down=tuple(1e-9 * d for d in down), preamp_tau=tau), 0.25)
+             for up, down, tau in corners]
+    typical = loop.with_changes(base, **loop.flat_delays(0.43e-9), preamp_tau=0.19e-9)
+    means.append(loop.mean_ones(typical, 0.25))
     assert max(means) - min(means) < 0.0035

@@ -71,3 +71,8 @@ def test_gmin_stepping_that_completes_is_taken():
 ])
 def test_other_paths_are_refused(log):
     assert not modulator.operating_point_found(log)
+
+
+def test_assembled_deck_keeps_the_clock_period_and_count():
+    for name in ("tclk", "clocks"):
+        assert modulator.parameter(deck(), name) == modulator.parameter(modulator.DECK.read_text(), name)

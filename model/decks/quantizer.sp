@@ -3,8 +3,16 @@ DHALO quantizer trip points, trim step and comparator 7 latency at the corner
 .include "@NETLIST@"
 .include "@CIRCUIT@/dhalo_quantizer.spice"
 .param tclk=3.90625n
+
+* TRIP POINT SEARCH, THEN THE STEPS FROM PERIOD FIRST ON
+.param decisions=12
+.param window=32m
+.param first={decisions+1}
 .csparam vdd_value = {vdd}
 .csparam tclk = {tclk}
+.csparam decisions = {decisions}
+.csparam window = {window}
+.csparam t_end = {(first+12.5)*tclk}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -21,14 +29,18 @@ vclk clksrc 0 pulse(0 {vdd} {tclk/2-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk clksrc clk 50
 
 * DIFFERENTIAL INPUT ABOUT VCMQ THROUGH 50 OHM
-* The DC sweeps move vtrip with the steps at zero. The transient then holds each level for one
-* period from the falling clock edge, so the steps cross the trip point of comparator 7 by 10 and
-* 43 mV in both directions.
+* The DC sweeps move vtrip with the steps at zero. The transient sets vtrip to each level of the
+* search and then to the trip point of comparator 7, after which the steps cross it by 0.3, 1, 10
+* and 43 mV in both directions. Each level is held for one period from a falling clock edge, half a
+* period before the edge that decides it.
 vtrip trip 0 dc 0
-vstep x trip pwl(0 0 25p -10m
-+ {1*tclk-25p} -10m {1*tclk+25p} 10m {2*tclk-25p} 10m {2*tclk+25p} -10m
-+ {3*tclk-25p} -10m {3*tclk+25p} -43m {4*tclk-25p} -43m {4*tclk+25p} 43m
-+ {5*tclk-25p} 43m {5*tclk+25p} -43m)
+vstep x trip pwl(0 0 {first*tclk-25p} 0 {first*tclk+25p} -0.3m
++ {(first+1)*tclk-25p} -0.3m {(first+1)*tclk+25p} 0.3m {(first+2)*tclk-25p} 0.3m {(first+2)*tclk+25p} -0.3m
++ {(first+3)*tclk-25p} -0.3m {(first+3)*tclk+25p} -1m {(first+4)*tclk-25p} -1m {(first+4)*tclk+25p} 1m
++ {(first+5)*tclk-25p} 1m {(first+5)*tclk+25p} -1m {(first+6)*tclk-25p} -1m {(first+6)*tclk+25p} -10m
++ {(first+7)*tclk-25p} -10m {(first+7)*tclk+25p} 10m {(first+8)*tclk-25p} 10m {(first+8)*tclk+25p} -10m
++ {(first+9)*tclk-25p} -10m {(first+9)*tclk+25p} -43m {(first+10)*tclk-25p} -43m {(first+10)*tclk+25p} 43m
++ {(first+11)*tclk-25p} 43m {(first+11)*tclk+25p} -43m)
 ecm cmsrc 0 vcmq 0 1
 einp inpsrc cmsrc x 0 0.5
 einn innsrc cmsrc x 0 -0.5
@@ -61,12 +73,12 @@ eholdn holdn 0 vcm 0 1
 
 * DECISIONS AT THE START
 * The operating point leaves the SR latches metastable with both DAC switches half on, and at
-* ss_cold the cell's source nodes then take several clocks to settle. Every latch starts in the
-* state that the first edge will give, comparator 7 low and the others high.
+* ss_cold the cell's source nodes then take several clocks to settle. Every latch starts in a
+* definite state, comparator 7 low and the others high as their first edge gives them.
 .ic v(d1)={vdd} v(db1)=0 v(d2)={vdd} v(db2)=0 v(d3)={vdd} v(db3)=0 v(d4)={vdd} v(db4)=0
 .ic v(d5)={vdd} v(db5)=0 v(d6)={vdd} v(db6)=0 v(d7)=0 v(db7)={vdd}
 
-.save v(inp) v(inn) v(clk) v(x) v(trip) v(setting) i(vsump) i(vsumn)
+.save v(inp) v(inn) v(clk) v(x) v(trip) v(setting) v(d7) v(db7) i(vsump) i(vsumn)
 .save v(xquant.t1) v(xquant.t2) v(xquant.t3) v(vcmq) v(xquant.t5) v(xquant.t6) v(xquant.t7)
 .save v(xquant.xcmp1.amp_p) v(xquant.xcmp1.amp_n) v(xquant.xcmp2.amp_p) v(xquant.xcmp2.amp_n)
 .save v(xquant.xcmp3.amp_p) v(xquant.xcmp3.amp_n) v(xquant.xcmp4.amp_p) v(xquant.xcmp4.amp_n)
@@ -74,6 +86,7 @@ eholdn holdn 0 vcm 0 1
 .save v(xquant.xcmp7.amp_p) v(xquant.xcmp7.amp_n)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -100,12 +113,59 @@ let amp7 = v(xquant.xcmp7.amp_p) - v(xquant.xcmp7.amp_n)
 wrdata trips.txt v(setting) input amp1 amp2 amp3 amp4 amp5 amp6 amp7 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
 * LATENCY
-* The steps are centred on the preamplifier's balance at setting 5, the last crossing, so the latch
-* offset adds to one direction's overdrive and takes from the other. The mean of both directions
-* cancels it to first order.
-meas dc centre when amp7=0 cross=last
-alter vtrip dc = $&centre
-tran 40p 25.4n
+* The latch offset puts the trip point a few mV from the preamplifier's balance, so a step of 1 mV
+* or less about the balance need not toggle the decision. The trip point is found from the decision
+* of comparator 7 itself, by a bisection over +-window about the balance at setting 5 (the last
+* crossing), down to 2 window / 2^decisions. The first edge after the operating point is skipped,
+* and the level for the next edge is set 0.45 period after each edge, while the preamplifier is in
+* reset. The steps follow in the same transient.
+* The circuit is reset after the sweep, because ngspice otherwise takes the last sweep value for the
+* time and warns that each stop is in the past. Steps of up to 100 ps save about a sixth of the run
+* against 40 ps. They moved no delay by more than 0.6 ps at 1 to 43 mV, and by 1.5 ps at 0.3 mV with
+* the trip point found 16 uV apart (nominal sample at ss_cold).
+meas dc balance when amp7=0 cross=last
+set balance = $&balance
+reset
+alter vtrip dc = $balance
+let t_read = 0.95 * tclk
+stop when time gt $&t_read
+tran 100p $&t_end
+
+let balance = $balance
+let bottom = balance - window
+let top = balance + window
+let lower = bottom
+let upper = top
+let level = balance
+let k = 0
+while k lt decisions
+  let t_read = (k + 1.95) * tclk
+  delete all
+  stop when time gt $&t_read
+  resume
+  let n = length(time) - 1
+  if v(d7)[n] gt v(db7)[n]
+    let upper = level
+  else
+    let lower = level
+  end
+  let level = (lower + upper) / 2
+  alter vtrip dc = $&level
+  let k = k + 1
+end
+
+* A bound that never moved means the trip point lies outside the window
+if upper ge top or lower le bottom
+  let window_mv = window * 1e3
+  echo "error: the trip point of comparator 7 lies more than $&window_mv mV from the preamplifier balance"
+  quit
+end
+let latch_offset_mv = (level - balance) * 1e3
+echo "latch_offset_mv = $&latch_offset_mv"
+
+* STEPS ABOUT THE TRIP POINT
+delete all
+resume
 let idac = i(vsumn) - i(vsump)
 let step = v(x) - v(trip)
 wrdata latency.txt v(clk) idac step

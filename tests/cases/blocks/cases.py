@@ -53,19 +53,19 @@ def write_table(name, columns, data):
 TRIP_COLUMNS = ["v-sweep", "v(setting)", "input"] + [f"amp{k}" for k in range(1, 8)] + [f"tap{k}" for k in range(1, 8)]
 
 # LATENCY STEPS
-# Levels per period in mV as the quantizer deck holds them; up and down delays follow unequal laws.
+# Levels per period in mV as the quantizer deck holds them after its search. The delays of the two
+# directions are unequal and flatten above 10 mV, so no straight line in ln(overdrive) fits them.
 PERIOD = 3.90625e-9
 GRID = 20e-12
 RAMP = 60e-12
 CURRENT = 8.7e-6
-LEVELS = [-10, 10, -10, -43, 43, -43]
-UP = (0.47e-9, 12e-12)
-DOWN = (0.44e-9, 4e-12)
+LEVELS = [-0.3, 0.3, -0.3, -1, 1, -1, -10, 10, -10, -43, 43, -43]
+UP_NS = {0.3: 0.842, 1: 0.791, 10: 0.703, 43: 0.695}
+DOWN_NS = {0.3: 0.611, 1: 0.598, 10: 0.561, 43: 0.559}
 
 
 def delay(direction, overdrive_mv):
-    a, slope = UP if direction == "up" else DOWN
-    return a - slope * np.log(overdrive_mv * 1e-3)
+    return 1e-9 * (UP_NS if direction == "up" else DOWN_NS)[overdrive_mv]
 
 
 def latency(sign=1.0, levels=LEVELS):
@@ -96,6 +96,15 @@ def latency(sign=1.0, levels=LEVELS):
 
 LATENCY_COLUMNS = ["time", "v(clk)", "idac", "step"]
 
+
+def write_garbled(name, columns, data):
+    """A table whose middle row ends in a word in place of a number."""
+    write_table(name, columns, data)
+    lines = (HERE / name).read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle] = " ".join(lines[middle].split()[:-1] + ["step"])
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
 if __name__ == "__main__":
     write_table("trips.txt", TRIP_COLUMNS, sweeps())
     write_table("trips_missing_setting.txt", TRIP_COLUMNS, sweeps(drop_setting=4))
@@ -104,3 +113,7 @@ if __name__ == "__main__":
     write_table("latency.txt", LATENCY_COLUMNS, latency())
     write_table("latency_swapped_sign.txt", LATENCY_COLUMNS, latency(sign=-1.0))
     write_table("latency_one_overdrive.txt", LATENCY_COLUMNS, latency(levels=[-10, 10, -10, -10]))
+    write_table("latency_no_small_step.txt", LATENCY_COLUMNS, latency(levels=LEVELS[3:]))
+    write_table("latency_no_step_down.txt", LATENCY_COLUMNS,
+                latency(levels=[-0.3, 0.3, 1, -1, 1, 10, -10, 10, 43, -43, 43]))
+    write_garbled("latency_garbled_row.txt", LATENCY_COLUMNS, latency())

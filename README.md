@@ -106,7 +106,7 @@ with its agreement:
     make modulator CORNER=tt VIN=0.25
 
 Run the model at the typical corner and its four mismatch samples. Each run simulates its block
-decks at the corner and sample (about 90 CPU seconds), then 2^16 clocks of the loop, and prints
+decks at the corner and sample (about two CPU minutes), then 2^16 clocks of the loop, and prints
 the block figures, the residual offsets, the DAC full scale and sndr_db:
 
     make model CORNER=tt
@@ -128,6 +128,14 @@ build/crossed:
 
     make crossed
 
+Run the whole modulator on transistors with a -3 dBFS tone at 2.5, 3.5 and 4.5 MHz (5, 7 and 9
+periods in 512 codes) at ss_cold and ss_hot. Each run trims, settles for 16 codes and measures 512,
+takes about 25 minutes of one core and writes its folder and log to build/tone. These runs stay
+outside CI. The summary gives each tone's SNDR over 8 MHz (Hann window, the tone in its three bins)
+and the mean of the three tones at each corner:
+
+    make tone JOBS=6
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -140,6 +148,7 @@ build/crossed:
 | sizing/ | gm/ID and delay tables built from ngspice sweeps, and the scan of the loop coefficients on the model's equations (`make loop`), all written to build/sizing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossed/ | configuration of the crossed corners, run by `make crossed` |
+| tone/ | configuration of the tone runs and the script that sums them up, run by `make tone` |
 | doc/ | datasheet, design notes and the plan review |
 | tests/ | unit tests of the project's own measurements, and planted faults |
 

@@ -387,25 +387,39 @@ tripped away from its preamplifier zero. With the capacitor the kick is common t
 
 ### Latch and SR latch
 
-The integrating stage of the double-tail latch (input pair 2.5 um / 0.13 um, 6 um NMOS tail, PMOS
-precharge) discharges fall_p and fall_n while clk is high. A 4 um cross-coupled PMOS pair lifts
-the slower node back towards the rail, so its reset device keeps that output low. The regenerating stage has a PMOS tail
-on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair and two reset devices. Its outputs
-(set, reset) rest low and rise on a decision.
+The integrating stage of the double-tail latch (input pair 3.5 um / 0.13 um, 10 um NMOS tail,
+0.5 um PMOS precharge) discharges fall_p and fall_n while clk is high. A 4 um cross-coupled PMOS
+pair lifts the slower node back towards the rail, so its reset device keeps that output low. The
+regenerating stage has a PMOS tail on a locally inverted clock, a 4 um PMOS pair, a 1 um NMOS pair
+and two 1 um reset devices. Its outputs (set, reset) rest low and rise on a decision.
+
+The decision time at small overdrive is set by the integrating stage. The regenerating stage
+starts about 0.4 ns after the clock edge at ss_cold, once the fall nodes have dropped far enough
+to release xlr1 and xlr2. If the fall nodes have split by then, the second stage resolves at once
+and the delay hardly depends on the overdrive. If they have not, the second stage regenerates
+from a small difference and every e-fold of overdrive costs a regeneration time constant. The
+fall nodes therefore carry as little capacitance as the layout allows, and the stage is sized
+for gain over the fall-node load rather than for the latch's own offset, which the trim removes.
 
 - A StrongARM stacks tail, input, NMOS and PMOS devices between the rails, and at 1.08 V and
   ss_cold its cross-coupled pairs regenerate close to threshold. It gave 116 ps per e-fold of slope
   on the reduced deck.
 - The local clock inverter of the PMOS tail is weak, so the regenerating stage starts about 40 ps
   after the integrating stage. Its outputs then rise once the first stage has split, instead of
-  rising together and waiting at mid-rail. This took the slope from 54 to 24 ps per e-fold on the
-  reduced deck at ss_cold, for about 38 ps of delay at 10 mV, which a larger clock buffer recovered.
+  rising together and waiting at mid-rail. Starting it later still (a longer inverter NMOS) slows
+  the large-overdrive decisions and leaves the 0.3 mV decision where it was.
 - The cross-coupled pair on fall_p and fall_n was 2 um. At ff_cold both fall nodes then fell to
   0.3 to 0.4 V within 100 ps of the edge, before the regenerating stage started, so the first
   stage handed on only about 0.1 V and the second stage's own mismatch and the kickback into the
   preamplifier set the decision (section Offset bench). At 4 um the pair regenerates the first
-  stage while its tail is still on. The slope at ss_cold fell from 40.8 to 29.0 ps per e-fold and
-  the delay at 10 mV from 0.695 to 0.688 ns (extracted, m join).
+  stage while its tail is still on. Once the fall-node wiring was short, a wider pair added more
+  capacitance than gain (6 um was slower than 4 um at ss_cold).
+- With the short fall-node wiring of the fourth layout (section Layout), we swept the devices on
+  the fall nodes on the extracted netlist at ss_cold, clock to d at 0.3 and 10 mV. Widening the
+  input pair from 2.5 to 3.5 um took the spread between the two from 118 to 91 ps, the tail from
+  6 to 10 um to 105 ps, the precharge from 1 to 0.5 um and the reset devices from 2 to 1 um to
+  110 and 109 ps. Together they give 62 ps. The wider pair adds 5 ps of preamplifier lag at
+  ss_cold (0.153 ns against the 0.16 ns row) and each comparator about 25 uW at ss_cold.
 
 Each of d and db has a 4.5 um pull-up PMOS driven by the inverted latch output and a 3 um pull-down
 NMOS driven by the latch output, with a weak keeper that holds the state while both latch outputs
@@ -519,22 +533,24 @@ estimate at all. Once the cell was drawn the estimates were removed, and every d
 extracted netlist (section Layout).
 
 Wiring capacitance per node in fF. The extracted figures are each net's total from Magic
-(`signoff extract`), coupling to every other net included, on the first and the final layout.
+(`signoff extract`), coupling to every other net included, on the first, the third (with the 4 um
+fall-node pair) and the fourth layout.
 
-| Node | Second cut | Floorplan estimate | First layout | Final layout |
-|---|---|---|---|---|
-| amp_p | 2 | 4, and 1 to amp_n | 12.3 | 7.6 |
-| amp_n | 2 | 4, and 1 to amp_p | 16.6 | 7.4 |
-| fall_p | 1 | 1.5, and 0.3 to fall_n | 10.2 | 7.9 |
-| fall_n | 1 | 1.5, and 0.3 to fall_p | 12.7 | 7.8 |
-| set | 1 | 1.5, and 0.3 to reset | 12.7 | 10.5 |
-| reset | 1 | 1.5, and 0.3 to set | 14.8 | 10.2 |
-| clk | none | 2.5 | 19.1 | 7.9 |
-| clk_b | 1 | 1.5 | 13.8 | 8.0 |
-| d | 2 | 2 | 18.6 | 15.9 |
-| db | 2 | 2 | 16.3 | 15.4 |
-| reset_gate | 1 | 1.5 | | 13.9 |
-| latch_tail | 1 | 1 | | 13.1 |
+| Node | Second cut | Floorplan estimate | First layout | Third layout | Fourth layout |
+|---|---|---|---|---|---|
+| amp_p | 2 | 4, and 1 to amp_n | 12.3 | 7.6 | 7.3 |
+| amp_n | 2 | 4, and 1 to amp_p | 16.6 | 7.4 | 7.2 |
+| fall_p | 1 | 1.5, and 0.3 to fall_n | 10.2 | 9.0 | 4.3 |
+| fall_n | 1 | 1.5, and 0.3 to fall_p | 12.7 | 9.0 | 4.3 |
+| set | 1 | 1.5, and 0.3 to reset | 12.7 | 10.5 | 8.2 |
+| reset | 1 | 1.5, and 0.3 to set | 14.8 | 10.2 | 8.3 |
+| clk | none | 2.5 | 19.1 | 7.9 | 7.4 |
+| clk_b | 1 | 1.5 | 13.8 | 8.0 | 7.1 |
+| d | 2 | 2 | 18.6 | 15.9 | 12.4 |
+| db | 2 | 2 | 16.3 | 15.4 | 12.3 |
+| reset_gate | 1 | 1.5 | | 13.9 | 14.4 |
+| latch_tail | 1 | 1 | | 13.1 | 4.5 |
+| regen_tail | | | | 7.5 | 6.7 |
 
 With the floorplan estimates the lag rose to 0.180 ns at ss_cold and 0.177 ns at ss_hot, and the
 latency at 10 mV to 0.601 ns at ss_cold. The preamplifier load went from 15 to 11 kOhm (PMOS share
@@ -570,7 +586,7 @@ clk is high.
 
 ## Layout (dhalo_comparator)
 
-layout/dhalo_comparator.py draws the comparator with the kit's PCells, one at a time, in eight
+layout/dhalo_comparator.py draws the comparator with the kit's PCells, one at a time, in eleven
 rows of devices (`make layout` writes build/layout/dhalo_comparator.gds). From the bottom:
 
 - three rows of trim units, the 8 um long fingers of xu3 to xu0 interleaved finger by finger
@@ -578,27 +594,42 @@ rows of devices (`make layout` writes build/layout/dhalo_comparator.gds). From t
 - the static PMOS row (cal switches, trim inverters, load mirror diode) and the static NMOS row
   (cal switches, the pair tails xta and xtb, the mirror reference xpr);
 - the preamplifier row, flipped so that drains face up, with the load resistors at its ends, the
-  steering switches of each output beside them, the latch inputs xl1 and xl2, the PMOS loads and
-  the reset switch in NWell islands, and the four pair devices in common centroid with a dummy at
-  each end (xa1 xb2 xb1 xa2 xa2 xb1 xb2 xa1, one finger each). The two MIM capacitors of the
-  reference gates sit at the same height beside the row;
-- the latch precharge and cross-coupled PMOS row, then the regenerating stage with the SR latch,
-  the clock inverter and the reset delay chain in one NMOS and one PMOS row, both mirrored about
-  the middle.
+  steering switches of each output beside them, the PMOS loads and the reset switch in NWell
+  islands, and the four pair devices in common centroid with a dummy at each end (xa1 xb2 xb1 xa2
+  xa2 xb1 xb2 xa1, one finger each). The two MIM capacitors of the reference gates sit at the same
+  height beside the row;
+- the integrating stage of the latch in two rows that face each other across one channel: the
+  inputs xl1 and xl2 with the tail xlt between them, flipped so that their gates face the
+  preamplifier, and the precharge and cross-coupled PMOS row (xlp1 xlc1 xlc2 xlp2);
+- the reset devices xlr1 and xlr2 of the regenerating stage, flipped so that their gates face the
+  cross pair's;
+- the rest of the regenerating stage with the SR latch, the clock inverter and the reset delay
+  chain in one NMOS and one PMOS row, both mirrored about the middle.
 
 Every row is centred on its differential core, and the preamplifier row carries a dummy of the
-reset switch beside xpn so that it mirrors about the axis. The differential nets of the latch
-(fall_p and fall_n, set and reset, d and db) share one track wherever their pins lie on opposite
-sides of the axis, with two empty tracks on either side, their Metal4 columns are mirrored, and
-latch_tail climbs on the axis. set and reset swap places between channels where they cross.
+reset switch beside xpn so that it mirrors about the axis. In these rows each gate contact sits on
+the finger nearest the axis, so mirrored devices have mirrored gate pins. The differential nets of
+the latch (fall_p and fall_n, set and reset, d and db) share one track wherever their pins lie on
+opposite sides of the axis, with two empty tracks on either side, and their Metal4 columns are
+mirrored. set and reset swap places between channels where they cross.
 
-amp_p and amp_n are wired by hand on Metal3 and Metal4 over the preamplifier row. The other nets
-drop on Metal2 to a Metal3 track in the channel beside their row and climb Metal4 columns between
-channels. Every port and the internal nets that the benches probe (amp_p, amp_n, tail_a, tail_b,
-gate_p, gate_n, pbias, unit0 to unit3, unith, latch_tail, regen_tail) are labelled in the top cell.
-The cell is 10194 um2 (`dhalo_comparator.area_um2` in `signoff run signoff/comparator.toml`) with
-554 fF of extracted wiring (552 fF before the fall-node pair went to 4 um), and it passes the kit's
-KLayout DRC with no error and LVS in signoff.
+The channel between the two rows of the integrating stage carries only the latch nodes and the
+rails. Each input's drain lies under a drain of the cross pair, so the two drops form one line to
+the fall node's track beside the PMOS row. latch_tail runs in Metal3 along the source and drain
+pads of the input row and vdd along those of the PMOS row, so their pins need no drop and the
+drops of the fall nodes have no other net beside them. fall_p and fall_n cross the PMOS row in
+Metal4 to two tracks of the channel above, where they change sides to the gates of the cross pair
+and of the reset devices. The precharge clock runs along the PMOS row's gate pins, and a Metal4
+column on the axis takes it down to the gate of xlt.
+
+amp_p and amp_n are wired by hand on Metal3 over the preamplifier row and reach the latch inputs
+by Metal4 columns across the channel above it. The other nets drop on Metal2 to a Metal3 track in
+the channel beside their row and climb Metal4 columns between channels. The source and drain vias
+sit on the lower edge of the active, and the nearest track lies 0.5 um beyond it. Every port and
+the internal nets that the benches probe (amp_p, amp_n, tail_a, tail_b, gate_p, gate_n, pbias,
+unit0 to unit3, unith, latch_tail, regen_tail) are labelled in the top cell. The cell is 9009 um2
+(`dhalo_comparator.area_um2` in `signoff run signoff/comparator.toml`) with 500 fF of extracted
+wiring, and it passes the kit's KLayout DRC with no error and LVS in signoff.
 doc/comparator_layout.png is drawn from the GDS by layout/plot.py (`make layout-plot`).
 
 signoff extracts the cell with Magic, capacitance only. Magic gives every finger its own device,
@@ -636,6 +667,44 @@ preamplifier's zero, with 32 to 51 ps between the two directions at 1 mV. The th
 the mirrored latch wiring above, brings both pairs within 3 % and the skew at 1 mV to 10 ps at tt
 and 19 ps at ff_cold. The preamplifier's zero still sits 1.7 mV off the schematic's at tt, which
 we put down to amp_p coupling 0.4 fF more than amp_n to tail_a.
+
+Before the fourth layout was drawn, the third layout's extraction with the wiring of the fall
+nodes and latch_tail scaled down set its targets: at most 3.5 fF on each fall node and 6 fF on
+latch_tail, which at 30 and 40 % of the drawn wiring took the spread between 0.3 and 10 mV from
+176 to 52 ps at ss_cold, with amp_p and amp_n no heavier than before.
+
+The third layout kept xl1 and xl2 in the preamplifier row, far from the axis, with xlt two rows
+up, so fall_p and fall_n each carried 9.0 fF of wiring (2.6 fF of it to latch_tail) and latch_tail
+13.1 fF. The first stage must split before the regenerating stage starts, about 0.4 ns after the
+clock at ss_cold, and with that load it split late at small overdrive. The fourth layout draws the
+integrating stage as above. With the third layout's devices it took the fall nodes to 4.5 and
+4.4 fF and latch_tail to 3.4 fF. About 2.9 fF of each fall node lies in the devices themselves (the
+drain strips of xlc1 and xlp1 beside their vdd strips, the poly of the cross gate over its well,
+the gate of xlr1 and the drain of xl1), which no placement removes. The stage was then resized for
+that load (section Latch and SR latch), which gives 4.3 fF on each fall node and 4.5 fF on
+latch_tail with the wider tail.
+
+Clock to d in ns on the joined extraction, mean of both directions about the comparator's own
+trip point, from a delay deck outside the repository (comparator 7 with the clock buffer, 80 fF
+for the other clock pins, the DAC cell's driver gates and 8 fF of wire on d and db):
+
+| Corner | Layout | 0.3 mV | 1 mV | 3 mV | 10 mV | 43 mV |
+|---|---|---|---|---|---|---|
+| ss_cold | third | 0.798 | 0.741 | 0.685 | 0.622 | 0.599 |
+| ss_cold | fourth, third layout's devices | 0.698 | 0.648 | 0.604 | 0.581 | 0.578 |
+| ss_cold | fourth, resized | 0.647 | 0.606 | 0.589 | 0.585 | 0.584 |
+| ss_hot | third | 0.760 | 0.694 | 0.641 | 0.604 | 0.597 |
+| ss_hot | fourth, third layout's devices | 0.655 | 0.611 | 0.584 | 0.577 | 0.576 |
+| ss_hot | fourth, resized | 0.622 | 0.594 | 0.587 | 0.585 | 0.583 |
+| tt | third | 0.427 | 0.397 | 0.377 | 0.369 | 0.368 |
+| tt | fourth, resized | 0.381 | 0.367 | 0.364 | 0.363 | 0.361 |
+| ff_cold | third | 0.277 | 0.260 | 0.249 | 0.246 | 0.245 |
+| ff_cold | fourth, resized | 0.260 | 0.248 | 0.244 | 0.243 | 0.242 |
+
+The step up by 0.3 mV did not decide at ss_hot on the third layout, so that entry is the step down
+alone. The spread from 0.3 to 10 mV at ss_cold falls from 176 to 62 ps and at ss_hot from 156 to
+37 ps, and the delay at 10 mV is shorter at every corner. The preamplifier lag reads 0.136, 0.153, 0.153 and 0.119 ns at tt, ss_cold, ss_hot and
+ff_cold (0.131, 0.149, 0.148 and 0.115 ns on the third layout).
 
 ## Clock (dhalo_clock)
 
@@ -969,6 +1038,53 @@ all seven comparators). The peak quantizer input moved by at most 0.14 FS_q (ff_
 1.36 FS_q at 3e-4). The result therefore no longer depends on the operating-point path or on the
 tolerance, and the deck keeps reltol 1e-3.
 
+### Tone on transistors
+
+`make tone` runs the modulator deck with a -3 dBFS sine (354 mV peak differential) in place of the
+DC input, through tone/dhalo_tone.toml and benches/tone.py, at ss_cold and ss_hot for 2.5, 3.5 and
+4.5 MHz. Each run starts in hold with cal high from the operating point, trims, lets 16 codes
+settle and keeps 512 codes (568 clocks), so the tones make exactly 5, 7 and 9 periods. SNDR is
+taken over bins 2 to 16 (8 MHz) with a periodic Hann window, the tone in its three bins. A record
+of 512 codes leaves 12 noise bins, so one record scatters by about 2 dB. On the model's loop at
+ss_cold, 24 phases of each tone over 512 codes gave 58.4, 59.2 and 58.7 dB with a standard
+deviation of 2.0 to 2.9 dB per tone and 1.2 dB for the mean of the three.
+
+SNDR in dB, extracted comparator, the other blocks schematic, no device noise, no mismatch (runs
+of `make tone` outside CI, one single-threaded run a core, about 25 CPU minutes each):
+
+| Comparator | Corner | 2.5 MHz | 3.5 MHz | 4.5 MHz | Mean |
+|---|---|---|---|---|---|
+| third layout | ss_cold | 53.40 | 57.16 | 60.72 | 57.09 |
+| third layout | ss_hot | 56.56 | 56.22 | 54.16 | 55.65 |
+| fourth layout, resized | ss_cold | 52.45 | 57.03 | 57.33 | 55.60 |
+| fourth layout, resized | ss_hot | 60.64 | 59.62 | 60.44 | 60.23 |
+
+Every run trimmed all seven comparators to code 7. With the fast integrating stage ss_hot rose
+by 4.6 dB to 60.2 dB. ss_cold stays under 56 dB on the mean, and signoff/pending lists it. Its
+2.5 MHz records carry a component at 7.5 MHz, the third harmonic, at about -55 dBc on both
+comparators, which the model has no mechanism for. We ran more records of the 2.5 MHz tone on
+the resized comparator with copies of the bench outside the repository:
+
+| Run | SNDR (dB) | Bin of 7.5 MHz (dBc) |
+|---|---|---|
+| ss_cold, phase 0 (the table above) | 52.45 | -55.1 |
+| ss_cold, phase 90 deg | 52.97 | -56.6 |
+| ss_cold, -9 dBFS | 51.96 | -58.8 (-64.8 against -3 dBFS) |
+| ss_cold, input resistors ideal at the rppd's 8744 Ohm | 56.39 | -61.6 |
+| tt | 61.54 | -67.8 |
+| ff_cold | 65.81 | -71.8 |
+| ss_hot | 60.64 | -65.4 |
+
+The 7.5 MHz bin falls by about 10 dB when the tone falls by 6 dB, so it grows faster than the
+signal. The rppd model is linear over +-0.3 V at ss_cold in a DC sweep, so the run with ideal
+resistors differs from the others by scatter or by the resistor's capacitance, which we did not
+separate. With the summing nodes and both integrator outputs written out, the summing nodes at
+ss_cold carry 37 uV at 7.5 MHz against 130 uV at the tone, three times more than at tt and ss_hot
+but about -80 dB of the input, too little to be the source. The distortion therefore enters after
+integrator 1 (integrator 2 swings 0.57 to 0.79 V per side at ss_cold), where the loop suppresses it
+little near the band edge. It was not traced further. At 3.5 and 4.5 MHz the third harmonic lies
+out of band, and ss_cold reads 57.0 and 57.3 dB there.
+
 ## Crossed corners
 
 The locked corners move process, supply, temperature and passives together. `make crossed` runs
@@ -1033,8 +1149,11 @@ half-differential current into integrator 1's summing nodes, from the input thro
 50 Ohm source, from the seven DAC cells and from R_g. Each integrator leaks through its OTA's
 finite gain. The update over each of 32 steps a clock is exact for a held current (matrix
 exponential). At each edge every comparator decides on the preamplifier's output against its
-ladder threshold plus its residual offset, and its DAC cell switches a - slope ln(overdrive) after
-the edge, part way through a step where it falls. Input-referred noise at the .noise density is a
+ladder threshold plus its residual offset. A cell whose comparator toggles switches after the
+delay of that direction (decision rising or falling) at that overdrive, part way through a step
+where it falls. The delay is linear in ln(overdrive) between the measured overdrives, keeps the
+slope of the lowest segment below the smallest (regeneration sets it) down to 1 uV, and holds the
+last value above the largest. Input-referred noise at the .noise density is a
 seeded white sequence, held over each step. Integrator outputs clip at vdd - 0.3 V differential,
 an estimate from the OTA output stages that only matters in overload. The coefficient scan
 (sizing/loop.py) builds its corners on the same equations, so the project holds one loop
@@ -1047,7 +1166,7 @@ Each run takes its figures from short decks of its own at the run's corner and s
 |---|---|
 | passives | R_in, C1, R_g, R2, C2, Rz, each the kit device at its circuit-file size |
 | dac | the seven unit steps with the real bias, summing nodes held at vcm; I_ref and vref / R_ref |
-| quantizer | ladder thresholds, and each comparator's trip point at codes 0, 7, 8, 15 with cal low and 7, 8 with cal high (preamplifier balance, clock low, one nested DC sweep); then comparator 7 into one DAC cell, stepped by 10 and 43 mV both ways |
+| quantizer | ladder thresholds, and each comparator's trip point at codes 0, 7, 8, 15 with cal low and 7, 8 with cal high (preamplifier balance, clock low, one nested DC sweep); then comparator 7 into one DAC cell, its trip point found from its own decision, stepped about it by 0.3, 1, 10 and 43 mV both ways |
 | preamp | the preamplifier pole, lag to half / ln 2 |
 | noise | input-referred density at 1 MHz, .noise of integrator 1 |
 | ota1 | OTA1's gain, loop UGF and phase margin, the ota1 bench's netlist at 20 points a decade |
@@ -1061,10 +1180,13 @@ Each run takes its figures from short decks of its own at the run's corner and s
   loop sees it as a delay, so the model takes the frequency where it lags its ideal by 45 deg
   (457, 417, 348 and 585 MHz), the pole of a single lag with that phase.
 - The latency deck carries the modulator's 8 fF d and db wire loads, which the latency bench
-  leaves out, and reads about 10 ps later than the bench at tt (0.433 against 0.423 ns at 10 mV,
-  worse direction); without them it read within 0.5 ps of it. Between 10 and 43 mV the delay is
-  nearly flat (0.7 ps per e-fold at tt, 5.5 ps at ss_cold). The bench's larger slope comes from its
-  1 mV points, which the model's deck leaves out because a 1 mV step does not toggle every sample.
+  leaves out, and reads 10 to 20 ps later than the bench. The quantizer input sits within a few mV
+  of a threshold on many decisions, so the deck steps down to 0.3 mV. The latch offset puts the
+  trip point a few mV from the preamplifier's balance, so the deck first finds the trip point of
+  comparator 7 by a bisection on its decision (12 decisions over +-32 mV about the balance, 16 uV
+  at the end, the first edge after the operating point skipped, each level set while the
+  preamplifier is in reset) and steps about that point in the same transient. Steps of up to
+  100 ps moved no delay by more than 0.6 ps at 1 to 43 mV and 1.5 ps at 0.3 mV against 40 ps.
 - A first latency transient at ss_cold read 0.622 ns up and 0.680 ns down, with a negative slope,
   because the operating point left every SR latch metastable with both DAC switches half on. An
   .ic now puts every latch in the state its first edge gives.
@@ -1078,8 +1200,10 @@ the nominal sample (the quantizer deck of a `signoff sim signoff/dhalo.toml mode
 run on 77b0ad0, rerun by hand with reltol 1e-5 against the header's 1e-4) the delay at 10 mV moved
 from 0.4311 to 0.4305 ns, and the raw offsets and trim step by under 0.01 %.
 
-The block decks take 55 to 70 CPU seconds (the quantizer deck about 50 of them) and the OTA decks
-7 to 9. A whole model run, with 2^16 clocks of the loop, took 81 to 90 CPU seconds.
+With the trip-point search and the 0.3 and 1 mV steps the quantizer deck runs about 25 clock
+periods against 6.5 before, and takes 84 to 111 CPU seconds alone on a core (ss_cold to tt, nominal
+sample). A whole model run, with the OTA decks and 2^16 clocks of the loop, took 98 to 128 CPU
+seconds, against 39 to 58 s for the deck of 10 and 43 mV on the same machine.
 
 The model bench prints sndr_db for a coherent -3 dBFS tone near 2 MHz (513 cycles in 2^16 clocks)
 over 8 MHz with a Hann window. The agreement run inside the modulator bench takes the passives,
@@ -1307,6 +1431,13 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
 - The model's first latency transient at ss_cold read a negative slope, because the operating
   point left the SR latches metastable with both DAC switches half on and the DAC current was
   still moving at the first step. An .ic now starts every latch in the state of its first edge.
+- The model fitted its delay law a - slope ln(overdrive) to 10 and 43 mV and applied it down to
+  1 uV. Between those two points the extracted comparator's delay hardly moved (5.5 ps per e-fold
+  at ss_cold), while below 10 mV it grew by about 40 ps per e-fold, so the model hid a timing error
+  of the toggling DAC cells. The quantizer deck now finds comparator 7's trip point from its
+  decision and measures both directions at 0.3, 1, 10 and 43 mV, and the loop interpolates that
+  table (section Model). On the third layout this took model_sndr at ss_cold from 57.62 to
+  56.20 dB at worst.
 - Integrator 2's -3 dB point against its ideal read 2.8 times the frequency of its 45 deg lag,
   because its response peaks before it rolls off. A single pole at the -3 dB point would have
   understated the loop's excess delay, so the model takes the 45 deg point.
@@ -1319,6 +1450,15 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
   0.192 ns and the latency at 10 mV 0.837 ns at ss_cold, with 42 ps per e-fold of slope. The
   second layout placed the PMOS loads and the latch inputs inside the preamplifier row and wired
   amp_p and amp_n by hand (section Layout).
+- On the third layout a decision at ss_cold took 0.80 ns at 0.3 mV and 0.74 ns at 1 mV against
+  0.62 ns at 10 mV (clock to d, reduced deck), 42 to 52 ps per e-fold below 10 mV. fall_p and
+  fall_n carried 9 fF of wiring each and latch_tail 13 fF, so the integrating stage had not split
+  when the regenerating stage started. The latency bench's slope row fits 1, 10 and 43 mV together and read 29 ps per
+  e-fold, under its 40 ps, and the model took only 10 and 43 mV, so no row showed it. The fourth
+  layout draws the integrating stage in two facing rows (fall nodes 4.3 fF, latch_tail 4.5 fF),
+  and the stage was resized for that load (section Latch and SR latch), which took the spread
+  between 0.3 and 10 mV from 176 to 62 ps at ss_cold and from 156 to 37 ps at ss_hot on the
+  reduced deck.
 - Magic extracts every finger as a device of its own. With that netlist the modulator's operating
   point failed at tt and +250 mV at gmin factors 3, 2 and 1.5 (dynamic and true gmin stepping and
   source stepping all failed). With the fingers joined into devices of ng fingers it converged at

@@ -2,10 +2,10 @@ DHALO comparator 7 offset before and after trim
 .include sg13g2_stdcell.spice
 .include trim_logic.inc
 
-* A tolerance of 1e-3 halves the run time against 1e-4. On sample 1 it moved the untrimmed trip
-* point by 0.19 mV at tt and ended the search on another code at tt, ss_hot and ff_cold. XSPICE
-* lowers trtol to 1 by default, which adds time points for no gain here.
-.option reltol=1e-3 xtrtol=7
+* The run keeps the kit's tolerance of 1e-4. At 1e-3, which halves the run time, the solver stalled
+* in a regenerating decision on one of 20 samples at ss_cold or ss_hot, at 200 ps and at 100 ps of
+* maximum step. XSPICE lowers trtol to 1 by default, which adds time points for no gain here.
+.option xtrtol=7
 
 .param tclk=3.90625n
 .param release=1

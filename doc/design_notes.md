@@ -910,8 +910,9 @@ The sigma is the standard deviation of the 20 signed untrimmed offsets (divided 
 I_ref / 2, the trimmed worst cases were 3.23, 3.72, 3.22 and 2.26 mV. The offset bench makes its
 own ladder current from the bench's R_ref (flad, now 4 I_ref).
 
-The deck runs at reltol 1e-3. Against 1e-4 throughout, on sample 1 at each corner (decks that
-signoff wrote, before the comparator tails were widened):
+The deck runs at the kit's reltol of 1e-4. An earlier cut ran at 1e-3, which halves the run time;
+on sample 1 at each corner the two tolerances compared as follows (decks that signoff wrote,
+before the comparator tails were widened):
 
 | Corner | Untrimmed 1e-3 / 1e-4 (mV) | Trimmed 1e-3 / 1e-4 (mV) | Code 1e-3 / 1e-4 | CPU 1e-3 / 1e-4 (s) |
 |---|---|---|---|---|
@@ -924,8 +925,10 @@ At tt, ss_hot and ff_cold one untrimmed decision flipped, which moves the figure
 step (0.5 mV), and the search ended on the next code, which moved the trimmed figure by up to
 3.5 mV. A twelve-decision servo at tt put the move of the untrimmed trip point itself at 0.19 mV.
 The figures therefore move with the tolerance by one servo step and by one trim code, and every
-trimmed figure stays under 4.3 mV either way. A run at 1e-4 throughout takes 36 to 48 s, past the
-30 s budget, so the deck keeps 1e-3.
+trimmed figure stays under 4.3 mV either way. On the fourth layout the solver stalled at 1e-3 in
+a regenerating decision on one sample of 20 (section Design failures), so the deck keeps 1e-4:
+22 to 31 CPU seconds a sample (`signoff sim` of 20 samples per corner on eight cores, 436 to
+622 s of CPU a corner), past the 30 s budget at ff_cold.
 
 ## Whole modulator
 
@@ -1444,6 +1447,12 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
 
 ### Drawn comparator
 
+- On the fourth comparator layout the offset deck's transient stalled at reltol 1e-3 ("timestep
+  too small" on vbcmp at ss_cold, sample 14, 0.28 ns into a decision), and the CI run of 9b22632
+  failed on that row. With the maximum step at 100 ps instead of the print step the stall moved to
+  ss_hot, sample 2. The deck now runs at the kit's 1e-4, and all 80 samples of the four corners
+  finish; the worst trimmed offset of each corner moved by at most 0.5 mV against the runs at 1e-3
+  that finished.
 - The first layout wired every net through channels of Metal3 tracks and Metal4 columns. On the
   fast nets its wiring came out at two to nine times the floorplan estimate (amp_n 16.6 fF, clk
   19.1 fF, d 18.6 fF), amp_n 4 fF heavier than amp_p. On its extracted netlist the lag read

@@ -28,7 +28,7 @@ First review
      - Both integrator lags are in the coefficient search (k1 = 0.85, k2 = 1.4). OTA1 is designed
        for a loop UGF near 1 GHz at tt, integrator 2 for a closed-loop bandwidth near 1 GHz.
      - ota1 and ota2 benches; model_sndr; model test of a 350 MHz OTA1
-     - closed: every ota row met at every corner, also over four mismatch samples for OTA1 (loop 618 MHz at worst, ss_hot). The loop moved to k1 = 0.65, k2 = 1.4 with a resonator. The model takes both lags from its block decks and gives at least 57.6 dB at every corner and sample (CI run of 77b0ad0). Its test shows the old coefficients losing over 5 dB with OTA1 at 350 MHz and the present ones under 1 dB
+     - closed: every ota row met at every corner, also over four mismatch samples for OTA1 (loop 618 MHz at worst, ss_hot). The loop moved to k1 = 0.65, k2 = 1.4 with a resonator. The model takes both lags from its block decks and gives at least 57.5 dB at every corner and sample (CI run of 5fcae1d). Its test shows the old coefficients losing over 5 dB with OTA1 at 350 MHz and the present ones under 1 dB
    * - 2
      - With FS_q = +-0.3 V the outer comparators decide with their input pairs steered fully, so
        gm at the threshold is a few percent, the trim LSB grows to volts, and comparators 6 and 7
@@ -55,7 +55,7 @@ First review
        the trim. A -1 dBFS tone gives at most 15 in the model.
      - model test (1.2 FS burst, -1 dBFS tone); logic bench; co-simulated in the modulator deck
      - closed: the model recovers within 20 clocks after a 1.2 FS burst and never trips at -1 dBFS;
-       the logic bench checks the detector against its model (CI run of 77b0ad0). In the model the
+       the logic bench checks the detector against its model (CI run of 5fcae1d). In the model the
        loop also recovers without the detector, because the clipped limit cycle does not appear
        with its estimated output swing (design notes, Model tests)
    * - 5
@@ -73,8 +73,8 @@ First review
      - serious
      - Unit sources are sized by area for 0.15 % (450 um2 NMOS, 800 um2 PMOS per cell).
      - model_sndr with four samples
-     - closed: the model takes the seven unit steps of each sample, and model_sndr holds at 57.6 dB
-       at worst over four samples at every corner (CI run of 77b0ad0)
+     - closed: the model takes the seven unit steps of each sample, and model_sndr holds at 57.5 dB
+       at worst over four samples at every corner (CI run of 5fcae1d)
    * - 7
      - CI time did not close: offset runs of 560 clocks and repeated modulator runs made about
        290 CPU minutes.
@@ -88,7 +88,7 @@ First review
      - moderate
      - The benches drive the input through 50 Ohm per side and the budget carries 1.7 mV for it.
      - dc_code, model_agreement
-     - closed: every bench drives through 50 Ohm, and the model takes the source with R_in and the unit currents; model_agreement is at most 0.22 % of FS at every corner (CI run of 77b0ad0)
+     - closed: every bench drives through 50 Ohm, and the model takes the source with R_in and the unit currents; model_agreement is at most 0.22 % of FS at every corner (CI run of 5fcae1d)
    * - 9
      - Resetting integrator 2 with a switch across Rz and C2 shorts its common-mode level shift.
      - moderate
@@ -187,7 +187,7 @@ ss.
      - A resonator (R_g from integrator 2's outputs to integrator 1's summing nodes, g = 0.02),
        k1 = 0.65, k2 = 1.8, and a pure delay of at most 0.2 T at ss.
      - model_sndr at every corner; dc_code and quantizer_peak on transistors at every corner
-     - closed: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.17 FS_q, and model_sndr reads 57.6 dB at worst, at ss_cold (CI run of 77b0ad0, k2 = 1.4)
+     - closed: on transistors dc_code is met at every corner (at most 0.89 % of FS) with the quantizer peak at most 1.10 FS_q, and model_sndr reads 57.5 dB at worst, at ss_cold (CI run of 5fcae1d, k2 = 1.4)
    * - 13
      - The DAC delay fell by about 118 ps per e-fold of comparator overdrive at ss_cold, so the
        DAC edges spread by about 3 % of T with the toggling comparator's overdrive.
@@ -203,7 +203,7 @@ ss.
      - The delay budget counts the preamplifier lag, held to 0.16 ns at ss by a project row on
        the preamp_step bench. The model takes the pole from a deck of its own.
      - preamp_step bench, row preamp_lag; model
-     - closed: lag 0.149 ns at ss_cold and 0.148 ns at ss_hot on the extracted comparator, and the model takes the pole from its own preamplifier deck at each corner and sample (CI run of 77b0ad0)
+     - closed: lag 0.153 ns at ss_cold and ss_hot on the extracted comparator, and the model takes the pole from its own preamplifier deck at each corner and sample (CI run of 5fcae1d)
    * - 15
      - The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV, the same 128 codes under
        every simulator setting, while a run whose latches started resolved read 0.45 %.
@@ -291,7 +291,7 @@ finding 22.
      - ota1 and ota2 with samples; model inputs
      - closed: each OTA bench holds its outputs at balance with a bounded DC servo, the nominal
        figures did not move, and OTA1's four rows hold over four samples at every corner (gain
-       52.0 dB at worst, ss_hot, CI run of 77b0ad0). OTA2 over four samples is in the design notes
+       52.0 dB at worst, ss_hot, CI run of 5fcae1d). OTA2 over four samples is in the design notes
        (53.4 deg at worst, ff_cold). The model's OTA1 deck is the bench's netlist
    * - 23
      - amp_p and amp_n each join ten devices beside the trim array. About 35 um of Metal1 and the
@@ -304,9 +304,9 @@ finding 22.
        latency rows with them before the cell was drawn.
      - preamp_step and latency, schematic and extracted, every corner
      - open: lag, slope and skew are met on the extracted comparator at every corner (lag
-       0.149 ns, slope 29.0 ps per e-fold and skew 5.7 ps at worst, CI run of 48cb9bd); the
-       latency at 10 mV reads 0.688 ns at ss_cold against the loop's 0.62 after three recorded
-       attempts (signoff/pending)
+       0.153 ns, slope 2.3 ps per e-fold and skew 8.2 ps at worst, CI run of 5fcae1d); the
+       latency at 10 mV reads 0.668 ns at ss against the loop's 0.62 after four recorded
+       layouts (signoff/pending)
    * - 24
      - The latency bench centred its steps on the preamplifier's zero, which leaves out the latch
        offset (3 to 4 mV sigma at the input), so in most mismatch samples a 1 mV step does not
@@ -324,8 +324,8 @@ finding 22.
        simulations.
      - model_agreement; model unit test
      - closed: the model takes the unit steps, R_in and the source at each corner and sample; at
-       ss_cold and +250 mV it reads 5.2813 ones against the transistors' 5.2812, and
-       model_agreement is at most 0.22 % of FS (CI run of 77b0ad0); a DAC 2 % low moves the mean
+       ss_cold and +250 mV it reads 5.2812 ones against the transistors' 5.2812, and
+       model_agreement is at most 0.22 % of FS (CI run of 5fcae1d); a DAC 2 % low moves the mean
        by 2 % in the unit test
    * - 26
      - Sixteen model runs that each repeat the block decks would take about 112 CPU minutes and
@@ -334,9 +334,9 @@ finding 22.
      - Short block decks of the model's own, at most 3 CPU minutes per corner and sample, and a
        fault on a model row names a copy of the row at tt with one sample.
      - CPU time printed by .ci/run
-     - open: a model run takes 1.4 CPU minutes and the agreement about 30 s, and the resonator
-       fault's copy of model_sndr runs the nominal sample alone, but the whole CI run of 77b0ad0
-       took 439 CPU minutes and 4208 s, mostly in the twelve modulator runs (signoff/pending)
+     - closed: a model run takes 1.8 CPU minutes and the agreement about 30 s, the resonator
+       fault's copy of model_sndr runs the nominal sample alone, and the whole CI run of 5fcae1d
+       took 236 CPU minutes and 2182 s
    * - 27
      - headroom_core read about 20 comparator device parameters by schematic name, which the flat,
        renumbered extracted netlist does not have.
@@ -345,7 +345,7 @@ finding 22.
        saturate comes from a replica outside the cell, driven at the original's node voltages.
        Rows on headroom_core and hold put both decks in the sign-off.
      - headroom row (headroom_core) and hold_residual and hold_reset rows (hold), every corner
-     - closed: in the CI run of 48cb9bd the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
+     - closed: in the CI runs of 48cb9bd and 5fcae1d the smallest margin is 6.1 / 32.5 / 2.0 / 3.9 mV at
        tt / ss_cold / ss_hot / ff_cold (comparator load mirror, tail B at ss_cold), and hold reads
        at most 0.69 mV and 1.02 clocks (ss_cold)
    * - 28
@@ -353,7 +353,7 @@ finding 22.
      - serious
      - Compact, resized integrating latch stage; model measures 0.3 to 43 mV.
      - model_sndr; latency; make tone
-     - open: ss_cold tone 55.6 dB (pending)
+     - open: ss_cold tone 55.6 dB; over phases ss_cold 56.0 and ss_hot 56.6 dB against the model's 59.5 and 58.1 (pending)
 
 Accepted deviations
 -------------------

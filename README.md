@@ -22,7 +22,7 @@ puts the noise-transfer zeros near the band edge. The quantizer full scale is +-
 
 ## Results
 
-Every figure below comes from the sign-off inside one clean-clone CI run of commit 77b0ad0
+Every figure below comes from the sign-off inside one clean-clone CI run of commit 5fcae1d
 (`.ci/run`, which runs `signoff run` on signoff/comparator.toml and signoff/dhalo.toml). The
 comparator is drawn: its rows, and every deck that holds a comparator, simulate its extracted
 netlist (capacitance only, parallel fingers joined as m copies of one finger). The other blocks are
@@ -37,20 +37,21 @@ extracted comparator beside the other blocks' schematics.
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 60.8 | 57.6 | 57.8 | 62.9 | 56 min; 60 stretch at tt | dB | model | model |
-| SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.5 |  |  |  | 56 min | dB | model | model |
-| Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.00 / 0.15 | 0.20 / 0.00 / 0.00 | 0.22 / 0.00 / 0.13 | 0.17 / 0.00 / 0.17 | 1 max | % of FS | modulator | model and extracted |
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.00 | 0.67 / 0.00 / 0.89 | 0.22 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 2 max | % of FS | modulator | extracted |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.83 / 0.11 / 0.76 | 0.87 / 0.17 / 0.85 | 0.71 / 0.28 / 0.80 | 1.17 / 0.34 / 1.07 | 1.5 max | FS_q | modulator | extracted |
-| Supply power | over the 128 codes, zero input | 7.63 | 5.13 | 5.58 | 10.76 | 10 max at tt | mW | modulator | extracted |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.423 | 0.688 | 0.682 | 0.280 | 1.2 max; 0.62 max at ss | ns | latency | extracted |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 6.8 | 29.0 | 21.0 | 3.5 | 40 max | ps | latency | extracted |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 3.6 | 5.7 | 5.7 | 2.7 | 30 max | ps | latency | extracted |
-| Preamplifier lag | input step to half the output step | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | preamp_step | extracted |
-| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml | extracted |
-| Comparator offset after trim | worst of 20 samples | 2.25 | 3.75 | 3.24 | 2.25 | 8 max | mV | offset | extracted |
-| Comparator offset before trim | worst of 20 samples | 18.2 | 18.8 | 20.3 | 16.8 | reported | mV | offset | extracted |
-| Trim residual, seven comparators | worst of 2 samples | 5.50 | 3.50 | 2.50 | 3.51 | 8 max | mV | trim | extracted |
+| SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 61.0 | 57.5 | 58.0 | 62.5 | 56 min; 60 stretch at tt | dB | model | model |
+| SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.8 | | | | 56 min | dB | model | model |
+| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim; `make tone` on 9b22632, outside CI | | 55.6 | 60.2 | | 56 min on the model | dB | tone | extracted |
+| Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.22 / 0.16 | 0.04 / 0.00 / 0.00 | 0.22 / 0.22 / 0.14 | 0.18 / 0.00 / 0.06 | 1 max | % of FS | modulator | model and extracted |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.22 / 0.00 | 0.89 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.00 / 0.00 / 0.22 | 2 max | % of FS | modulator | extracted |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.88 / 0.32 / 0.76 | 0.78 / 0.20 / 0.86 | 0.86 / 0.28 / 0.81 | 1.07 / 0.35 / 1.10 | 1.5 max | FS_q | modulator | extracted |
+| Supply power | over the 128 codes, zero input | 7.98 | 5.18 | 5.68 | 11.79 | 10 max at tt | mW | modulator | extracted |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.419 | 0.668 | 0.668 | 0.278 | 1.2 max; 0.62 max at ss | ns | latency | extracted |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 1.8 | 2.3 | 1.8 | 2.0 | 40 max | ps | latency | extracted |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 4.5 | 8.2 | 7.0 | 2.6 | 30 max | ps | latency | extracted |
+| Preamplifier lag | input step to half the output step | 0.135 | 0.153 | 0.153 | 0.119 | 0.16 max | ns | preamp_step | extracted |
+| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.135 | 0.153 | 0.153 | 0.119 | 0.16 max | ns | comparator.toml | extracted |
+| Comparator offset after trim | worst of 20 samples | 3.74 | 2.75 | 3.25 | 2.25 | 8 max | mV | offset | extracted |
+| Comparator offset before trim | worst of 20 samples | 17.2 | 16.3 | 18.8 | 16.8 | reported | mV | offset | extracted |
+| Trim residual, seven comparators | worst of 2 samples | 5.51 | 2.50 | 3.49 | 3.50 | 8 max | mV | trim | extracted |
 | Held quantizer input | worst of four input and DAC cases | 0.23 | 0.69 | 0.36 | 0.15 | 1 max | mV | hold | extracted |
 | Reset of both integrators | hold to within 2 mV | 0.73 | 1.02 | 0.96 | 0.67 | 2 max | clocks | hold | extracted |
 | Saturation margin, smallest | OTAs, ladder copy, comparator 7 | 6.1 | 32.5 | 2.0 | 3.9 | 0 min | mV | headroom_core | extracted |
@@ -63,24 +64,28 @@ extracted comparator beside the other blocks' schematics.
 | OTA1 phase margin, worst of 4 samples | in integrator 1 | 69.2 | 62.0 | 81.8 | 59.8 | 55 min | deg | ota1 | schematic |
 | OTA1 CM phase margin, worst of 4 samples | in integrator 1 | 61.1 | 64.5 | 62.0 | 59.6 | 45 min | deg | ota1 | schematic |
 | OTA2 loop UGF | in integrator 2 with the quantizer | 622 | 567 | 462 | 807 |  | MHz | ota2 | schematic |
-| OTA2 phase margin | in integrator 2 with the quantizer | 60.4 | 61.9 | 67.9 | 53.1 | 45 min | deg | ota2 | schematic |
+| OTA2 phase margin | in integrator 2 with the quantizer | 60.5 | 62.0 | 67.9 | 53.2 | 45 min | deg | ota2 | schematic |
 | OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 | schematic |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise | schematic |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias | schematic |
 | Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.53 | 2.19 | 1.95 | 1.22 | 10 max | us | startup | schematic |
-| Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml | layout |
+| Comparator area | drawn cell | 9009 | | | | | um2 | comparator.toml | layout |
 | Logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic | RTL |
 | Flow violations, slack slow and fast | 5 % derate | 0, 0.169, 0.115 | | | | 0, 0 min | ns | flow | routed |
 
 signoff/comparator.toml ended in SIGNOFF PASS and signoff/dhalo.toml in SIGNOFF OPEN, with every
 failure on the pending list. The four planted faults of signoff/dhalo.toml were caught. The run
-took 4208 s and 439 CPU minutes, over the 60 minutes and 300 CPU minutes budgeted, and
-signoff/pending lists the miss.
+took 2182 s and 236 CPU minutes, within the 60 minutes and 300 CPU minutes budgeted.
 
 One row misses on the extracted comparator and stands in signoff/pending after three recorded
-attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 62 to 68 ps (the
+attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 48 ps (the
 specification's 1.2 ns holds at every corner, and the model's SNDR at ss takes the measured delay).
-The stretch SNDR row (60 dB at tt) is met at 60.8 dB. signoff labels the rows of signoff/dhalo.toml
+The whole modulator on transistors (`make tone`, outside CI) reads a mean of 55.6 dB at ss_cold,
+under 56, and 60.2 dB at ss_hot, and signoff/pending lists the ss_cold figure. One 512-code
+record moves by several dB with the tone's phase: over ten phases of the 2.5 MHz tone ss_cold
+reads a mean of 56.0 dB and over five ss_hot 56.6 dB, 3.5 and 1.5 dB under the noiseless model at
+the same phases (tt reads 1.5 dB over it), the gap mostly at the third harmonic.
+The stretch SNDR row (60 dB at tt) is met at 61.0 dB. signoff labels the rows of signoff/dhalo.toml
 "schematic" in its values.csv, although their decks hold the extracted comparator (the header of
 each run's cells.spice names it). The noise figure is an estimate from .noise, because ngspice has
 no periodic noise analysis. Rows not yet met are listed in signoff/pending.

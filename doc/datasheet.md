@@ -17,7 +17,7 @@ which takes OTA gain and bandwidth, the RC products, the DAC's unit currents, th
 thresholds, the comparators' residual offsets, delay and preamplifier pole, and the input noise
 density from short block simulations at the same corner and mismatch sample, and runs the loop's
 state equations for 2^16 clocks. Its mean code for a DC input agrees with the transistors' to
-0.22 % of full scale or better at every corner (CI run of 77b0ad0).
+0.22 % of full scale or better at every corner (CI run of 5fcae1d).
 
 ## Operating conditions
 
@@ -71,7 +71,7 @@ gate filters settle after hold and cal have risen, and then searches the seven 4
 parallel, one bit every 12 clocks. done rises when the search ends, and hold and cal fall. The codes are kept until the
 next reset. The input need not be zero during trim, because the held quantizer input stays below
 1 mV for any input and DAC state at every corner (hold bench with the extracted comparators, CI
-runs of 48cb9bd and 77b0ad0: at most 0.69 mV, at ss_cold).
+runs of 48cb9bd, 77b0ad0 and 5fcae1d: at most 0.69 mV, at ss_cold).
 
 ## Overload
 
@@ -84,7 +84,7 @@ ss_cold, and after a 300-clock burst at 1.2 FS the quantizer input is back under
 
 ## Characteristics
 
-Figures come from the sign-off inside the clean-clone CI run of commit 77b0ad0 (`signoff run` on
+Figures come from the sign-off inside the clean-clone CI run of commit 5fcae1d (`signoff run` on
 signoff/dhalo.toml and signoff/comparator.toml). The SNDR rows are the model's, with its block
 figures simulated in that run. The full scale through 50 Ohm comes from
 `signoff sim signoff/dhalo.toml dac_gain --corner CORNER` on the schematic circuits of 8c99880,
@@ -99,20 +99,21 @@ extracted comparator beside the other blocks' schematics.
 
 | Row | Condition | tt | ss_cold | ss_hot | ff_cold | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 60.8 | 57.6 | 57.8 | 62.9 | 56 min; 60 stretch at tt | dB | model | model |
-| SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.5 |  |  |  | 56 min | dB | model | model |
-| Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.00 / 0.15 | 0.20 / 0.00 / 0.00 | 0.22 / 0.00 / 0.13 | 0.17 / 0.00 / 0.17 | 1 max | % of FS | modulator | model and extracted |
-| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.00 / 0.00 | 0.67 / 0.00 / 0.89 | 0.22 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 2 max | % of FS | modulator | extracted |
-| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.83 / 0.11 / 0.76 | 0.87 / 0.17 / 0.85 | 0.71 / 0.28 / 0.80 | 1.17 / 0.34 / 1.07 | 1.5 max | FS_q | modulator | extracted |
-| Supply power | over the 128 codes, zero input | 7.63 | 5.13 | 5.58 | 10.76 | 10 max at tt | mW | modulator | extracted |
-| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.423 | 0.688 | 0.682 | 0.280 | 1.2 max; 0.62 max at ss | ns | latency | extracted |
-| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 6.8 | 29.0 | 21.0 | 3.5 | 40 max | ps | latency | extracted |
-| Rise-fall delay difference | worst of 1, 10 and 43 mV | 3.6 | 5.7 | 5.7 | 2.7 | 30 max | ps | latency | extracted |
-| Preamplifier lag | input step to half the output step | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | preamp_step | extracted |
-| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.131 | 0.149 | 0.148 | 0.115 | 0.16 max | ns | comparator.toml | extracted |
-| Comparator offset after trim | worst of 20 samples | 2.25 | 3.75 | 3.24 | 2.25 | 8 max | mV | offset | extracted |
-| Comparator offset before trim | worst of 20 samples | 18.2 | 18.8 | 20.3 | 16.8 | reported | mV | offset | extracted |
-| Trim residual, seven comparators | worst of 2 samples | 5.50 | 3.50 | 2.50 | 3.51 | 8 max | mV | trim | extracted |
+| SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 61.0 | 57.5 | 58.0 | 62.5 | 56 min; 60 stretch at tt | dB | model | model |
+| SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.8 | | | | 56 min | dB | model | model |
+| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim; `make tone` on 9b22632, outside CI | | 55.6 | 60.2 | | 56 min on the model | dB | tone | extracted |
+| Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.22 / 0.16 | 0.04 / 0.00 / 0.00 | 0.22 / 0.22 / 0.14 | 0.18 / 0.00 / 0.06 | 1 max | % of FS | modulator | model and extracted |
+| DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.22 / 0.00 | 0.89 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.00 / 0.00 / 0.22 | 2 max | % of FS | modulator | extracted |
+| Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.88 / 0.32 / 0.76 | 0.78 / 0.20 / 0.86 | 0.86 / 0.28 / 0.81 | 1.07 / 0.35 / 1.10 | 1.5 max | FS_q | modulator | extracted |
+| Supply power | over the 128 codes, zero input | 7.98 | 5.18 | 5.68 | 11.79 | 10 max at tt | mW | modulator | extracted |
+| Clock edge to 50 % of the DAC step | comparator 7, 10 mV, worse direction | 0.419 | 0.668 | 0.668 | 0.278 | 1.2 max; 0.62 max at ss | ns | latency | extracted |
+| Delay slope against ln(overdrive) | 1, 10 and 43 mV, worse direction | 1.8 | 2.3 | 1.8 | 2.0 | 40 max | ps | latency | extracted |
+| Rise-fall delay difference | worst of 1, 10 and 43 mV | 4.5 | 8.2 | 7.0 | 2.6 | 30 max | ps | latency | extracted |
+| Preamplifier lag | input step to half the output step | 0.135 | 0.153 | 0.153 | 0.119 | 0.16 max | ns | preamp_step | extracted |
+| Preamplifier lag, comparator alone | Magic's netlist, one device a finger | 0.135 | 0.153 | 0.153 | 0.119 | 0.16 max | ns | comparator.toml | extracted |
+| Comparator offset after trim | worst of 20 samples | 3.74 | 2.75 | 3.25 | 2.25 | 8 max | mV | offset | extracted |
+| Comparator offset before trim | worst of 20 samples | 17.2 | 16.3 | 18.8 | 16.8 | reported | mV | offset | extracted |
+| Trim residual, seven comparators | worst of 2 samples | 5.51 | 2.50 | 3.49 | 3.50 | 8 max | mV | trim | extracted |
 | Held quantizer input | worst of four input and DAC cases | 0.23 | 0.69 | 0.36 | 0.15 | 1 max | mV | hold | extracted |
 | Reset of both integrators | hold to within 2 mV | 0.73 | 1.02 | 0.96 | 0.67 | 2 max | clocks | hold | extracted |
 | Saturation margin, smallest | OTAs, ladder copy, comparator 7 | 6.1 | 32.5 | 2.0 | 3.9 | 0 min | mV | headroom_core | extracted |
@@ -125,12 +126,12 @@ extracted comparator beside the other blocks' schematics.
 | OTA1 phase margin, worst of 4 samples | in integrator 1 | 69.2 | 62.0 | 81.8 | 59.8 | 55 min | deg | ota1 | schematic |
 | OTA1 CM phase margin, worst of 4 samples | in integrator 1 | 61.1 | 64.5 | 62.0 | 59.6 | 45 min | deg | ota1 | schematic |
 | OTA2 loop UGF | in integrator 2 with the quantizer | 622 | 567 | 462 | 807 |  | MHz | ota2 | schematic |
-| OTA2 phase margin | in integrator 2 with the quantizer | 60.4 | 61.9 | 67.9 | 53.1 | 45 min | deg | ota2 | schematic |
+| OTA2 phase margin | in integrator 2 with the quantizer | 60.5 | 62.0 | 67.9 | 53.2 | 45 min | deg | ota2 | schematic |
 | OTA2 CM phase margin | in integrator 2 with the quantizer | 67.1 | 71.2 | 69.3 | 63.8 | 45 min | deg | ota2 | schematic |
 | Input noise density | 1 MHz, idle code, .noise estimate | 31.7 | 31.2 | 35.3 | 28.5 | 40 max | nV/rtHz | noise | schematic |
 | Bias loop phase margin |  | 86.0 | 86.2 | 87.3 | 84.8 | 45 min | deg | bias | schematic |
 | Start-up settling | supply ramp to 1 % of I_ref and both common modes | 1.53 | 2.19 | 1.95 | 1.22 | 10 max | us | startup | schematic |
-| Comparator area | drawn cell | 10194 | | | | | um2 | comparator.toml | layout |
+| Comparator area | drawn cell | 9009 | | | | | um2 | comparator.toml | layout |
 | Logic bench failures, unknown outputs | RTL | 0, 0 | | | | 0 | | logic | RTL |
 | Flow violations, slack slow and fast | 5 % derate | 0, 0.169, 0.115 | | | | 0, 0 min | ns | flow | routed |
 | Full scale through 50 Ohm | DAC and resonator parts at DC, schematic, 8c99880 | 498.8 | 491.2 | 498.9 | 498.6 | | mV | dac_gain | schematic |
@@ -139,6 +140,16 @@ extracted comparator beside the other blocks' schematics.
 The delay at 10 mV misses the loop's 0.62 ns budget at ss (the specification's 1.2 ns holds at
 every corner), and signoff/pending lists it.
 
+The SNDR on transistors comes from `make tone` (section Tone on transistors of the design notes):
+the whole modulator with the extracted comparators and the co-simulated trim, no device noise and
+no mismatch. At ss_cold it reads 52.45, 57.03 and 57.33 dB at 2.5, 3.5 and 4.5 MHz, a mean of
+55.6 dB, under 56, and signoff/pending lists the figure. At ss_hot the three tones read 60.64,
+59.62 and 60.44 dB. A record of 512 codes moves by several dB with the tone's phase: over ten
+phases of the 2.5 MHz tone ss_cold reads 51.9 to 62.4 dB, a mean of 56.0 dB, against 59.5 dB in
+the model's noiseless loop at the same phases, and over five phases ss_hot reads 53.0 to 60.6 dB,
+a mean of 56.6 dB, against 58.1 dB; at tt the transistors read 1.5 dB over the model (runs of a
+copy of the bench on 5fcae1d, outside CI).
+
 The noise figure is an estimate from .noise on integrator 1 with its input resistors, R_g and DAC
 cells at the idle code (four ones), because ngspice has no periodic noise analysis. The model adds
 the same density, simulated at its corner and sample, as white noise at the input, so its SNDR
@@ -146,7 +157,7 @@ holds the noise as that estimate.
 
 ## Plots
 
-The first three plots are drawn by doc/model_plots.py from the CI run of 77b0ad0. The spectrum and
+The first three plots are drawn by doc/model_plots.py from the CI run of 5fcae1d. The spectrum and
 the SNDR sweep are the model's, at tt sample 1 and at the worst corner and sample of the run
 (ss_cold sample 2), with the block figures that the run simulated. The DC transfer is the
 transistors' mean over 128 codes after trim, with the extracted comparator, beside the model's
@@ -167,10 +178,10 @@ ota1 and startup runs on the circuits of commit 37bc24a, schematic.
 
 ## Layout
 
-The comparator slice is 10194 um2, clean in the kit's KLayout DRC and matched in LVS
-(`signoff run signoff/comparator.toml` in the CI run of 77b0ad0). Its extracted wiring sums to
-554 fF (capacitors of the extracted netlist of 48cb9bd, whose layout is unchanged since). The
-design notes describe its floorplan. The picture is drawn from the GDS of 48cb9bd by
+The comparator slice is 9009 um2, clean in the kit's KLayout DRC and matched in LVS
+(`signoff run signoff/comparator.toml` in the CI run of 5fcae1d). Its extracted wiring sums to
+500 fF (the 464 capacitors of the extracted netlist of 5fcae1d). The design notes describe its
+floorplan. The picture is drawn from the GDS of 9b22632, whose layout 5fcae1d keeps, by
 layout/plot.py.
 
 ![Comparator layout](comparator_layout.png)

@@ -8,7 +8,7 @@ comparator is drawn, and the figures marked extracted come from its extracted ne
 signoff/dhalo.toml now gives every deck that holds a comparator. Figures marked model come from
 the Python model (section Model), whose block decks run the same circuits at its corner and sample.
 
-We size from the device tables that `make tables` writes to build/sizing (gm/ID, ft, gm/gds and
+Devices are sized from the device tables that `make tables` writes to build/sizing (gm/ID, ft, gm/gds and
 VGS of sg13_lv_nmos and sg13_lv_pmos over L from 0.13 to 10 um at the four corners, and a latch
 and driver delay table). The comment beside each device gives the reason for its size.
 
@@ -50,7 +50,7 @@ ladder gives at tt (0.2246 V, dac_gain) they read 0.651, 1.402 and 0.0199.
   5 mV above vcm at ss_cold (headroom_core).
 
 The DAC takes current out of sump while d is high, so a positive v2 must do the same to
-integrator 1, and R_g runs from v2p to sumn and from v2n to sump. We checked the sign with a short
+integrator 1, and R_g runs from v2p to sumn and from v2n to sump. The sign was checked with a short
 AC deck outside the repository (integrators 1 and 2 from their netlists, the real bias and ladder,
 the input through 50 Ohm, hold low, tt). From the differential input to v2 the netlist's wiring
 gives 27.0 dB at DC (R_g / R_in) and a peak of 37.7 dB at 4.37 MHz, near the optimum for an 8 MHz
@@ -176,7 +176,7 @@ switches, the DAC cells' drains and R2 into integrator 2's virtual ground.
 The design target of an OTA1 loop near 750 MHz at ss is met at ss_cold and missed at ss_hot
 (635 MHz, against the locked floor of 350 MHz). Reaching it would take about 15 % more gm at
 ss_hot, more current than the 1.2 times already spent. The model takes the measured loop, and its
-SNDR at ss_hot is 57.8 dB at worst over four samples (CI run of 77b0ad0).
+SNDR at ss_hot is 58.05 dB at worst over four samples (CI run of 5fcae1d).
 
 ### OTA benches at balance
 
@@ -370,7 +370,7 @@ loads), and is now sized for the lag behind the drawn cell.
   of lag. Drain and gate capacitance set the lag, so L is now 0.35 um.
 - A sweep of L (0.25 to 0.5 um), pair current, PMOS share and load drop on a reduced deck at
   ss_cold (comparator 7, the clock buffer and one DAC cell into a fixed 0.6 V summing node, outside
-  the repository) gave a gain over lag close to 27 per ns at every point. We chose a gain near 3.6
+  the repository) gave a gain over lag close to 27 per ns at every point. The gain was set near 3.6
   at ss_cold.
 - The pairs started at 4.2 um. Twenty offset samples at tt gave an untrimmed sigma of 8.6 mV, so
   they grew to 6 um (2.1 um2), which costs about 14 ps of lag at ss.
@@ -414,8 +414,8 @@ for gain over the fall-node load rather than for the latch's own offset, which t
   preamplifier set the decision (section Offset bench). At 4 um the pair regenerates the first
   stage while its tail is still on. Once the fall-node wiring was short, a wider pair added more
   capacitance than gain (6 um was slower than 4 um at ss_cold).
-- With the short fall-node wiring of the fourth layout (section Layout), we swept the devices on
-  the fall nodes on the extracted netlist at ss_cold, clock to d at 0.3 and 10 mV. Widening the
+- With the short fall-node wiring of the fourth layout (section Layout), the devices on the
+  fall nodes were swept on the extracted netlist at ss_cold, clock to d at 0.3 and 10 mV. Widening the
   input pair from 2.5 to 3.5 um took the spread between the two from 118 to 91 ps, the tail from
   6 to 10 um to 105 ps, the precharge from 1 to 0.5 um and the reset devices from 2 to 1 um to
   110 and 109 ps. Together they give 62 ps. The wider pair adds 5 ps of preamplifier lag at
@@ -474,21 +474,26 @@ the same delay_ns, slope_ps, skew_ps and lag_ns):
 | ss_hot | 0.652 | 0.581 | 0.576 | 0.649 | 0.580 | 0.575 | 0.581 | 21.2 | 3.4 | 0.150 | 2.79 |
 | ff_cold | 0.278 | 0.248 | 0.245 | 0.282 | 0.248 | 0.245 | 0.248 | 10.4 | 4.3 | 0.114 | 3.42 |
 
-On the extracted comparator, from the sign-off in the clean-clone CI run of commit 48cb9bd
-(fingers joined as m copies, cross-coupled fall-node pair at 4 um). The lag is the same there and
-in `signoff run signoff/comparator.toml` on Magic's netlist with one device a finger:
+On the extracted comparator of the fourth layout, from the sign-off in the clean-clone CI run of
+commit 5fcae1d (fingers joined as m copies). The lag is the same there and in
+`signoff run signoff/comparator.toml` on Magic's netlist with one device a finger:
 
 | Corner | up 1 | up 10 | up 43 | down 1 | down 10 | down 43 | delay_ns | slope_ps | skew_ps | lag_ns | trip point (mV) | preamplifier zero (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.443 | 0.420 | 0.419 | 0.446 | 0.423 | 0.422 | 0.423 | 6.8 | 3.6 | 0.131 | -0.09 | -2.58 |
-| ss_cold | 0.779 | 0.682 | 0.674 | 0.783 | 0.688 | 0.680 | 0.688 | 29.0 | 5.7 | 0.149 | 0.16 | -2.00 |
-| ss_hot | 0.748 | 0.676 | 0.673 | 0.752 | 0.682 | 0.678 | 0.682 | 21.0 | 5.7 | 0.148 | -0.16 | -1.62 |
-| ff_cold | 0.289 | 0.278 | 0.277 | 0.292 | 0.280 | 0.280 | 0.280 | 3.5 | 2.7 | 0.115 | 0.34 | -1.77 |
+| tt | 0.419 | 0.414 | 0.413 | 0.423 | 0.419 | 0.416 | 0.419 | 1.8 | 4.5 | 0.135 | -1.03 | -1.36 |
+| ss_cold | 0.667 | 0.661 | 0.661 | 0.675 | 0.668 | 0.667 | 0.668 | 2.3 | 8.2 | 0.153 | -0.59 | -0.53 |
+| ss_hot | 0.666 | 0.661 | 0.659 | 0.672 | 0.668 | 0.666 | 0.668 | 1.8 | 7.0 | 0.153 | -0.47 | -0.34 |
+| ff_cold | 0.281 | 0.276 | 0.274 | 0.284 | 0.278 | 0.276 | 0.278 | 2.0 | 2.6 | 0.119 | -0.84 | -1.19 |
 
 The delay at 10 mV meets the specification's 1.2 ns at every corner, but misses the loop's 0.62 ns
-budget at ss by 62 to 68 ps, which signoff/pending lists. The loop keeps its SQNR to a pure delay
+budget at ss by 48 ps, which signoff/pending lists. The loop keeps its SQNR to a pure delay
 of about 0.3 T (1.17 ns), so the miss costs margin that the model must confirm, not the SNDR row.
-Slope, skew and lag are met at every corner.
+Slope, skew and lag are met at every corner. Below 1 mV the delay grows by little more: the delay
+deck of section Layout puts clock to d at ss_cold at 0.647 ns at 0.3 mV against 0.589 ns at 10 mV.
+
+The third layout (cross-coupled fall-node pair at 4 um, CI run of 48cb9bd) read 0.423 / 0.688 /
+0.682 / 0.280 ns at 10 mV, 6.8 / 29.0 / 21.0 / 3.5 ps per e-fold and 3.6 / 5.7 / 5.7 / 2.7 ps of
+skew at tt / ss_cold / ss_hot / ff_cold, with 0.783 ns at 1 mV down at ss_cold.
 
 The same bench on the earlier extractions, whose join wrote ng and so dropped most of the gate
 fringe of every device with several fingers (section Layout), read low. On the third layout with
@@ -653,7 +658,7 @@ wrote it, because the kit then works out all four junction sizes itself.
 The pairs and the trim units are drawn as one-finger PCells, so one device a finger is also the
 kit's own model of them. The other devices with several fingers are single PCells, for which the
 kit intends ng. Joining only those with ng reads the lag 3.2 ps lower at ss_cold (0.146 ns) and
-2.8 ps lower at tt (0.129 ns). We keep Magic's view of one device a finger everywhere, which
+2.8 ps lower at tt (0.129 ns). The decks keep Magic's view of one device a finger everywhere, which
 signoff/comparator.toml also judges and which errs on the slow side.
 
 The first layout wired every net through the channels. Its wiring came out at about three times
@@ -666,7 +671,7 @@ extracted netlist the nominal comparator decided 2.1 mV (tt) to 5.9 mV (ff_cold)
 preamplifier's zero, with 32 to 51 ps between the two directions at 1 mV. The third layout, with
 the mirrored latch wiring above, brings both pairs within 3 % and the skew at 1 mV to 10 ps at tt
 and 19 ps at ff_cold. The preamplifier's zero still sits 1.7 mV off the schematic's at tt, which
-we put down to amp_p coupling 0.4 fF more than amp_n to tail_a.
+is put down to amp_p coupling 0.4 fF more than amp_n to tail_a.
 
 Before the fourth layout was drawn, the third layout's extraction with the wiring of the fall
 nodes and latch_tail scaled down set its targets: at most 3.5 fF on each fall node and 6 fF on
@@ -703,8 +708,8 @@ for the other clock pins, the DAC cell's driver gates and 8 fF of wire on d and 
 
 The step up by 0.3 mV did not decide at ss_hot on the third layout, so that entry is the step down
 alone. The spread from 0.3 to 10 mV at ss_cold falls from 176 to 62 ps and at ss_hot from 156 to
-37 ps, and the delay at 10 mV is shorter at every corner. The preamplifier lag reads 0.136, 0.153, 0.153 and 0.119 ns at tt, ss_cold, ss_hot and
-ff_cold (0.131, 0.149, 0.148 and 0.115 ns on the third layout).
+37 ps, and the delay at 10 mV is shorter at every corner. The preamplifier lag reads 0.135, 0.153,
+0.153 and 0.119 ns at tt, ss_cold, ss_hot and ff_cold (0.131, 0.149, 0.148 and 0.115 ns on the third layout).
 
 ## Clock (dhalo_clock)
 
@@ -865,7 +870,7 @@ and 10.25 mV, and the untrimmed 22.8, 21.2, 23.7 and 25.3 mV. The 10.25 mV is sa
 ff_cold, whose search ended on code 8 with its untrimmed offset left as it was. The other 19
 samples at ff_cold read at most 3.25 mV.
 
-We forced the trim code and cal on copies of that sample's deck and ran the servo alone. Trip point
+On copies of that sample's deck with the trim code and cal forced, the servo ran alone. Trip point
 against threshold, in mV:
 
 | Code | 7 | 8 | 9 | 10 |
@@ -888,7 +893,7 @@ preamplifier's common mode and trim currents. With each input applied twice, onc
 +60 mV and once after one at -60 mV, sample 15 decided irregularly from +1 to +10 mV and by the
 last decision from +1 to +3 mV. The comparator without mismatch did the same from +1 to +5 mV at
 ff_cold, and stepped cleanly at ss_cold. At every latch and preamplifier node the two histories
-differed by 1 mV or less at the edge, and only d and db differed, so we take the memory to come
+differed by 1 mV or less at the edge, and only d and db differed, so the memory is taken to come
 through the SR latch's load on set and reset (not isolated by a run of its own). The servo and
 the search land anywhere in such a band. The preamplifier's output common mode sits 0.3 V below
 the rail, which gives the latch inputs about 0.6 V of overdrive at ff_cold, twice that at
@@ -898,9 +903,11 @@ The cross-coupled fall-node pair went from 2 to 4 um
 the same draw, sample 15 decides monotonically with no memory and reads 1.25 mV after trim (5.25 mV
 before). Over 20 samples at ff_cold on the redrawn, extracted comparator (fingers joined as m
 copies) the worst trimmed offset is 2.25 mV (`signoff sim` on commit cc10611). In the CI run of
-48cb9bd the worst trimmed offsets over 20 samples are 2.25, 3.75, 3.24 and 2.25 mV at tt, ss_cold,
-ss_hot and ff_cold, and the worst untrimmed 18.2, 18.8, 20.3 and 16.8 mV. The trim residual of
-the seven comparators is at most 5.50 mV over two samples.
+48cb9bd, on the third layout, the worst trimmed offsets over 20 samples were 2.25, 3.75, 3.24 and
+2.25 mV at tt, ss_cold, ss_hot and ff_cold, and the worst untrimmed 18.2, 18.8, 20.3 and 16.8 mV.
+In the CI run of 5fcae1d, on the fourth layout, they are 3.74, 2.75, 3.25 and 2.25 mV trimmed and
+17.2, 16.3, 18.8 and 16.8 mV untrimmed, and the trim residual of the seven comparators is at most
+5.51 mV over two samples (tt sample 1).
 
 ngspice draws the mismatch in the order in which the devices appear, and Magic's device order
 changes when the cell is redrawn, so sample N of one layout and sample N of the next are different
@@ -938,21 +945,25 @@ transistor level with the trim logic co-simulated. It releases rst_n after two c
 gmin factor and the solver that its operating-point probe chose (section Defined start), the seven
 trim codes, the mean number of ones, the DC error, the peak differential quantizer input over the
 measured codes in units of FS_q (0.225 V) and the supply power over the measured codes. Results of
-the clean-clone CI run of commit 48cb9bd (`.ci/run`, which runs `signoff run signoff/dhalo.toml`),
-extracted comparator, k2 = 1.4:
+the clean-clone CI run of commit 5fcae1d (`.ci/run`, which runs `signoff run signoff/dhalo.toml`),
+extracted comparator (fourth layout), k2 = 1.4:
 
 | Corner | Mean ones at -250 / 0 / +250 mV | DC error (% of FS) | Peak (FS_q) | Power at 0 mV (mW) | Trim codes | gmin factor | Wall time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.742 / 3.500 / 5.250 | 0.22 / 0.00 / 0.00 | 0.83 / 0.11 / 0.76 | 7.63 | 7 on all seven | 3 / 3 / 3 | 961 / 945 / 954 |
-| ss_cold | 1.727 / 3.500 / 5.281 | 0.67 / 0.00 / 0.89 | 0.87 / 0.17 / 0.85 | 5.13 | 7 on all seven | 3 / 3 / 3 | 947 / 910 / 939 |
-| ss_hot | 1.742 / 3.500 / 5.250 | 0.22 / 0.00 / 0.00 | 0.71 / 0.28 / 0.80 | 5.58 | 7 on all seven | 3 / 3 / 3 | 880 / 888 / 863 |
-| ff_cold | 1.750 / 3.500 / 5.250 | 0.00 / 0.00 / 0.00 | 1.17 / 0.34 / 1.07 | 10.76 | 7 on all seven | 3 / 3 / 3 | 963 / 945 / 965 |
+| tt | 1.742 / 3.508 / 5.250 | 0.22 / 0.22 / 0.00 | 0.88 / 0.32 / 0.76 | 7.98 | 7 on all seven | 3 / 3 / 3 | 550 / 525 / 512 |
+| ss_cold | 1.719 / 3.500 / 5.281 | 0.89 / 0.00 / 0.89 | 0.78 / 0.20 / 0.86 | 5.18 | 7 on all seven | 3 / 2 / 3 | 511 / 576 / 548 |
+| ss_hot | 1.758 / 3.508 / 5.250 | 0.22 / 0.22 / 0.00 | 0.86 / 0.28 / 0.81 | 5.68 | 7 on all seven | 3 / 3 / 3 | 502 / 501 / 432 |
+| ff_cold | 1.750 / 3.500 / 5.258 | 0.00 / 0.00 / 0.22 | 1.07 / 0.35 / 1.10 | 11.79 | 7 on all seven | 3 / 3 / 3 | 494 / 503 / 508 |
 
-Every run found its operating point on KLU at the first gmin factor. The wall times are from the
-run folders, probe included, with eight to ten single-threaded runs sharing the eight cores. The
-schematic figures of the clean-clone CI run of 8c99880 (200 clocks, 32 settling codes) were within
-two codes of these means, with peaks of 0.70 to 1.09 FS_q and 7.21 mW at tt. With k2 = 1.8 (CI run
-of 37bc24a) the peaks were 0.73 to 1.25 FS_q, the largest at ff_cold.
+Every run found its operating point on KLU, at the first gmin factor except ss_cold at zero input,
+which took the second. The wall times are from the run folders (first to last file written),
+probe included, with up to eight single-threaded runs sharing the eight cores. The third layout
+(CI run of 48cb9bd) gave means within two codes of these, peaks of 0.71 to 1.17 FS_q, 7.63 mW at
+tt and 10.76 mW at ff_cold. The rise with the fourth layout, 0.35 mW at tt and 1.03 mW at ff_cold,
+was not split among the blocks.
+The schematic figures of the clean-clone CI run of 8c99880 (200 clocks, 32 settling codes) were
+within two codes of these means, with peaks of 0.70 to 1.09 FS_q and 7.21 mW at tt. With k2 = 1.8
+(CI run of 37bc24a) the peaks were 0.73 to 1.25 FS_q, the largest at ff_cold.
 
 The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in steps of one code in
 128, 0.22 % of FS. The DC error at ss_cold includes the DAC full scale there, 1.8 % low
@@ -960,8 +971,8 @@ The ideal means are 1.75, 3.5 and 5.25 ones. The mean of 128 codes moves in step
 
 ### Defined start
 
-The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV. We reran the committed deck of
-that cut (2e0d8ee) at ss_cold and +250 mV with the analog state saved, and it read 5.5804 % again.
+The first cut read 5.58 % of FS at ss_cold at -250 and +250 mV. The committed deck of
+that cut (2e0d8ee), rerun at ss_cold and +250 mV with the analog state saved, read 5.5804 % again.
 Its log shows dynamic and true gmin stepping failing and source stepping completing. The
 operating point came out with hold and cal low, because the co-simulated logic drives its outputs
 only after its first event, so both integrators sat railed (v1p 1.06 V, v1n 0, v2p 1.06 V, v2n 0)
@@ -976,7 +987,7 @@ loop balanced the input with too few ones. The codes were the same under every i
 and tolerance because the error was a real transient of the circuit, started from a state that
 the chip never passes through, since the real logic holds hold from reset and waits 10 us before
 it trims. The OTA bias nodes, the common modes and the trim codes (8 on the comparators checked)
-were normal. We did not trace the coupling path from the summing nodes to vbp further.
+were normal. The coupling path from the summing nodes to vbp was not traced further.
 
 Every modulator run now starts from a defined state:
 
@@ -1062,31 +1073,77 @@ of `make tone` outside CI, one single-threaded run a core, about 25 CPU minutes 
 | fourth layout, resized | ss_cold | 52.45 | 57.03 | 57.33 | 55.60 |
 | fourth layout, resized | ss_hot | 60.64 | 59.62 | 60.44 | 60.23 |
 
-Every run trimmed all seven comparators to code 7. With the fast integrating stage ss_hot rose
-by 4.6 dB to 60.2 dB. ss_cold stays under 56 dB on the mean, and signoff/pending lists it. Its
-2.5 MHz records carry a component at 7.5 MHz, the third harmonic, at about -55 dBc on both
-comparators, which the model has no mechanism for. We ran more records of the 2.5 MHz tone on
-the resized comparator with copies of the bench outside the repository:
+Every run trimmed all seven comparators to code 7. With the fast integrating stage the ss_hot mean
+rose by 4.6 dB to 60.2 dB, at one phase a tone; the phase runs below show that a record's phase
+moves it by as much. ss_cold stays under 56 dB on the mean, and signoff/pending lists it. Its
+2.5 MHz records hold their largest error in the 7.5 MHz bins, at the third harmonic. More records
+of the 2.5 MHz tone on the resized comparator came from copies of the bench outside the
+repository:
 
 | Run | SNDR (dB) | Bin of 7.5 MHz (dBc) |
 |---|---|---|
-| ss_cold, phase 0 (the table above) | 52.45 | -55.1 |
-| ss_cold, phase 90 deg | 52.97 | -56.6 |
 | ss_cold, -9 dBFS | 51.96 | -58.8 (-64.8 against -3 dBFS) |
 | ss_cold, input resistors ideal at the rppd's 8744 Ohm | 56.39 | -61.6 |
 | tt | 61.54 | -67.8 |
 | ff_cold | 65.81 | -71.8 |
 | ss_hot | 60.64 | -65.4 |
 
-The 7.5 MHz bin falls by about 10 dB when the tone falls by 6 dB, so it grows faster than the
-signal. The rppd model is linear over +-0.3 V at ss_cold in a DC sweep, so the run with ideal
-resistors differs from the others by scatter or by the resistor's capacitance, which we did not
-separate. With the summing nodes and both integrator outputs written out, the summing nodes at
-ss_cold carry 37 uV at 7.5 MHz against 130 uV at the tone, three times more than at tt and ss_hot
-but about -80 dB of the input, too little to be the source. The distortion therefore enters after
-integrator 1 (integrator 2 swings 0.57 to 0.79 V per side at ss_cold), where the loop suppresses it
-little near the band edge. It was not traced further. At 3.5 and 4.5 MHz the third harmonic lies
-out of band, and ss_cold reads 57.0 and 57.3 dB there.
+With the summing nodes and both integrator outputs written out, the summing nodes at ss_cold carry
+37 uV at 7.5 MHz against 130 uV at the tone, about -80 dB of the input, too little for OTA1's
+input error to be the source. The rppd model is linear over +-0.3 V at ss_cold in a DC sweep; the
+one record with ideal input resistors is a single phase, which the next table shows is not enough
+to tell them apart.
+
+The tone's phase then separates a third harmonic of the circuit from the pattern of the
+quantization error. A memoryless distortion keeps the level of its harmonic whatever the phase of a
+coherent tone; a noiseless modulator's quantization error is a fixed function of the input, and
+over a short record it can gather at the harmonics by an amount that changes with the phase. Eight
+more runs at ss_cold and 2.5 MHz, with the sine's phase set in the copied bench (`signoff sim
+tone/dhalo_tone.toml tone --corner ss_cold --at tone_mhz=2.5 --at phase_deg=P`, circuits of
+5fcae1d, eight single-threaded runs on eight cores, 22 to 23 minutes each), against the model's loop
+with the block figures of the CI run of 5fcae1d at ss_cold, noise off, at the same phase of the
+measured record (mean of samples 1 to 4):
+
+| Phase (deg) | 0 | 22.5 | 45 | 67.5 | 90 | 135 | 180 | 225 | 270 | 315 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors, SNDR (dB) | 52.45 | 59.13 | 57.34 | 62.37 | 52.97 | 52.93 | 56.26 | 58.08 | 51.90 | 57.00 |
+| Transistors, 7.5 MHz bin (dBc) | -55.1 | -60.6 | -58.7 | -69.4 | -56.6 | -53.1 | -58.0 | -63.7 | -52.4 | -57.6 |
+| Transistors, SNDR without the 7.5 MHz bins (dB) | | 64.52 | 63.11 | 63.33 | | 66.85 | 61.00 | 59.49 | 61.67 | 66.10 |
+| Model, SNDR (dB) | 59.38 | 59.78 | 59.56 | 60.80 | 58.60 | 59.89 | 56.96 | 59.92 | 59.94 | 60.46 |
+
+On the transistors the 7.5 MHz bin moves over 17 dB with the phase (-52.4 to -69.4 dBc), and in
+the model's noiseless loop over 18 dB (-54.7 to -73.0 dBc over the 40 records), so the bin holds
+no fixed harmonic at -55 dBc. Averaged in power the bin reads -56.6 dBc on the transistors and
+-60.7 dBc in the model; if the transistors add a fixed harmonic to the same pattern, that puts it
+near -58.7 dBc. The ten transistor records read a mean of 56.0 dB (standard deviation 3.2 dB),
+and the model's forty records at the same phases 59.5 dB (2.5 dB); the phase-0 record of
+`make tone` sits in that spread. The codes of the runs at 0 and 90 deg (`make tone` and an earlier
+copy of the bench) were not kept, so their row without the 7.5 MHz bins is empty. The transistors
+lie 3.5 dB under the model at this tone and corner, mostly in the 7.5 MHz bins. At 3.5 and
+4.5 MHz the third harmonic lies out of band, and ss_cold reads 57.0 and 57.3 dB there.
+
+Four more phases of the same tone at tt and at ss_hot (same copy of the bench and the same runs of
+eight at a time), against the model's noiseless loop at the same phases (samples 1 to 4, and the
+nominal sample at tt):
+
+| Phase (deg) | 45 | 135 | 225 | 315 | Mean |
+|---|---|---|---|---|---|
+| tt, transistors (dB) | 60.89 | 64.99 | 63.24 | 63.92 | 63.26 |
+| tt, 7.5 MHz bin (dBc) | -63.0 | -66.4 | -64.7 | -65.6 | |
+| tt, model (dB) | 62.40 | 61.23 | 60.93 | 62.56 | 61.78 |
+| ss_hot, transistors (dB) | 55.44 | 60.48 | 52.99 | 53.20 | 55.53 |
+| ss_hot, 7.5 MHz bin (dBc) | -56.8 | -62.4 | -55.2 | -53.9 | |
+| ss_hot, model (dB) | 56.86 | 58.09 | 57.34 | 59.69 | 58.00 |
+
+So the gap is a slow-corner one: at tt the transistors read 1.5 dB over the model, at ss_hot
+2.5 dB and at ss_cold 3.5 dB under it. With the phase-0 record of `make tone` (60.64 dB), the five
+ss_hot records of the 2.5 MHz tone average 56.6 dB against the model's 58.1 dB at the same five
+phases, so that record of `make tone` came at a favourable phase. Noiseless 512-code records of a
+tone in the lower third of the band therefore put both slow corners near 56 dB on transistors,
+while the model over 2^16 clocks with noise reads 57.5 dB at worst. What the model leaves out at
+the slow corners was not traced. The decision delay it takes comes from its own quantizer deck on
+the extracted comparator (at ss_cold 0.68 to 0.70 ns from 43 down to 0.3 mV on sample 1, and up to
+0.74 ns at 0.3 mV on sample 2).
 
 ## Crossed corners
 
@@ -1132,8 +1189,8 @@ What failed there:
   0.569 ns, 23.7 ps per e-fold and 3.8 ps there. The preamplifier lag there is 0.128 ns. Listed as
   crossed_latency_operating_point.
 - OTA1's phase margin is 51.1 deg at ff_rchigh against the 55 deg of the locked row (61.6 deg at
-  ff_cold, where the passives are fast too). Its loop crosses at 1272 MHz there. We have not traced
-  it further. Listed as crossed_ota1_margin.
+  ff_cold, where the passives are fast too). Its loop crosses at 1272 MHz there. It has not been traced
+  further. Listed as crossed_ota1_margin.
 - The held quantizer input reaches 1.36 mV at ss_rclow and 1.21 mV at ss_highv_hot, against the
   1 mV the hold bench aims for. The PMOS reset switches have the least overdrive there. Listed as
   crossed_hold.
@@ -1217,20 +1274,22 @@ ones, 0.1 % of FS (tests/test_model_loop.py). It took 31 CPU seconds per input a
 
 ### Model results
 
-The clean-clone CI run of 77b0ad0 ran the model at every corner on four mismatch samples, and at
-the typical corner on the nominal sample. SNDR for -3 dBFS at 2 MHz over 8 MHz:
+The clean-clone CI run of 5fcae1d ran the model at every corner on four mismatch samples, and at
+the typical corner on the nominal sample, with the delay table of the fourth comparator layout.
+SNDR for -3 dBFS at 2 MHz over 8 MHz:
 
 | Corner | Samples 1 to 4 (dB) | DAC full scale, samples 1 to 4 (mV) |
 |---|---|---|
-| tt | 61.32, 60.81, 61.11, 61.07 (nominal 61.48) | 487.5, 490.5, 488.7, 488.9 (nominal 488.5) |
-| ss_cold | 58.42, 57.62, 58.24, 57.94 | 480.1, 483.1, 481.5, 481.3 |
-| ss_hot | 58.29, 57.99, 57.97, 57.78 | 487.9, 491.1, 489.2, 489.6 |
-| ff_cold | 63.23, 62.86, 62.86, 63.18 | 487.1, 490.0, 488.3, 488.2 |
+| tt | 61.26, 61.00, 61.28, 61.09 (nominal 61.79) | 487.5, 490.5, 488.7, 488.9 (nominal 488.5) |
+| ss_cold | 58.40, 57.52, 58.34, 58.17 | 480.1, 483.1, 481.5, 481.3 |
+| ss_hot | 58.37, 58.31, 58.05, 58.25 | 487.9, 491.1, 489.2, 489.6 |
+| ff_cold | 63.01, 62.51, 62.73, 62.65 | 487.1, 490.0, 488.3, 488.2 |
 
-The worst is 57.62 dB at ss_cold, 1.6 dB over the 56 dB row. On the loop of the coefficient scan
-(quantization and ideal RC, delay and bandwidths from the corner table) the same tone read 58.7 dB
-at ss_cold, so the measured offsets, DAC steps, gains, integrator 2's phase lag and the noise take
-about 1 dB there. The typical corner meets the 60 dB stretch row on every sample.
+The worst is 57.52 dB at ss_cold sample 2, 1.5 dB over the 56 dB row. On the loop of the
+coefficient scan (quantization and ideal RC, delay and bandwidths from the corner table) the same
+tone read 58.7 dB at ss_cold, so the measured offsets, DAC steps, gains, integrator 2's phase lag,
+the delay table and the noise take about 1.2 dB there. The typical corner meets the 60 dB stretch
+row on every sample.
 
 The DAC full scale above is (R_in + 50 Ohm) times the sum of the seven unit steps. The modulator's
 full scale through the resonator is higher by R_in / R_g times the quantizer's mean input, about
@@ -1240,15 +1299,15 @@ Mean number of ones over the same runs, transistors over 128 codes and the model
 
 | Corner | -250 mV | 0 | +250 mV | Worst agreement (% of FS) |
 |---|---|---|---|---|
-| tt | 1.7422 / 1.7457 | 3.5 / 3.5 | 5.2500 / 5.2554 | 0.15 |
-| ss_cold | 1.7266 / 1.7195 | 3.5 / 3.5 | 5.2812 / 5.2813 | 0.20 |
-| ss_hot | 1.7422 / 1.7500 | 3.5 / 3.5 | 5.2500 / 5.2547 | 0.22 |
-| ff_cold | 1.7500 / 1.7441 | 3.5 / 3.5 | 5.2500 / 5.2558 | 0.17 |
+| tt | 1.7422 / 1.7457 | 3.5078 / 3.5 | 5.2500 / 5.2554 | 0.22 |
+| ss_cold | 1.7188 / 1.7200 | 3.5 / 3.5 | 5.2812 / 5.2812 | 0.04 |
+| ss_hot | 1.7578 / 1.7500 | 3.5078 / 3.5 | 5.2500 / 5.2548 | 0.22 |
+| ff_cold | 1.7500 / 1.7438 | 3.5 / 3.5 | 5.2578 / 5.2558 | 0.18 |
 
-At ss_cold, where the transistors' full scale is 491.2 mV, the model reads 5.2813 ones at +250 mV
-against the transistors' 5.2812, 0.002 % of FS apart. A model with relative DAC weights would have
-read about 5.25 there. The transistors' mean moves in steps of one code in 128 (0.22 % of FS), the
-size of every difference in the table.
+At ss_cold, where the transistors' full scale is 491.2 mV, the model reads 5.2812 ones at +250 mV
+against the transistors' 5.2812. A model with relative DAC weights would have read about 5.25
+there. The transistors' mean moves in steps of one code in 128 (0.22 % of FS), the size of every
+0.22 % difference in the table.
 
 ### Model tests
 
@@ -1332,8 +1391,7 @@ The clean-clone CI run of commit 1ff4014, with the extracted comparator in every
 `signoff sim` while other runs shared the cores: a modulator run 1177 s at tt and +250 mV (first
 layout, fingers joined; 796 s on the schematic of bcd3744), a trim run 674 to 701 s a sample, an
 offset run 28 to 30 s a sample, a latency run 342 to 384 s. The extraction's coupling capacitors
-and the latency bench's trip search account for the growth. The CPU budget is missed, and
-signoff/pending lists it.
+and the latency bench's trip search account for the growth. That run missed the CPU budget.
 
 The clean-clone CI run of commit 48cb9bd (KLU and 16 settling codes in the modulator, hold and
 headroom rows added) took 3607 s of wall time and 364.7 CPU minutes (363.1 min user, 1.6 min
@@ -1349,32 +1407,35 @@ cores. Summed wall time of the runs in each bench, from the run folders, in minu
 | hold | 4 | | 19.2 |
 | flow, ota2, startup and the rest | 26 | 5.9 | 8.0 |
 
-The clean-clone CI run of 77b0ad0 (model, agreement, OTA1 rows over samples, overload logic)
-took 4208 s of wall time and 439 CPU minutes (436.8 min user, 2.2 min system), with nothing else
-on the machine. The spec check took 3204 s and the fault check 561 s. Summed wall time of the runs
-in each bench, from the first to the last file written in each run folder, in minutes:
+The clean-clone CI run of 77b0ad0 (model, agreement, OTA1 rows over samples, overload logic,
+third layout) took 4208 s of wall time and 439 CPU minutes (436.8 min user, 2.2 min system), with
+nothing else on the machine; the spec check took 3204 s and the fault check 561 s. The clean-clone
+CI run of 5fcae1d (fourth layout, offset deck at reltol 1e-4) took 2182 s of wall time and 236
+CPU minutes (234.6 min user, 1.4 min system), with no other simulation on the machine; the spec
+check took 1692 s and the fault check 249 s. The run of 5fcae1d is within the budgets of 60
+minutes and 300 CPU minutes, which the run of 77b0ad0 missed. Summed wall time of the runs in each bench, from the first to the last file written in
+each run folder, in minutes:
 
-| Bench | Runs | 77b0ad0 |
-|---|---|---|
-| modulator, with the agreement | 12 | 214.6 |
-| trim | 8 | 83.1 |
-| offset | 80 | 36.8 |
-| latency | 4 | 26.8 |
-| model | 17 | 24.5 |
-| hold | 4 | 16.3 |
-| flow, ota1, ota2, startup and the rest | 46 | 8.4 |
+| Bench | Runs | 77b0ad0 | 5fcae1d |
+|---|---|---|---|
+| modulator, with the agreement | 12 | 214.6 | 102.8 |
+| trim | 8 | 83.1 | 34.1 |
+| offset | 80 | 36.8 | 32.2 |
+| latency | 4 | 26.8 | 10.1 |
+| model | 17 | 24.5 | 30.4 |
+| hold | 4 | 16.3 | 7.0 |
+| flow, ota1, ota2, startup and the rest | 46 | 8.4 | 4.4 |
 
-A model run took 1.4 minutes on average, under its 3 CPU minutes, and the agreement in a
-modulator run about 30 CPU seconds (three inputs at tt and ss_cold in 93 s, outside CI). The
-modulator runs took 15 % longer than in the run of 48cb9bd for the same codes; eight of them ran
-at once on eight cores from the start. The benches were put in the order of their run times,
-longest first, but signoff starts runs in the order of the rows, so the trim runs were again the
-last to start. The budget of 300 CPU minutes is missed by about
-140 minutes, most of it in the twelve modulator runs, and signoff/pending lists it.
-
-The trim runs took 26 % longer than in the run of 1ff4014. They hold the heavier comparator (m
-join, wider fall-node pair) and came last, beside the fault runs. The budget of 300 CPU minutes
-is still missed by about 65, and signoff/pending lists it.
+The modulator, trim, latency and hold decks are the same in both runs; what changed under them is
+the extracted comparator, whose fourth layout has 464 wiring capacitors (500 fF in all). Those
+benches took 38 to 48 % of their earlier time. The CI run of 9b22632, in an earlier session with
+the same comparator, took 2086 s and 226 CPU minutes and failed on one offset
+sample (section Design failures). The offset bench runs at reltol 1e-4 now, against 1e-3
+in the run of 77b0ad0, and took about the same time on the lighter netlist. A model run took
+1.8 minutes on average, under its 3 CPU minutes, with the delay table measured down to 0.3 mV
+(1.4 minutes in the run of 77b0ad0); the agreement takes about 30 CPU seconds of a modulator run
+(three inputs at tt and ss_cold in 93 s, outside CI). signoff starts runs in the order of the rows,
+so the trim runs are the last to start.
 
 Tolerance check on the extracted comparator (`signoff sim signoff/dhalo.toml modulator --corner C
 --at vin=0.25 --at reltol=3e-4` on commit 8d01b1e, outside CI, 1242 to 1382 CPU seconds a run)
@@ -1404,8 +1465,8 @@ took (klu = 1 or 0). The other decks stay on Sparse. At tt on KLU they gave the 
 hold, OTA, bias and start-up figures and the same two offsets, and the trim run found the same
 seven codes with one residual a servo step (1 mV) away. ngspice has no noise analysis on KLU.
 
-The modulator lets 16 codes settle after trim instead of 32, so a run is 184 clocks. We
-re-averaged the codes of the CI run of 1ff4014 over windows ending 8, 16 and 24 clocks before
+The modulator lets 16 codes settle after trim instead of 32, so a run is 184 clocks. A
+re-average of the codes of the CI run of 1ff4014 over windows ending 8, 16 and 24 clocks before
 the end (24 to 8 settling codes). The means moved by at most 3 codes in 128 (ff_cold, -250 mV) and
 by one or none elsewhere, the same spread as the tolerance check above.
 
@@ -1474,7 +1535,7 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
   factor 2, and on the final layout all twelve corner and input cases converge (eleven at 3, ss_cold
   at 0 mV at 1.5, in 0.5 ns probe decks outside the repository). The joined netlist still costs
   about 1.5 times the schematic's CPU time in a modulator run (1177 s against 796 s at tt and
-  +250 mV), which we put down to its 470 to 590 coupling capacitors per comparator.
+  +250 mV), which is put down to its 470 to 590 coupling capacitors per comparator.
 - A stronger local clock inverter (xci1n 1 um or 1.5 um instead of 0.3 um) took the latency at
   10 mV on the schematic with drawn-size loads from 0.678 to 0.586 ns at ss_cold, but the slope rose
   from 31 to 77 ps per e-fold, because the regenerating stage then starts before the integrating
@@ -1570,8 +1631,8 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
   | Gmin stepping, then the transient operating point with no source stepping | 4 |
   | Gmin by 2 and by 1.5, on the four that failed at 3 | none |
 
-  Gmin by 2 on its own had failed ff_cold at 0 and +250 mV at 3e-4, which converge at 3. We did
-  not find the cause. Where both a transient operating point and gmin stepping reached a solution
+  Gmin by 2 on its own had failed ff_cold at 0 and +250 mV at 3e-4, which converge at 3. The cause
+  was not found. Where both a transient operating point and gmin stepping reached a solution
   (ss_highv_hot, +250 mV, gmin stepping with rshunt of 1e10 Ohm), the two agreed within 23 uV on
   every node except the latch tails that the .ic holds. The bench now probes the factor before each run (section Defined start).
 - The ladder at 4 I_ref first used eight 1 um rppd strips in parallel per segment (m = 8). The

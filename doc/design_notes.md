@@ -1145,6 +1145,14 @@ the slow corners was not traced. The decision delay it takes comes from its own 
 the extracted comparator (at ss_cold 0.68 to 0.70 ns from 43 down to 0.3 mV on sample 1, and up to
 0.74 ns at 0.3 mV on sample 2).
 
+One step towards the cause: the same copy of the bench at ss_cold with the supply at 1.2 V
+(`--at vdd=1.2`, ss devices, -20 C, passives wcs; eight runs at once) read 55.38, 59.42, 65.42,
+58.48, 59.30, 59.02 and 52.35 dB at 22.5, 45, 67.5, 135, 180, 225 and 270 deg, a mean of 58.5 dB
+against 56.9 dB for the same seven phases at 1.08 V. The run at 315 deg stopped at 565 ns with a
+time step too small (reltol 1e-3), so it has no figure. The higher supply recovers about 1.6 dB
+of the 3.5 dB gap at ss_cold; whether through headroom at the tone's peaks or through speed was
+not separated, and the model was not run at 1.2 V.
+
 ## Crossed corners
 
 The locked corners move process, supply, temperature and passives together. `make crossed` runs
@@ -1508,6 +1516,9 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
 
 ### Drawn comparator
 
+- A copy of the tone bench at ss_cold with the supply raised to 1.2 V stopped at 565 ns with a time
+  step too small (2.5 MHz at 315 deg, reltol 1e-3), while seven other phases finished. The
+  stall was not traced; the tone runs at the locked corners all finished.
 - On the fourth comparator layout the offset deck's transient stalled at reltol 1e-3 ("timestep
   too small" on vbcmp at ss_cold, sample 14, 0.28 ns into a decision), and the CI run of 9b22632
   failed on that row. With the maximum step at 100 ps instead of the print step the stall moved to

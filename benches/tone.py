@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import sys
@@ -16,11 +17,13 @@ MEASURED = 512
 AMPLITUDE = codes.FULL_SCALE * 10 ** (-3 / 20)  # V, peak differential, -3 dBFS
 
 
-def with_tone(text, amplitude, frequency, clocks):
+def with_tone(text, amplitude, frequency, clocks, phase_deg=0.0):
     """The modulator deck with a differential sine about vcm in place of its DC input, run for clocks
-    clocks. amplitude is the peak differential voltage."""
+    clocks. amplitude is the peak differential voltage; phase_deg is the sine's phase at time 0."""
+    if not math.isfinite(phase_deg):
+        raise codes.CodeError(f"the tone's phase is not a number: {phase_deg}")
     for name, sign in (("vinp", 1), ("vinn", -1)):
-        source = f"sin(0 {sign * amplitude / 2:.9g} {frequency:.9g})"
+        source = f"sin(0 {sign * amplitude / 2:.9g} {frequency:.9g} 0 0 {phase_deg:.9g})"
         text, found = re.subn(rf"(?im)^({name}\s+\S+\s+cmsrc)\s+\{{-?vin/2\}}[ \t]*$",
                               lambda match: f"{match[1]} {source}", text)
         if found != 1:
@@ -31,12 +34,12 @@ def with_tone(text, amplitude, frequency, clocks):
     return text
 
 
-def deck(header, netlist, vdd, vref, frequency):
+def deck(header, netlist, vdd, vref, frequency, phase_deg=0.0, tolerance=None):
     """The modulator deck with the tone, and the trim and settling clocks of the modulator bench ahead
-    of the MEASURED codes."""
-    text = modulator.deck_text(header, netlist, {"vdd": vdd, "vref": vref})
+    of the MEASURED codes. A phase or a tighter tolerance is for comparison runs only."""
+    text = modulator.deck_text(header, netlist, {"vdd": vdd, "vref": vref}, tolerance)
     clocks = round(modulator.parameter(text, "clocks")) - modulator.MEASURED + MEASURED
-    return with_tone(text, AMPLITUDE, frequency, clocks)
+    return with_tone(text, AMPLITUDE, frequency, clocks, phase_deg)
 
 
 def measure(folder, text, log, vdd, cycles):
@@ -54,14 +57,17 @@ def main():
         sys.exit("no tone frequency: run with --at tone_mhz=F")
     frequency = float(os.environ["SIGNOFF_TONE_MHZ"]) * 1e6
     cycles = codes.coherent_bin(frequency, MEASURED)
+    phase_deg = float(os.environ.get("SIGNOFF_PHASE_DEG", "0"))
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
-                float(os.environ.get("SIGNOFF_VREF", "0.5")), frequency)
+                float(os.environ.get("SIGNOFF_VREF", "0.5")), frequency, phase_deg,
+                os.environ.get("SIGNOFF_RELTOL"))
 
     log = modulator.simulate(folder, text)
     trims, sndr = measure(folder, text, log, vdd, cycles)
     for number, code in enumerate(trims, start=1):
         print(f"trim{number} = {code}")
     print(f"tone_mhz = {frequency / 1e6:.4f}")
+    print(f"phase_deg = {phase_deg:g}")
     print(f"tone_bin = {cycles}")
     print(f"sndr_db = {sndr:.2f}")
 

@@ -97,12 +97,28 @@ def deck(frequency=2.5e6):
 
 def test_deck_holds_the_tone_and_clock_count_once():
     text = deck()
-    assert len(re.findall(r"(?m)^vinp inpsrc cmsrc sin\(0 0\.17698\d* 2500000\)$", text)) == 1
-    assert len(re.findall(r"(?m)^vinn inn_src cmsrc sin\(0 -0\.17698\d* 2500000\)$", text)) == 1
+    assert len(re.findall(r"(?m)^vinp inpsrc cmsrc sin\(0 0\.17698\d* 2500000 0 0 0\)$", text)) == 1
+    assert len(re.findall(r"(?m)^vinn inn_src cmsrc sin\(0 -0\.17698\d* 2500000 0 0 0\)$", text)) == 1
     assert "vin/2" not in text
     assert len(re.findall(r"(?m)^\.param clocks=", text)) == 1
     assert modulator.parameter(text, "clocks") == 568
     assert tone.AMPLITUDE == pytest.approx(0.354, abs=5e-4)
+
+
+def test_phase_and_tolerance_of_a_comparison_run():
+    # both inputs take the same phase, so the differential sine keeps its sign and only starts later
+    text = tone.deck("header.spice", "cells.spice", VDD, 0.5, 2.5e6, phase_deg=90, tolerance="3e-4")
+    assert len(re.findall(r"(?m)^vinp inpsrc cmsrc sin\(0 0\.17698\d* 2500000 0 0 90\)$", text)) == 1
+    assert len(re.findall(r"(?m)^vinn inn_src cmsrc sin\(0 -0\.17698\d* 2500000 0 0 90\)$", text)) == 1
+    assert len(re.findall(r"(?m)^\.option .*\breltol=3e-4\b", text)) == 1
+    assert "reltol=1e-3" not in text
+    assert "reltol=1e-3" in deck()
+
+
+@pytest.mark.parametrize("phase", [float("nan"), float("inf")])
+def test_phase_that_is_no_number_fails(phase):
+    with pytest.raises(codes.CodeError):
+        tone.deck("header.spice", "cells.spice", VDD, 0.5, 2.5e6, phase_deg=phase)
 
 
 def test_deck_keeps_the_trim_and_settling_clocks_of_the_modulator():

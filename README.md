@@ -80,11 +80,12 @@ took 2182 s and 236 CPU minutes, within the 60 minutes and 300 CPU minutes budge
 One row misses on the extracted comparator and stands in signoff/pending after three recorded
 attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 48 ps (the
 specification's 1.2 ns holds at every corner, and the model's SNDR at ss takes the measured delay).
-The whole modulator on transistors (`make tone`, outside CI) reads a mean of 55.6 dB at ss_cold,
+The whole modulator on transistors (`make tone` on 9b22632, outside CI) reads a mean of 55.6 dB at ss_cold,
 under 56, and 60.2 dB at ss_hot, and signoff/pending lists the ss_cold figure. One 512-code
 record moves by several dB with the tone's phase: over ten phases of the 2.5 MHz tone ss_cold
 reads a mean of 56.0 dB and over five ss_hot 56.6 dB, 3.5 and 1.5 dB under the noiseless model at
-the same phases (tt reads 1.5 dB over it), the gap mostly at the third harmonic.
+the same phases (tt reads 1.5 dB over it), the gap mostly at the third harmonic (runs of the tone
+bench with its phase set, on the circuits of 5fcae1d, extracted comparator, outside CI).
 The stretch SNDR row (60 dB at tt) is met at 61.0 dB. signoff labels the rows of signoff/dhalo.toml
 "schematic" in its values.csv, although their decks hold the extracted comparator (the header of
 each run's cells.spice names it). The noise figure is an estimate from .noise, because ngspice has

@@ -1098,11 +1098,12 @@ The tone's phase then separates a third harmonic of the circuit from the pattern
 quantization error. A memoryless distortion keeps the level of its harmonic whatever the phase of a
 coherent tone; a noiseless modulator's quantization error is a fixed function of the input, and
 over a short record it can gather at the harmonics by an amount that changes with the phase. Eight
-more runs at ss_cold and 2.5 MHz, with the sine's phase set in the copied bench (`signoff sim
-tone/dhalo_tone.toml tone --corner ss_cold --at tone_mhz=2.5 --at phase_deg=P`, circuits of
-5fcae1d, eight single-threaded runs on eight cores, 22 to 23 minutes each), against the model's loop
-with the block figures of the CI run of 5fcae1d at ss_cold, noise off, at the same phase of the
-measured record (mean of samples 1 to 4):
+more runs at ss_cold and 2.5 MHz (`signoff sim tone/dhalo_tone.toml tone --corner ss_cold --at
+tone_mhz=2.5 --at phase_deg=P`, circuits of 5fcae1d, eight single-threaded runs on eight cores, 22
+to 23 minutes each; made with a copy of benches/tone.py that set the phase as the bench now does
+through phase_deg), against the model's loop with the block figures of the CI run of 5fcae1d at
+ss_cold, noise off, at the same phase of the measured record (mean of samples 1 to 4; a script
+outside the repository that calls model/loop.py on each run's figures.json):
 
 | Phase (deg) | 0 | 22.5 | 45 | 67.5 | 90 | 135 | 180 | 225 | 270 | 315 |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -15,6 +15,9 @@ from model import loop  # noqa: E402
 
 MEASURED = 512
 AMPLITUDE = codes.FULL_SCALE * 10 ** (-3 / 20)  # V, peak differential, -3 dBFS
+# The modulator bench's 1e-3 settles a DC mean but not the spectrum of a tone: over eight phases of
+# 2.5 MHz at ss_cold one record moved by up to 7 dB and the mean by 1.8 dB against 3e-4.
+TOLERANCE = "3e-4"
 
 
 def with_tone(text, amplitude, frequency, clocks, phase_deg=0.0):
@@ -36,8 +39,8 @@ def with_tone(text, amplitude, frequency, clocks, phase_deg=0.0):
 
 def deck(header, netlist, vdd, vref, frequency, phase_deg=0.0, tolerance=None):
     """The modulator deck with the tone, and the trim and settling clocks of the modulator bench ahead
-    of the MEASURED codes. A phase or a tighter tolerance is for comparison runs only."""
-    text = modulator.deck_text(header, netlist, {"vdd": vdd, "vref": vref}, tolerance)
+    of the MEASURED codes at TOLERANCE. A phase or another tolerance is for comparison runs only."""
+    text = modulator.deck_text(header, netlist, {"vdd": vdd, "vref": vref}, tolerance or TOLERANCE)
     clocks = round(modulator.parameter(text, "clocks")) - modulator.MEASURED + MEASURED
     return with_tone(text, AMPLITUDE, frequency, clocks, phase_deg)
 

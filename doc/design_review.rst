@@ -353,7 +353,7 @@ finding 22.
      - serious
      - Compact, resized integrating latch stage; model measures 0.3 to 43 mV.
      - model_sndr; latency; make tone
-     - open: ss_cold tone 55.6 dB; over phases ss_cold 56.0 and ss_hot 56.6 dB against the model's 59.5 and 58.1 (pending)
+     - closed: model_sndr 57.5 dB at worst; make tone at reltol 3e-4 reads 57.4 dB at ss_cold and 60.6 dB at ss_hot (circuits of 5fcae1d)
 
 Accepted deviations
 -------------------

@@ -112,7 +112,11 @@ def test_phase_and_tolerance_of_a_comparison_run():
     assert len(re.findall(r"(?m)^vinn inn_src cmsrc sin\(0 -0\.17698\d* 2500000 0 0 90\)$", text)) == 1
     assert len(re.findall(r"(?m)^\.option .*\breltol=3e-4\b", text)) == 1
     assert "reltol=1e-3" not in text
-    assert "reltol=1e-3" in deck()
+    # without one the deck takes the bench's own 3e-4, not the modulator's 1e-3
+    assert len(re.findall(r"(?m)^\.option .*\breltol=3e-4\b", deck())) == 1
+    other = tone.deck("header.spice", "cells.spice", VDD, 0.5, 2.5e6, tolerance="1e-4")
+    assert len(re.findall(r"(?m)^\.option .*\breltol=1e-4\b", other)) == 1
+    assert "reltol=3e-4" not in other
 
 
 @pytest.mark.parametrize("phase", [float("nan"), float("inf")])

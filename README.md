@@ -39,7 +39,7 @@ extracted comparator beside the other blocks' schematics.
 |---|---|---|---|---|---|---|---|---|---|
 | SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 61.0 | 57.5 | 58.0 | 62.5 | 56 min; 60 stretch at tt | dB | model | model |
 | SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.8 | | | | 56 min | dB | model | model |
-| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim; `make tone` on 9b22632, outside CI | | 55.6 | 60.2 | | 56 min on the model | dB | tone | extracted |
+| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim, reltol 3e-4; `make tone` on the circuits of 5fcae1d, outside CI | | 57.4 | 60.6 | | 56 min on the model | dB | tone | extracted |
 | Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.22 / 0.16 | 0.04 / 0.00 / 0.00 | 0.22 / 0.22 / 0.14 | 0.18 / 0.00 / 0.06 | 1 max | % of FS | modulator | model and extracted |
 | DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.22 / 0.00 | 0.89 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.00 / 0.00 / 0.22 | 2 max | % of FS | modulator | extracted |
 | Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.88 / 0.32 / 0.76 | 0.78 / 0.20 / 0.86 | 0.86 / 0.28 / 0.81 | 1.07 / 0.35 / 1.10 | 1.5 max | FS_q | modulator | extracted |
@@ -80,12 +80,10 @@ took 2182 s and 236 CPU minutes, within the 60 minutes and 300 CPU minutes budge
 One row misses on the extracted comparator and stands in signoff/pending after three recorded
 attempts: the delay at 10 mV misses the loop's 0.62 ns budget at ss by 48 ps (the
 specification's 1.2 ns holds at every corner, and the model's SNDR at ss takes the measured delay).
-The whole modulator on transistors (`make tone` on 9b22632, outside CI) reads a mean of 55.6 dB at ss_cold,
-under 56, and 60.2 dB at ss_hot, and signoff/pending lists the ss_cold figure. One 512-code
-record moves by several dB with the tone's phase: over ten phases of the 2.5 MHz tone ss_cold
-reads a mean of 56.0 dB and over five ss_hot 56.6 dB, 3.5 and 1.5 dB under the noiseless model at
-the same phases (tt reads 1.5 dB over it), the gap mostly at the third harmonic (runs of the tone
-bench with its phase set, on the circuits of 5fcae1d, extracted comparator, outside CI).
+The whole modulator on transistors (`make tone` at reltol 3e-4 on the circuits of 5fcae1d,
+outside CI) reads a mean of 57.4 dB at ss_cold and 60.6 dB at ss_hot over three tones; one
+512-code record moves by several dB with the tone's phase, and at the modulator bench's 1e-3 the
+spectrum was not settled (design notes, Tone on transistors).
 The stretch SNDR row (60 dB at tt) is met at 61.0 dB. signoff labels the rows of signoff/dhalo.toml
 "schematic" in its values.csv, although their decks hold the extracted comparator (the header of
 each run's cells.spice names it). The noise figure is an estimate from .noise, because ngspice has

@@ -101,7 +101,7 @@ extracted comparator beside the other blocks' schematics.
 |---|---|---|---|---|---|---|---|---|---|
 | SNDR, worst of 4 samples | -3 dBFS at 2 MHz, 8 MHz band, model | 61.0 | 57.5 | 58.0 | 62.5 | 56 min; 60 stretch at tt | dB | model | model |
 | SNDR, nominal sample | -3 dBFS at 2 MHz, 8 MHz band, model | 61.8 | | | | 56 min | dB | model | model |
-| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim; `make tone` on 9b22632, outside CI | | 55.6 | 60.2 | | 56 min on the model | dB | tone | extracted |
+| SNDR on transistors, mean of 3 tones | -3 dBFS at 2.5, 3.5 and 4.5 MHz, 512 codes after trim, reltol 3e-4; `make tone` on the circuits of 5fcae1d, outside CI | | 57.4 | 60.6 | | 56 min on the model | dB | tone | extracted |
 | Model against transistors, mean code | -250 / 0 / +250 mV | 0.10 / 0.22 / 0.16 | 0.04 / 0.00 / 0.00 | 0.22 / 0.22 / 0.14 | 0.18 / 0.00 / 0.06 | 1 max | % of FS | modulator | model and extracted |
 | DC error of the 128-code mean | -250 / 0 / +250 mV | 0.22 / 0.22 / 0.00 | 0.89 / 0.00 / 0.89 | 0.22 / 0.22 / 0.00 | 0.00 / 0.00 / 0.22 | 2 max | % of FS | modulator | extracted |
 | Peak quantizer input | over the 128 codes, -250 / 0 / +250 mV | 0.88 / 0.32 / 0.76 | 0.78 / 0.20 / 0.86 | 0.86 / 0.28 / 0.81 | 1.07 / 0.35 / 1.10 | 1.5 max | FS_q | modulator | extracted |
@@ -142,13 +142,11 @@ every corner), and signoff/pending lists it.
 
 The SNDR on transistors comes from `make tone` (section Tone on transistors of the design notes):
 the whole modulator with the extracted comparators and the co-simulated trim, no device noise and
-no mismatch. At ss_cold it reads 52.45, 57.03 and 57.33 dB at 2.5, 3.5 and 4.5 MHz, a mean of
-55.6 dB, under 56, and signoff/pending lists the figure. At ss_hot the three tones read 60.64,
-59.62 and 60.44 dB. A record of 512 codes moves by several dB with the tone's phase: over ten
-phases of the 2.5 MHz tone ss_cold reads 51.9 to 62.4 dB, a mean of 56.0 dB, against 59.5 dB in
-the model's noiseless loop at the same phases, and over five phases ss_hot reads 53.0 to 60.6 dB,
-a mean of 56.6 dB, against 58.1 dB; at tt the transistors read 1.5 dB over the model (runs of a
-copy of the bench on 5fcae1d, outside CI).
+no mismatch, at reltol 3e-4, on the circuits of 5fcae1d. At ss_cold it reads 59.46, 53.46 and
+59.15 dB at 2.5, 3.5 and 4.5 MHz, a mean of 57.4 dB; at ss_hot 62.93, 58.95 and 59.79 dB, a mean
+of 60.6 dB. A record of 512 codes moves by several dB with the tone's phase: over eight phases of
+the 2.5 MHz tone ss_cold reads 53.8 to 61.4 dB, a mean of 58.1 dB, against 59.5 dB in the model's
+noiseless loop at the same phases (runs of the bench with its phase set, outside CI).
 
 The noise figure is an estimate from .noise on integrator 1 with its input resistors, R_g and DAC
 cells at the idle code (four ones), because ngspice has no periodic noise analysis. The model adds

@@ -1056,7 +1056,8 @@ tolerance, and the deck keeps reltol 1e-3.
 
 `make tone` runs the modulator deck with a -3 dBFS sine (354 mV peak differential) in place of the
 DC input, through tone/dhalo_tone.toml and benches/tone.py, at ss_cold and ss_hot for 2.5, 3.5 and
-4.5 MHz. Each run starts in hold with cal high from the operating point, trims, lets 16 codes
+4.5 MHz, at reltol 3e-4 (the modulator bench's 1e-3 settles its DC means but not a tone's
+spectrum, below). Each run starts in hold with cal high from the operating point, trims, lets 16 codes
 settle and keeps 512 codes (568 clocks), so the tones make exactly 5, 7 and 9 periods. SNDR is
 taken over bins 2 to 16 (8 MHz) with a periodic Hann window, the tone in its three bins. A record
 of 512 codes leaves 12 noise bins, so one record scatters by about 2 dB. On the model's loop at
@@ -1064,21 +1065,24 @@ ss_cold, 24 phases of each tone over 512 codes gave 58.4, 59.2 and 58.7 dB with 
 deviation of 2.0 to 2.9 dB per tone and 1.2 dB for the mean of the three.
 
 SNDR in dB, extracted comparator, the other blocks schematic, no device noise, no mismatch (runs
-of `make tone` outside CI, one single-threaded run a core, about 25 CPU minutes each):
+of `make tone` outside CI, one single-threaded run a core: about 25 minutes each at 1e-3 and 37
+minutes at 3e-4, eight runs at a time on eight cores):
 
-| Comparator | Corner | 2.5 MHz | 3.5 MHz | 4.5 MHz | Mean |
-|---|---|---|---|---|---|
-| third layout | ss_cold | 53.40 | 57.16 | 60.72 | 57.09 |
-| third layout | ss_hot | 56.56 | 56.22 | 54.16 | 55.65 |
-| fourth layout, resized | ss_cold | 52.45 | 57.03 | 57.33 | 55.60 |
-| fourth layout, resized | ss_hot | 60.64 | 59.62 | 60.44 | 60.23 |
+| Comparator | reltol | Corner | 2.5 MHz | 3.5 MHz | 4.5 MHz | Mean |
+|---|---|---|---|---|---|---|
+| third layout | 1e-3 | ss_cold | 53.40 | 57.16 | 60.72 | 57.09 |
+| third layout | 1e-3 | ss_hot | 56.56 | 56.22 | 54.16 | 55.65 |
+| fourth layout, resized | 1e-3 | ss_cold | 52.45 | 57.03 | 57.33 | 55.60 |
+| fourth layout, resized | 1e-3 | ss_hot | 60.64 | 59.62 | 60.44 | 60.23 |
+| fourth layout, resized | 3e-4 | ss_cold | 59.46 | 53.46 | 59.15 | 57.36 |
+| fourth layout, resized | 3e-4 | ss_hot | 62.93 | 58.95 | 59.79 | 60.56 |
 
-Every run trimmed all seven comparators to code 7. With the fast integrating stage the ss_hot mean
-rose by 4.6 dB to 60.2 dB, at one phase a tone; the phase runs below show that a record's phase
-moves it by as much. ss_cold stays under 56 dB on the mean, and signoff/pending lists it. Its
-2.5 MHz records hold their largest error in the 7.5 MHz bins, at the third harmonic. More records
-of the 2.5 MHz tone on the resized comparator came from copies of the bench outside the
-repository:
+The runs at 1e-3 are on 9b22632; the runs at 3e-4 on the circuits of 5fcae1d, with the tolerance
+given as `--at reltol=3e-4`, which the bench now takes by default. Every run trimmed all seven
+comparators to code 7. At the bench's 3e-4 both slow corners meet 56 dB on the mean of three
+tones, ss_cold with one record (3.5 MHz) at 53.46 dB. The records at 1e-3 below, which showed the
+largest error in the 7.5 MHz bins, came first; copies of the bench outside the repository gave
+more records of the 2.5 MHz tone on the resized comparator, at 1e-3:
 
 | Run | SNDR (dB) | Bin of 7.5 MHz (dBc) |
 |---|---|---|
@@ -1097,35 +1101,35 @@ to tell them apart.
 The tone's phase then separates a third harmonic of the circuit from the pattern of the
 quantization error. A memoryless distortion keeps the level of its harmonic whatever the phase of a
 coherent tone; a noiseless modulator's quantization error is a fixed function of the input, and
-over a short record it can gather at the harmonics by an amount that changes with the phase. Eight
-more runs at ss_cold and 2.5 MHz (`signoff sim tone/dhalo_tone.toml tone --corner ss_cold --at
-tone_mhz=2.5 --at phase_deg=P`, circuits of 5fcae1d, eight single-threaded runs on eight cores, 22
-to 23 minutes each; made with a copy of benches/tone.py that set the phase as the bench now does
-through phase_deg), against the model's loop with the block figures of the CI run of 5fcae1d at
-ss_cold, noise off, at the same phase of the measured record (mean of samples 1 to 4; a script
-outside the repository that calls model/loop.py on each run's figures.json):
+over a short record it can gather at the harmonics by an amount that changes with the phase. More
+runs at ss_cold and 2.5 MHz (`signoff sim tone/dhalo_tone.toml tone --corner ss_cold --at
+tone_mhz=2.5 --at phase_deg=P`, circuits of 5fcae1d, eight single-threaded runs on eight cores;
+made with a copy of benches/tone.py that set the phase and tolerance as the bench now does through
+phase_deg and reltol), first at 1e-3 and then at 3e-4, against the model's loop with the block
+figures of the CI run of 5fcae1d at ss_cold, noise off, at the same phase of the measured record
+(mean of samples 1 to 4; a script outside the repository that calls model/loop.py on each run's
+figures.json):
 
 | Phase (deg) | 0 | 22.5 | 45 | 67.5 | 90 | 135 | 180 | 225 | 270 | 315 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Transistors, SNDR (dB) | 52.45 | 59.13 | 57.34 | 62.37 | 52.97 | 52.93 | 56.26 | 58.08 | 51.90 | 57.00 |
-| Transistors, 7.5 MHz bin (dBc) | -55.1 | -60.6 | -58.7 | -69.4 | -56.6 | -53.1 | -58.0 | -63.7 | -52.4 | -57.6 |
-| Transistors, SNDR without the 7.5 MHz bins (dB) | | 64.52 | 63.11 | 63.33 | | 66.85 | 61.00 | 59.49 | 61.67 | 66.10 |
+| Transistors at 1e-3, SNDR (dB) | 52.45 | 59.13 | 57.34 | 62.37 | 52.97 | 52.93 | 56.26 | 58.08 | 51.90 | 57.00 |
+| Transistors at 1e-3, 7.5 MHz bin (dBc) | -55.1 | -60.6 | -58.7 | -69.4 | -56.6 | -53.1 | -58.0 | -63.7 | -52.4 | -57.6 |
+| Transistors at 3e-4, SNDR (dB) | 59.46 | 57.25 | 54.29 | 61.27 | | 60.75 | 61.37 | 56.93 | 53.79 | |
+| Transistors at 3e-4, 7.5 MHz bin (dBc) | -61.0 | -58.4 | -54.9 | -64.9 | | -73.1 | -67.2 | -57.2 | -54.0 | |
 | Model, SNDR (dB) | 59.38 | 59.78 | 59.56 | 60.80 | 58.60 | 59.89 | 56.96 | 59.92 | 59.94 | 60.46 |
 
-On the transistors the 7.5 MHz bin moves over 17 dB with the phase (-52.4 to -69.4 dBc), and in
-the model's noiseless loop over 18 dB (-54.7 to -73.0 dBc over the 40 records), so the bin holds
-no fixed harmonic at -55 dBc. Averaged in power the bin reads -56.6 dBc on the transistors and
--60.7 dBc in the model; if the transistors add a fixed harmonic to the same pattern, that puts it
-near -58.7 dBc. The ten transistor records read a mean of 56.0 dB (standard deviation 3.2 dB),
-and the model's forty records at the same phases 59.5 dB (2.5 dB); the phase-0 record of
-`make tone` sits in that spread. The codes of the runs at 0 and 90 deg (`make tone` and an earlier
-copy of the bench) were not kept, so their row without the 7.5 MHz bins is empty. The transistors
-lie 3.5 dB under the model at this tone and corner, mostly in the 7.5 MHz bins. At 3.5 and
-4.5 MHz the third harmonic lies out of band, and ss_cold reads 57.0 and 57.3 dB there.
+On the transistors the 7.5 MHz bin moves over 17 to 19 dB with the phase, and in the model's
+noiseless loop over 18 dB (-54.7 to -73.0 dBc over the 40 records), so the bin holds no fixed
+harmonic at -55 dBc: it is mostly the pattern of the quantization error. Over the eight phases run
+at both tolerances the transistors read a mean of 56.3 dB at 1e-3 and 58.1 dB at 3e-4 (standard
+deviation 2.8 dB), against 59.5 dB in the model. At 1e-3 single records moved by up to 7 dB, so
+most of an apparent 3.5 dB gap to the model at ss_cold was the simulator's tolerance, and the bench
+now runs at 3e-4. Averaged in power the 7.5 MHz bin reads -58.3 dBc at 3e-4 against -60.7 dBc in
+the model; the 1.4 dB left between the means is within what eight records of this spread resolve.
 
-Four more phases of the same tone at tt and at ss_hot (same copy of the bench and the same runs of
-eight at a time), against the model's noiseless loop at the same phases (samples 1 to 4, and the
-nominal sample at tt):
+Four more phases of the same tone at tt and at ss_hot, at 1e-3 (the same runs of eight at a
+time), against the model's noiseless loop at the same phases (samples 1 to 4, and the nominal
+sample at tt):
 
 | Phase (deg) | 45 | 135 | 225 | 315 | Mean |
 |---|---|---|---|---|---|
@@ -1136,23 +1140,14 @@ nominal sample at tt):
 | ss_hot, 7.5 MHz bin (dBc) | -56.8 | -62.4 | -55.2 | -53.9 | |
 | ss_hot, model (dB) | 56.86 | 58.09 | 57.34 | 59.69 | 58.00 |
 
-So the gap is a slow-corner one: at tt the transistors read 1.5 dB over the model, at ss_hot
-2.5 dB and at ss_cold 3.5 dB under it. With the phase-0 record of `make tone` (60.64 dB), the five
-ss_hot records of the 2.5 MHz tone average 56.6 dB against the model's 58.1 dB at the same five
-phases, so that record of `make tone` came at a favourable phase. Noiseless 512-code records of a
-tone in the lower third of the band therefore put both slow corners near 56 dB on transistors,
-while the model over 2^16 clocks with noise reads 57.5 dB at worst. What the model leaves out at
-the slow corners was not traced. The decision delay it takes comes from its own quantizer deck on
-the extracted comparator (at ss_cold 0.68 to 0.70 ns from 43 down to 0.3 mV on sample 1, and up to
-0.74 ns at 0.3 mV on sample 2).
-
-One step towards the cause: the same copy of the bench at ss_cold with the supply at 1.2 V
-(`--at vdd=1.2`, ss devices, -20 C, passives wcs; eight runs at once) read 55.38, 59.42, 65.42,
-58.48, 59.30, 59.02 and 52.35 dB at 22.5, 45, 67.5, 135, 180, 225 and 270 deg, a mean of 58.5 dB
-against 56.9 dB for the same seven phases at 1.08 V. The run at 315 deg stopped at 565 ns with a
-time step too small (reltol 1e-3), so it has no figure. The higher supply recovers about 1.6 dB
-of the 3.5 dB gap at ss_cold; whether through headroom at the tone's peaks or through speed was
-not separated, and the model was not run at 1.2 V.
+At 1e-3 the transistors read 1.5 dB over the model at tt and 2.5 dB under it at ss_hot; these
+phases were not rerun at 3e-4. The same copy of the bench at ss_cold with the supply at 1.2 V
+(`--at vdd=1.2`, ss devices, -20 C, passives wcs, 1e-3) read 55.38, 59.42, 65.42, 58.48, 59.30,
+59.02 and 52.35 dB at 22.5, 45, 67.5, 135, 180, 225 and 270 deg, a mean of 58.5 dB against 56.9 dB
+for the same phases at 1.08 V; the run at 315 deg stopped at 565 ns with a time step too small.
+Those figures carry the same tolerance spread. The model takes its decision delay from its own
+quantizer deck on the extracted comparator (at ss_cold 0.68 to 0.70 ns from 43 down to 0.3 mV on
+sample 1, and up to 0.74 ns at 0.3 mV on sample 2).
 
 ## Crossed corners
 
@@ -1517,6 +1512,10 @@ The means do not move. The ss corners were not rerun at 3e-4 on this deck.
 
 ### Drawn comparator
 
+- The tone bench first ran at the modulator bench's reltol of 1e-3, whose DC means had held at
+  3e-4. A tone's spectrum does not: over eight phases of 2.5 MHz at ss_cold one record moved by up
+  to 7 dB and the mean by 1.8 dB at 3e-4, and most of an apparent 3.5 dB gap between transistors
+  and model at ss_cold went with it. The bench now runs at 3e-4 (section Tone on transistors).
 - A copy of the tone bench at ss_cold with the supply raised to 1.2 V stopped at 565 ns with a time
   step too small (2.5 MHz at 315 deg, reltol 1e-3), while seven other phases finished. The
   stall was not traced; the tone runs at the locked corners all finished.

@@ -1124,7 +1124,9 @@ harmonic at -55 dBc: it is mostly the pattern of the quantization error. Over th
 at both tolerances the transistors read a mean of 56.3 dB at 1e-3 and 58.1 dB at 3e-4 (standard
 deviation 2.8 dB), against 59.5 dB in the model. At 1e-3 single records moved by up to 7 dB, so
 most of an apparent 3.5 dB gap to the model at ss_cold was the simulator's tolerance, and the bench
-now runs at 3e-4. Averaged in power the 7.5 MHz bin reads -58.3 dBc at 3e-4 against -60.7 dBc in
+now runs at 3e-4. Two of the phases at the kit's 1e-4 read 58.35 dB at 0 deg and 53.74 dB at
+270 deg, against 59.46 and 53.79 dB at 3e-4 and 52.45 and 51.90 dB at 1e-3 (about 44 minutes a
+run, beside the runs of `make tone`). Averaged in power the 7.5 MHz bin reads -58.3 dBc at 3e-4 against -60.7 dBc in
 the model; the 1.4 dB left between the means is within what eight records of this spread resolve.
 
 Four more phases of the same tone at tt and at ss_hot, at 1e-3 (the same runs of eight at a
